@@ -1,0 +1,50 @@
+* kontia start-up from a supply ramp
+.include ../netlist/kontia.sp
+.include photodiode.sp
+.include fixture.sp
+
+.param ramp=1m
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vlogic vlogic 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vpd vpd 0 {vdd}
+iph vpd junction dc 0.3u
+xdut pd out d4 d3 d2 d1 d0 vdd vss kontia
+
+* DESIGN REFERENCE CURRENT
+* n Ut ln 8 / Rb, with n = 1.306 fitted at tt and Rb read from a copy of the bias resistor
+vrb rbcopy 0 1
+xrb rbcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=140
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
+bramp rampend 0 v = {ramp}
+
+* ON STATE
+.nodeset v(xdut.nbias)=0.52 v(xdut.pbias)=0.73 v(xdut.xbias.st)=0
+.tran 2u {ramp + 6m} uic
+.save v(out) v(xdut.xsink.gl) v(thermal) v(rampend) i(vrb) @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+
+.control
+op
+let iref_on = @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+let iref_design = 1.306 * v(thermal) * ln(8) * abs(i(vrb))
+let out_on = v(out)
+let gl_on = v(xdut.xsink.gl)
+let rampend = v(rampend)
+let design_error_pct = 100 * (iref_on / iref_design - 1)
+print iref_on iref_design design_error_pct out_on
+if abs(design_error_pct) > 10
+  echo "startup: the nodeset operating point is not the intended state, its reference current is outside 10 % of the design value"
+else
+  run
+
+  * SETTLING AFTER THE RAMP
+  let late = time ge op1.rampend
+  let outside = (abs(v(out) - op1.out_on) gt 0.01) * late
+  let settle_ms = 1e3 * (vecmax(outside * time) - op1.rampend) * (vecmax(outside * time) gt op1.rampend) + 0
+  let gl_outside = (abs(v(xdut.xsink.gl) - op1.gl_on) gt 0.001) * late
+  let gl_settle_ms = 1e3 * (vecmax(gl_outside * time) - op1.rampend) * (vecmax(gl_outside * time) gt op1.rampend) + 0
+  let iref = @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+  let bias_ratio = iref[length(iref) - 1] / op1.iref_on
+  print settle_ms gl_settle_ms bias_ratio
+end
+.endc
+.end

@@ -1,0 +1,25 @@
+* PMOS cascode booster, NMOS input
+.subckt kontia_boost_p sense ref out bias vdd vss
+
+* TAIL
+* twice the 0.5 uA bias unit
+XMT tail bias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* INPUT PAIR
+* short and narrow for a high current density, so the pair Vgs (with body effect) lowers the output floor
+XMA dref ref tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB out sense tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MIRROR LOAD
+* lvt keeps the diode node high enough for the pair to stay saturated
+XMC dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* UNITY-GAIN FREQUENCY
+XCB out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* WIRE LOADS
+cw_tail tail vss 3f
+cw_dref dref vss 3f
+cw_out out vss 5f
+.ends kontia_boost_p

@@ -1,0 +1,99 @@
+* programmable DC photocurrent sink, 100 nA per code step
+.subckt kontia_sink in iref d0 d1 d2 d3 d4 vdd vss
+
+* REPLICA
+* four units at iref = 0.4 uA over R/4; unit gates of 30 um2 keep the bits' flicker under the thermal floor
+XMR0 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR1 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR2 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR3 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRR sr vss vss sky130_fd_pr__res_high_po w=0.35 l=753
+
+* GATE-LINE FILTER
+* 5.3 Mohm with 85 pF of nfet gate and 8 pF of unit gates puts the corner near 320 Hz,
+* so the reference and replica noise is cut across the 0.5 to 10 kHz band
+XRG iref gl vss sky130_fd_pr__res_high_po w=0.35 l=5300
+XCG1 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG2 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG3 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG4 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG5 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* start-up bypass: the diode pair conducts while the line is far from the replica and is off once settled
+XMBP1 iref iref gl vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP2 gl gl iref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BIT 0
+* 1 unit over 3 Mohm
+XMU0_0 db0 gl s0 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS0 s0 vss vss sky130_fd_pr__res_high_po w=0.35 l=3011
+XMSI0 db0 d0 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIT 1
+* 2 units over 1.5 Mohm
+XMU1_0 db1 gl s1 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU1_1 db1 gl s1 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1505
+XMSI1 db1 d1 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD1 db1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIT 2
+* 4 units over 0.75 Mohm
+XMU2_0 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU2_1 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU2_2 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU2_3 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=752.5
+XMSI2 db2 d2 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD2 db2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIT 3
+* 8 units over 0.375 Mohm
+XMU3_0 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_1 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_2 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_3 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_4 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_5 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_6 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3_7 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=376.3
+XMSI3 db3 d3 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD3 db3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIT 4
+* 16 units over 0.1875 Mohm
+XMU4_0 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_1 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_2 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_3 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_4 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_5 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_6 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_7 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_8 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_9 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_10 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_11 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_12 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_13 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_14 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4_15 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=188.1
+XMSI4 db4 d4 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD4 db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT CLAMP
+* off pfet whose drain junction to the n-well is the clamp diode; the kit's pd2nw diode model
+* leaks about 0.1 uA here when placed in this cell
+XMCL in vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=4 as=1.16 pd=10 ps=8.58
+
+* WIRE LOADS
+cw_gr iref vss 5f
+cw_gl gl vss 20f
+cw_db0 db0 vss 2f
+cw_db1 db1 vss 4f
+cw_db2 db2 vss 6f
+cw_db3 db3 vss 8f
+cw_db4 db4 vss 10f
+.ends kontia_sink
