@@ -1,9 +1,11 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from kontia.prbs import prbs, spice_number
 
@@ -11,6 +13,17 @@ MIN_POINTS = 2
 MIN_BITS_EACH = 16
 EYE_PHASES = 64
 EDGE_TOLERANCE = 1e-9  # relative, for sweeps that stop a rounding error short of a band edge
+SAMPLES_PER_PERIOD = 256
+PERIOD_TOLERANCE = 1e-6  # of a period, for records that end a rounding error short of one
+FLAT_LIMIT = 1e-9  # fundamental relative to the waveform level
+
+SHARE_TOLERANCE = 0.02
+SHARE_GROUPS = ("core", "boostn", "boostp", "bias", "bias_sink_ref", "sink_bits", "sink_gateline",
+                "sink_other", "follower", "feedback", "other")
+BLOCKS = {"xcore": "core", "xboostn": "boostn", "xboostp": "boostp",
+          "xfollower": "follower", "xfeedback": "feedback"}
+NOISE_TERMS = {"1overf", "thermal", "id", "rd", "rs", "rg", "rb", "rc", "re", "ib", "ic",
+               "igs", "igd", "igb", "rbpb", "rbpd", "rbps", "rbdb", "rbsb"}
 
 
 class MeasureError(ValueError):
@@ -72,6 +85,95 @@ def read_columns(path, min_columns=2):
     if width < min_columns:
         raise MeasureError(f"{path}: {_columns(width)}, at least {min_columns} are needed")
     return np.array(rows), names
+
+
+def _header_count(path, header, key):
+    text = header.get(key)
+    if text is None:
+        raise MeasureError(f"{path}: no '{key}:' line in the header")
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasureError(f"{path}: '{key}: {text}' is not a count") from None
+    if count < 1:
+        raise MeasureError(f"{path}: '{key}: {text}' leaves nothing to read")
+    return count
+
+
+def read_rawfile(path):
+    """Vectors of the first plot in an ngspice ASCII rawfile, by name, each an array of its points."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    filled = [line for line in lines if line.strip()]
+    if not filled or not filled[0].startswith("Title:"):
+        raise MeasureError(f"{path}: not an ngspice rawfile, it does not begin with 'Title:'")
+
+    # HEADER
+    header = {}
+    number = 0
+    while number < len(lines) and lines[number].strip() not in ("Variables:", "Values:", "Binary:"):
+        key, colon, value = lines[number].partition(":")
+        if colon:
+            header.setdefault(key.strip(), value.strip())
+        number += 1
+    if number == len(lines) or lines[number].strip() != "Variables:":
+        raise MeasureError(f"{path}: no 'Variables:' section after the header")
+    if "complex" in header.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex values, but the integrated-noise plot is real")
+    count = _header_count(path, header, "No. Variables")
+    points = _header_count(path, header, "No. Points")
+
+    # VARIABLES
+    names = []
+    for index in range(count):
+        number += 1
+        tokens = lines[number].split() if number < len(lines) else []
+        if len(tokens) < 3 or tokens[0] != str(index):
+            raise MeasureError(f"{path}:{number + 1}: variable {index} of {count} expected")
+        names.append(tokens[1])
+
+    number += 1
+    marker = lines[number].strip() if number < len(lines) else ""
+    if marker == "Binary:":
+        raise MeasureError(f"{path}: binary rawfile, write it after 'set filetype=ascii'")
+    if marker != "Values:":
+        raise MeasureError(f"{path}:{number + 1}: 'Values:' expected after {count} variables")
+
+    # VALUES
+    # Every point starts with its index, so a point holds one token more than there are variables.
+    needed = points * (count + 1)
+    tokens = []
+    for line_number in range(number + 1, len(lines)):
+        if len(tokens) >= needed:
+            break
+        tokens.extend((line_number + 1, token) for token in lines[line_number].split())
+    if len(tokens) < needed:
+        raise MeasureError(f"{path}: {len(tokens)} value tokens where {points} point(s) of "
+                           f"{count} variables need {needed}")
+
+    values = np.empty((points, count))
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        line_number, index = row[0]
+        if index != str(point):
+            raise MeasureError(f"{path}:{line_number}: '{index}' where point index {point} is expected")
+        for column, (line_number, token) in enumerate(row[1:]):
+            try:
+                value = float(token)
+            except ValueError:
+                raise MeasureError(f"{path}:{line_number}: '{token}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{line_number}: value '{token}' of {names[column]} "
+                                   "is not finite")
+            values[point, column] = value
+
+    return {name: values[:, column] for column, name in enumerate(names)}
 
 
 # CHECKS
@@ -242,6 +344,137 @@ def eye_opening_pct(t, v, bits, bit_rate, t0, skip_bits=8, phases=EYE_PHASES):
     return float(np.max(100 * inner[valid] / spread[valid]))
 
 
+# SINE
+
+def sine_figures(t, v, freq, amplitude, start, periods=5, harmonics=9):
+    """Transimpedance in dBohm and THD in percent from the last whole periods after start."""
+    t, v = _as_pair(t, v, "time", "voltage")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase monotonically")
+    if freq <= 0:
+        raise MeasureError(f"frequency must be positive, got {freq:g}")
+    if amplitude <= 0:
+        raise MeasureError(f"amplitude must be positive, got {amplitude:g}")
+    if periods < 1:
+        raise MeasureError(f"at least 1 period is needed, got {periods}")
+    if not 2 <= harmonics < SAMPLES_PER_PERIOD // 2:
+        raise MeasureError(f"harmonics must lie in 2..{SAMPLES_PER_PERIOD // 2 - 1}, got {harmonics}")
+
+    # Whole periods counted from start
+    period = 1.0 / freq
+    first = max(0, math.ceil((t[0] - start) / period - PERIOD_TOLERANCE))
+    last = math.floor((t[-1] - start) / period + PERIOD_TOLERANCE)
+    if last - first < periods:
+        found = max(last - first, 0)
+        raise MeasureError(f"the waveform from {t[0]:g} to {t[-1]:g} s holds {found} whole period(s) "
+                           f"of {freq:g} Hz from {start:g} s, {periods} are needed")
+    begin = start + (last - periods) * period
+
+    # Uniform grid over the window
+    count = SAMPLES_PER_PERIOD * periods
+    step = np.arange(count)
+    # A cubic spline keeps the fundamental within 0.001 dB on records as coarse as 32 points a period,
+    # where linear interpolation loses 0.03 dB. Repeated time points (ngspice breakpoints) are merged.
+    keep = np.append(np.diff(t) > 0, True)
+    samples = CubicSpline(t[keep], v[keep])(begin + step * (period / SAMPLES_PER_PERIOD))
+    level = np.max(np.abs(samples))
+    samples = samples - samples.mean()
+
+    phase = 2 * np.pi * step / SAMPLES_PER_PERIOD
+    magnitudes = np.array([2 * abs(np.dot(samples, np.exp(-1j * k * phase))) / count
+                           for k in range(1, harmonics + 1)])
+    fundamental = magnitudes[0]
+    if fundamental <= FLAT_LIMIT * level:
+        raise MeasureError(f"the waveform holds no component at {freq:g} Hz")
+
+    transimpedance = 20 * math.log10(fundamental / amplitude)
+    thd = 100 * math.sqrt(np.sum(magnitudes[1:] ** 2)) / fundamental
+    return transimpedance, thd
+
+
+# NOISE SHARES
+
+def _inner_name(name):
+    """Vector name without the i() that a rawfile puts around currents."""
+    match = re.fullmatch(r"([iv])\((.*)\)", name.lower())
+    return (match.group(2), match.group(1)) if match else (name.lower(), "")
+
+
+def _is_noise_term(entry, entries):
+    """True for a contribution such as .1overf or _thermal listed under its own device."""
+    match = re.fullmatch(r"(.+)[._]([^._]+)", entry)
+    return bool(match) and match.group(2) in NOISE_TERMS and match.group(1) in entries
+
+
+def share_group(device):
+    """Block group of a device from its instance path below xdut."""
+    parts = device.split(".")
+    if "xdut" not in parts:
+        return "other"
+    below = parts[parts.index("xdut") + 1:]
+    if len(below) < 2:
+        return "other"
+    block, instance = below[0], below[1]
+
+    if block == "xbias":
+        return "bias_sink_ref" if instance.startswith("xmc") or instance == "xrc" else "bias"
+    if block == "xsink":
+        if instance.startswith(("xmu", "xrs", "xmsi", "xmsd")):
+            return "sink_bits"
+        if instance.startswith(("xmr", "xmbp", "xcg", "xrr")) or instance == "xrg":
+            return "sink_gateline"
+        return "sink_other"
+    return BLOCKS.get(block, "other")
+
+
+def noise_shares(vectors, f_lo=500.0, f_hi=10e3):
+    """Input noise density of the whole, of every group and of every device, from integrated noise."""
+    if not 0 < f_lo < f_hi:
+        raise MeasureError(f"band {f_lo:g} to {f_hi:g} Hz is not a positive, increasing range")
+
+    total = None
+    entries = {}
+    for name, points in vectors.items():
+        inner, kind = _inner_name(name)
+        if kind == "v" or not inner.startswith("inoise_total"):
+            continue
+        if points.size != 1:
+            raise MeasureError(f"{points.size} points in {name} where the integrated-noise plot "
+                               "has 1, so this looks like a spectrum")
+        value = float(points[0])
+        if value < 0:
+            raise MeasureError(f"negative noise {value:g} A in {name}")
+        rest = inner[len("inoise_total"):]
+        if not rest:
+            total = value
+        elif rest[0] in "._":
+            entries[rest[1:]] = value
+
+    if total is None:
+        raise MeasureError("no i(inoise_total) vector, so this is not the integrated-noise plot")
+    if total == 0:
+        raise MeasureError("i(inoise_total) is zero")
+    devices = {entry: value for entry, value in entries.items() if not _is_noise_term(entry, entries)}
+    if not devices:
+        raise MeasureError("no device entries under i(inoise_total)")
+
+    # Integrated powers add, so the device totals must rebuild the whole
+    combined = math.sqrt(sum(value ** 2 for value in devices.values()))
+    mismatch = abs(combined - total) / total
+    if mismatch > SHARE_TOLERANCE:
+        raise MeasureError(f"the {len(devices)} device totals add up to {combined:.4g} A but "
+                           f"i(inoise_total) is {total:.4g} A, {100 * mismatch:.1f} % apart, "
+                           "so the entries were misread")
+
+    scale = 1 / math.sqrt(f_hi - f_lo)
+    powers = dict.fromkeys(SHARE_GROUPS, 0.0)
+    for device, value in devices.items():
+        powers[share_group(device)] += value ** 2
+    groups = {group: math.sqrt(power) * scale for group, power in powers.items()}
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
+    return total * scale, groups, {device: value * scale for device, value in ranked}
+
+
 # COMMAND LINE
 
 class _Parser(argparse.ArgumentParser):
@@ -256,30 +489,53 @@ def _default_file(name):
     return os.path.join(directory, name)
 
 
+def _share_lines(total, groups, devices, top):
+    lines = [f"noise_total_pa = {total * 1e12:.6g}"]
+    lines += [f"noise_share_{group}_pa = {value * 1e12:.6g}" for group, value in groups.items()]
+    for rank, (device, value) in enumerate(list(devices.items())[:top], 1):
+        lines.append(f"# noise_top{rank}_pa is {device} ({share_group(device)})")
+        lines.append(f"noise_top{rank}_pa = {value * 1e12:.6g}")
+    return lines
+
+
+def _figures(args, x, y):
+    if args.figure == "ac":
+        return [("transimpedance_db", transimpedance_db(x, y)),
+                ("bandwidth_khz", bandwidth_hz(x, y) / 1e3)]
+    if args.figure == "noise":
+        return [("input_noise_pa", band_noise(x, y) * 1e12)]
+    if args.figure == "eye":
+        bits = prbs(args.order, args.nbits)
+        return [("eye_opening_pct", eye_opening_pct(x, y, bits, args.rate, args.t0, args.skip))]
+    transimpedance, thd = sine_figures(x, y, args.freq, args.amplitude, args.start,
+                                       args.periods, args.harmonics)
+    return [("transimpedance_db", transimpedance), ("thd_pct", thd)]
+
+
 def _run(args):
-    path = args.file or _default_file(f"{args.figure}.dat")
-    table, _ = read_columns(path)
-    x, y = table[:, 0], table[:, 1]
+    if args.figure == "shares":
+        if args.top < 0:
+            raise MeasureError(f"--top must not be negative, got {args.top}")
+        path = args.file or _default_file("noise_devices.raw")
+        vectors = read_rawfile(path)
+    else:
+        path = args.file or _default_file(f"{args.figure}.dat")
+        table, _ = read_columns(path)
 
     # A failure must leave no partial figures on stdout
     try:
-        if args.figure == "ac":
-            figures = [("transimpedance_db", transimpedance_db(x, y)),
-                       ("bandwidth_khz", bandwidth_hz(x, y) / 1e3)]
-        elif args.figure == "noise":
-            figures = [("input_noise_pa", band_noise(x, y) * 1e12)]
+        if args.figure == "shares":
+            lines = _share_lines(*noise_shares(vectors, *args.band), args.top)
         else:
-            bits = prbs(args.order, args.nbits)
-            figures = [("eye_opening_pct", eye_opening_pct(x, y, bits, args.rate, args.t0, args.skip))]
+            lines = [f"{name} = {value:.6g}" for name, value in _figures(args, table[:, 0], table[:, 1])]
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
 
 
 def main(argv=None):
-    parser = _Parser(prog="measure", description="Figures from ngspice wrdata files.")
+    parser = _Parser(prog="measure", description="Figures from ngspice wrdata and rawfiles.")
     figures = parser.add_subparsers(dest="figure", required=True, parser_class=_Parser)
 
     ac = figures.add_parser("ac", help="transimpedance at 1 kHz and -3 dB bandwidth")
@@ -295,6 +551,23 @@ def main(argv=None):
     eye.add_argument("--order", type=int, required=True)
     eye.add_argument("--nbits", type=int, required=True)
     eye.add_argument("--skip", type=int, default=8, help="bits left out while the output settles")
+
+    sine = figures.add_parser("sine", help="transimpedance and THD of a sine transient")
+    sine.add_argument("file", nargs="?", help="time and v(out), default $SIGNOFF_DIR/sine.dat")
+    sine.add_argument("--freq", type=spice_number, required=True, help="input frequency in Hz")
+    sine.add_argument("--amplitude", type=spice_number, required=True,
+                      help="peak of the input current in A")
+    sine.add_argument("--start", type=spice_number, required=True,
+                      help="start of the first period in s, after settling")
+    sine.add_argument("--periods", type=int, default=5, help="whole periods taken from the end")
+    sine.add_argument("--harmonics", type=int, default=9, help="highest harmonic in the THD")
+
+    shares = figures.add_parser("shares", help="input noise over the band by block and device")
+    shares.add_argument("file", nargs="?",
+                        help="ASCII rawfile of integrated noise, default $SIGNOFF_DIR/noise_devices.raw")
+    shares.add_argument("--band", type=spice_number, nargs=2, default=[500.0, 10e3],
+                        metavar=("LOW", "HIGH"), help="band of the noise analysis in Hz")
+    shares.add_argument("--top", type=int, default=8, help="number of single devices listed")
 
     args = parser.parse_args(argv)
     try:

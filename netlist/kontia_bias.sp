@@ -2,16 +2,18 @@
 .subckt kontia_bias in pbias nbias vrefn vrefp isink vdd vss
 
 * BETA MULTIPLIER
-* 0.5 uA unit, K = 8; W/L of 8 keeps both nfets in weak inversion down to ss_cold, so Rb carries n Ut ln 8
+* 0.5 uA unit with K = 8. nfet_01v8 tt L = 1 um, gm/ID 23 to 25: 0.01 to 0.08 uA/um, so both nfets
+* stay in weak inversion down to ss_cold and Rb carries n Ut ln 8 (n = 1.31 at tt).
 XMB1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 pbias nbias rb vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XRB rb vss vss sky130_fd_pr__res_high_po w=0.35 l=140
+* pfet_01v8 tt L = 2 um, gm/ID 15: 0.14 uA/um
 XMB3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
-* MS3 pulls pbias down into nbias while the multiplier is off, then MS2 holds its gate low
-* three long pfets in series keep the pull-up under the MS2 sink at ff_cold
+* MS3 pulls pbias into nbias while the multiplier is off, until MS2 pulls st low.
+* Three long pfets in series keep the pull-up under the MS2 sink at ff_cold.
 XMS1A st vss ms1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS1B ms1 vss ms2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS1C ms2 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,20 +21,22 @@ XMS2 st nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=3
 XMS3 pbias st nbias vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK REFERENCE
-* Vgs(MC1)/RC falls with temperature and with the nfet threshold, opposing the trip point drift at out
+* isink = Vgs(MC1)/RC = 0.4 uA at tt. It falls with temperature and with the nfet threshold while
+* RC sets its process spread, so the sink error partly offsets the trip-point drift at out.
 XMC0 vgd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1 vgd vg vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 vcd vgd vg vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRC vg vss vss sky130_fd_pr__res_high_po w=0.35 l=1517
-* 160 um2 gates hold the mirror's flicker well under the filtered share of the sink noise
+XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* lvt leaves room for Vgs(MC2) + Vgs(MC1) under vdd at ss_cold. 160 um2 gates hold the mirror's
+* flicker under the filtered share of the sink noise.
 XMC3 vcd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC4 isink vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt mirror leaves room for Vgs(MC2) + Vgs(MC1) under vdd at ss_cold
-XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CASCODE REFERENCES
-* MN1 and MP1 replicas at 1/40 carry a copy of the core current, and wide followers at low density
-* place vrefn about 0.1 V above Vdsat(MN1) and vrefp about 0.1 V below vdd - Vsdsat(MP1)
+* MN1 and MP1 replicas at 1/40 of W carry a copy of the core current. The followers run at a much
+* lower density (nfet_01v8_lvt gm/ID 29, pfet_01v8 gm/ID 18 at tt), which places vrefn 0.16 V above
+* Vdsat(MN1) and vrefp 0.13 V below vdd - Vsdsat(MP1) at tt, tracking the core current over corners.
 XMR1 vrefn in vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
 XMF1 vdd in vrefn vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMR2 vrefp in vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -41,7 +45,10 @@ XMF2 vss in vrefp vrefp sky130_fd_pr__pfet_01v8 W=200 L=1.6 nf=1 ad=58 as=58 pd=
 * WIRE LOADS
 cw_nbias nbias vss 5f
 cw_pbias pbias vss 5f
+cw_st st vss 3f
 cw_vg vg vss 3f
+cw_vgd vgd vss 3f
+cw_vcd vcd vss 3f
 cw_vrefn vrefn vss 5f
 cw_vrefp vrefp vss 5f
 .ends kontia_bias

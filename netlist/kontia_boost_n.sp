@@ -2,19 +2,22 @@
 .subckt kontia_boost_n sense ref out bias vdd vss
 
 * TAIL
-* twice the 0.5 uA bias unit
+* twice the 0.5 uA bias unit, mirrored from MB4 of the bias cell
 XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
+* pfet_01v8 tt L = 1 um, gm/ID 17: 0.09 uA/um, gm*ro 360
 * sense drives the output side, so out rises when sense falls below ref
 XMA dref ref tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB out sense tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MIRROR LOAD
+* nfet_01v8 tt L = 2 um, gm/ID 20: 0.26 uA/um, gm*ro 170
 XMC dref dref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD out dref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UNITY-GAIN FREQUENCY
+* 0.29 pF sets the booster loop crossover near 2.4 MHz at tt
 XCB out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * WIRE LOADS

@@ -2,7 +2,8 @@
 .subckt kontia_sink in iref d0 d1 d2 d3 d4 vdd vss
 
 * REPLICA
-* four units at iref = 0.4 uA over R/4; unit gates of 30 um2 keep the bits' flicker under the thermal floor
+* Four units at iref = 0.4 uA over R/4. Unit nfet_01v8 W = 3 um, L = 10 um at gm/ID 21 (tt table at
+* L = 8 um: 0.04 uA/um), with 30 um2 of gate so its flicker stays under the thermal floor of the bits.
 XMR0 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR1 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR2 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -18,11 +19,13 @@ XCG2 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.5
 XCG3 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG4 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG5 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* start-up bypass: the diode pair conducts while the line is far from the replica and is off once settled
+* start-up bypass: the diode pair conducts while the line is far from the replica, and is off once settled
 XMBP1 iref iref gl vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP2 gl gl iref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIT 0
+* Each bit keeps its gates on gl at every code and steers its drain current: the nfet switch
+* sends it to in when the code bit is high, the pfet switch to vdd when it is low.
 * 1 unit over 3 Mohm
 XMU0_0 db0 gl s0 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS0 s0 vss vss sky130_fd_pr__res_high_po w=0.35 l=3011
@@ -84,12 +87,12 @@ XMSI4 db4 d4 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMSD4 db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT CLAMP
-* off pfet whose drain junction to the n-well is the clamp diode; the kit's pd2nw diode model
-* leaks about 0.1 uA here when placed in this cell
+* The drain junction of an off pfet clamps in to vdd. The kit's pd2nw diode was tried first, but its
+* 0.6 nohm internal series resistance makes the solver lose about 0.1 uA of KCL at in.
 XMCL in vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=4 as=1.16 pd=10 ps=8.58
 
 * WIRE LOADS
-cw_gr iref vss 5f
+cw_iref iref vss 5f
 cw_gl gl vss 20f
 cw_db0 db0 vss 2f
 cw_db1 db1 vss 4f

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kontia.measure import (MeasureError, band_noise, bandwidth_hz, eye_opening_pct,
-                            read_columns, transimpedance_db)
+from kontia.measure import (SHARE_GROUPS, MeasureError, band_noise, bandwidth_hz, eye_opening_pct,
+                            noise_shares, read_columns, read_rawfile, share_group, sine_figures,
+                            transimpedance_db)
 from kontia.prbs import main as prbs_main
 from kontia.prbs import prbs, pwl, spice_number
 
@@ -18,6 +20,8 @@ CASES = ROOT / "tests" / "cases"
 R = 1e6
 RATE = 3000.0
 T0 = 2e-3
+FREQ = 1e3
+THD_PCT = 100 * math.hypot(0.01, 0.005)
 
 
 def log_sweep(start=1.0, stop=10e6, per_decade=20):
@@ -329,6 +333,299 @@ def test_eye_rejects_time_going_back():
         eye_opening_pct(t, v, bits, RATE, T0)
 
 
+# SINE
+
+def sine_record(stop=10e-3, second=0.01, third=0.005, step=2e-6, seed=2, before=None):
+    """1 kHz response of 0.1 V on 0.65 V, with a time step that wanders like a transient's."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.6, 1.4, int(1.5 * stop / step)))))
+    t = np.append(t[t < stop], stop)
+    phase = 2 * np.pi * FREQ * (t - T0)
+    v = 0.65 + 0.1 * (np.sin(phase + 0.3) + second * np.sin(2 * phase + 1.1)
+                      + third * np.sin(3 * phase - 0.4))
+    if before is not None:
+        v = np.where(t < before, v + 0.05 * np.sin(2 * phase) + 0.2 * np.exp(-t / 1e-3), v)
+    return t, v
+
+
+def test_sine_gain_and_distortion():
+    t, v = sine_record()
+    transimpedance, thd = sine_figures(t, v, FREQ, 0.1e-6, T0)
+    assert transimpedance == pytest.approx(120.0, abs=1e-3)
+    assert thd == pytest.approx(THD_PCT, abs=0.01)
+    assert THD_PCT == pytest.approx(1.118, abs=1e-3)
+
+
+def test_sine_uniform_grid_is_exact():
+    t = T0 + np.arange(8 * 256 + 1) / (256 * FREQ)
+    phase = 2 * np.pi * FREQ * (t - T0)
+    v = 0.65 + 0.1 * (np.sin(phase) + 0.01 * np.cos(2 * phase) + 0.005 * np.sin(3 * phase + 1))
+    transimpedance, thd = sine_figures(t, v, FREQ, 0.1e-6, T0)
+    assert transimpedance == pytest.approx(120.0, abs=1e-9)
+    assert thd == pytest.approx(THD_PCT, abs=1e-9)
+
+
+def test_sine_tight_enough_to_catch_slips():
+    t, v = sine_record()
+    assert sine_figures(t, v, FREQ, 0.2e-6, T0)[0] != pytest.approx(120.0, abs=1e-3)
+    assert sine_figures(t, v, FREQ, 0.1e-6, T0, harmonics=2)[1] != pytest.approx(THD_PCT, abs=0.01)
+    t, v = sine_record(second=0.005, third=0.01)
+    assert sine_figures(t, v, FREQ, 0.1e-6, T0, harmonics=2)[1] == pytest.approx(0.5, abs=0.01)
+    t, v = sine_record(second=0.02)
+    assert sine_figures(t, v, FREQ, 0.1e-6, T0)[1] != pytest.approx(THD_PCT, abs=0.01)
+
+
+def test_sine_takes_the_last_periods():
+    # Settling and extra distortion up to 5 ms, so only 5 to 10 ms is clean
+    t, v = sine_record(before=5e-3)
+    transimpedance, thd = sine_figures(t, v, FREQ, 0.1e-6, T0)
+    assert transimpedance == pytest.approx(120.0, abs=1e-3)
+    assert thd == pytest.approx(THD_PCT, abs=0.01)
+    assert sine_figures(t, v, FREQ, 0.1e-6, T0, periods=8)[1] > 2 * THD_PCT
+
+
+def test_sine_record_ending_a_rounding_error_short():
+    t, v = sine_record(before=5e-3)
+    t[-1] = 10e-3 * (1 - 1e-12)
+    transimpedance, thd = sine_figures(t, v, FREQ, 0.1e-6, T0)
+    assert transimpedance == pytest.approx(120.0, abs=1e-3)
+    assert thd == pytest.approx(THD_PCT, abs=0.01)
+
+
+def test_sine_periods_follow_start():
+    t, v = sine_record()
+    transimpedance, thd = sine_figures(t, v, FREQ, 0.1e-6, 2.37e-3, periods=7)
+    assert transimpedance == pytest.approx(120.0, abs=1e-3)
+    assert thd == pytest.approx(THD_PCT, abs=0.01)
+
+
+@pytest.mark.parametrize("stop, start, periods, message", [
+    (6.5e-3, T0, 5, "holds 4 whole period(s)"),
+    (10e-3, T0, 9, "holds 8 whole period(s)"),
+    (10e-3, 12e-3, 1, "holds 0 whole period(s)"),
+])
+def test_sine_rejects_short_record(stop, start, periods, message):
+    t, v = sine_record(stop=stop)
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        sine_figures(t, v, FREQ, 0.1e-6, start, periods=periods)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"freq": 0.0}, "frequency must be positive"),
+    ({"amplitude": -0.1e-6}, "amplitude must be positive"),
+    ({"periods": 0}, "at least 1 period"),
+    ({"harmonics": 1}, "harmonics must lie in 2..127"),
+    ({"harmonics": 128}, "harmonics must lie in 2..127"),
+])
+def test_sine_rejects_settings(changes, message):
+    t, v = sine_record()
+    settings = {"freq": FREQ, "amplitude": 0.1e-6, "start": T0, **changes}
+    with pytest.raises(MeasureError, match=message):
+        sine_figures(t, v, **settings)
+
+
+def test_sine_rejects_flat_waveform():
+    t = np.linspace(0, 10e-3, 5001)
+    with pytest.raises(MeasureError, match="no component at 1000 Hz"):
+        sine_figures(t, np.full(t.size, 0.65), FREQ, 0.1e-6, T0)
+
+
+def test_sine_rejects_time_going_back():
+    t, v = sine_record()
+    t[2000], t[2001] = t[2001], t[2000]
+    with pytest.raises(MeasureError, match="monotonically"):
+        sine_figures(t, v, FREQ, 0.1e-6, T0)
+
+
+# NOISE SHARES
+
+# Densities in pA/rtHz as written into shares_synthetic.raw for a band of 100 Hz to 10.1 kHz
+SYNTHETIC = {
+    "core": {"m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8": 0.03,
+             "m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8": 0.04},
+    "boostn": {"m.xdut.xboostn.xmb.msky130_fd_pr__pfet_01v8": 0.012},
+    "boostp": {"m.xdut.xboostp.xmb.msky130_fd_pr__nfet_01v8": 0.009},
+    "bias": {"m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8": 0.02,
+             "m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8": 0.021},
+    "bias_sink_ref": {"m.xdut.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt": 0.024,
+                      "r.xdut.xbias.xrc.rbody": 0.007},
+    "sink_bits": {"m.xdut.xsink.xmu0_0.msky130_fd_pr__nfet_01v8": 0.036,
+                  "m.xdut.xsink.xmu4_15.msky130_fd_pr__nfet_01v8": 0.077,
+                  "r.xdut.xsink.xrs0.rbody": 0.065,
+                  "m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8": 0.072},
+    "sink_gateline": {"m.xdut.xsink.xmr0.msky130_fd_pr__nfet_01v8": 0.006,
+                      "r.xdut.xsink.xrg.rbody": 0.008,
+                      "m.xdut.xsink.xcg1.msky130_fd_pr__nfet_01v8": 0.0,
+                      "m.xdut.xsink.xmbp1.msky130_fd_pr__nfet_01v8": 0.0},
+    "sink_other": {},
+    "follower": {"m.xdut.xfollower.xmf.msky130_fd_pr__nfet_01v8_lvt": 0.005},
+    "feedback": {"r.xdut.xfeedback.xrf.rbody": 0.128, "r.xdut.xfeedback.xrf.rhead": 0.0096},
+    "other": {"r.xpd.rs": 0.0004, "r.xpd.rsh": 0.0013},
+}
+SMALL_BAND = 10e3 - 500
+
+
+def rss(values):
+    return math.sqrt(sum(value ** 2 for value in values))
+
+
+def small_device(vectors, path):
+    """Integrated noise of one device of shares_small.raw, in A."""
+    return float(vectors[f"i(inoise_total{path})"][0])
+
+
+def test_rawfile_layout():
+    vectors = read_rawfile(CASES / "shares_rc.raw")
+    assert len(vectors) == 14
+    assert next(iter(vectors)) == "v(onoise_total_rl_thermal)"
+    assert vectors["i(inoise_total)"].tolist() == [1.282362985261530e-11]
+    assert vectors["v(onoise_total_rl_1overf)"].tolist() == [0.0]
+    assert vectors["v(onoise_total_rl_thermal)"].tolist() == [8.780088567824532e-07]
+
+
+def test_rawfile_with_many_points():
+    vectors = read_rawfile(CASES / "shares_spectrum.raw")
+    assert list(vectors) == ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    assert vectors["frequency"].size == 7
+    assert vectors["frequency"][0] == 500.0
+
+
+def test_shares_synthetic():
+    total, groups, devices = noise_shares(read_rawfile(CASES / "shares_synthetic.raw"), 100, 10.1e3)
+    everything = [value for members in SYNTHETIC.values() for value in members.values()]
+    assert total * 1e12 == pytest.approx(rss(everything), rel=1e-9)
+    assert list(groups) == list(SHARE_GROUPS) == list(SYNTHETIC)
+    for group, members in SYNTHETIC.items():
+        assert groups[group] * 1e12 == pytest.approx(rss(members.values()), rel=1e-9, abs=1e-15), group
+    assert len(devices) == len(everything)
+    assert list(devices)[:3] == ["r.xdut.xfeedback.xrf.rbody",
+                                 "m.xdut.xsink.xmu4_15.msky130_fd_pr__nfet_01v8",
+                                 "m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8"]
+    assert devices["r.xpd.rs"] * 1e12 == pytest.approx(0.0004, rel=1e-9)
+
+
+def test_shares_of_an_ngspice_rawfile():
+    vectors = read_rawfile(CASES / "shares_small.raw")
+    total, groups, devices = noise_shares(vectors)
+    scale = 1 / math.sqrt(SMALL_BAND)
+    assert total == pytest.approx(float(vectors["i(inoise_total)"][0]) * scale, rel=1e-12)
+    assert rss(groups.values()) == pytest.approx(total, rel=1e-9)
+    assert len(devices) == 21
+    assert "r.xpd.rs" in devices
+    assert not any(device.endswith(("_thermal", ".1overf", ".id")) for device in devices)
+
+    gateline = [".m.xdut.xsink.xmr0.msky130_fd_pr__nfet_01v8",
+                ".m.xdut.xsink.xcg1.msky130_fd_pr__nfet_01v8",
+                ".m.xdut.xsink.xmbp1.msky130_fd_pr__nfet_01v8",
+                "_r.xdut.xsink.xrg.rbody", "_r.xdut.xsink.xrg.rhead"]
+    sink_ref = [".m.xdut.xbias.xmc4.msky130_fd_pr__pfet_01v8", "_r.xdut.xbias.xrc.rbody",
+                "_r.xdut.xbias.xrc.rhead"]
+    for group, members in (("sink_gateline", gateline), ("bias_sink_ref", sink_ref),
+                           ("sink_bits", [".m.xdut.xsink.xmu0_0.msky130_fd_pr__nfet_01v8"]),
+                           ("other", ["_r.xpd.rs", "_r.xpd.rsh"])):
+        expected = rss(small_device(vectors, member) for member in members) * scale
+        assert groups[group] == pytest.approx(expected, rel=1e-12), group
+    assert groups["boostn"] == groups["boostp"] == 0.0
+
+
+@pytest.mark.parametrize("device, group", [
+    ("m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8", "core"),
+    ("m.xdut.xboostn.xmd.msky130_fd_pr__nfet_01v8", "boostn"),
+    ("m.xdut.xboostp.xmt.msky130_fd_pr__nfet_01v8", "boostp"),
+    ("m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8", "bias"),
+    ("r.xdut.xbias.xrb.rbody", "bias"),
+    ("m.xdut.xbias.xmc0.msky130_fd_pr__pfet_01v8", "bias_sink_ref"),
+    ("r.xdut.xbias.xrc.rhead", "bias_sink_ref"),
+    ("m.xdut.xsink.xmu3_7.msky130_fd_pr__nfet_01v8", "sink_bits"),
+    ("m.xdut.xsink.xmr3.msky130_fd_pr__nfet_01v8", "sink_gateline"),
+    ("m.xdut.xsink.xmbp2.msky130_fd_pr__nfet_01v8", "sink_gateline"),
+    ("m.xdut.xsink.xcg5.msky130_fd_pr__nfet_01v8", "sink_gateline"),
+    ("r.xdut.xsink.xrg.rbody", "sink_gateline"),
+    ("r.xdut.xsink.xrr.rbody", "sink_gateline"),
+    ("r.xdut.xsink.xrs4.rbody", "sink_bits"),
+    ("m.xdut.xsink.xmsd4.msky130_fd_pr__pfet_01v8", "sink_bits"),
+    ("m.xdut.xsink.xmcl.msky130_fd_pr__pfet_01v8", "sink_other"),
+    ("m.xdut.xfollower.xmf.msky130_fd_pr__nfet_01v8_lvt", "follower"),
+    ("r.xdut.xfeedback.xrf.rbody", "feedback"),
+    ("m.xdut.xspare.xm1.msky130_fd_pr__nfet_01v8", "other"),
+    ("r.xdut.rextra", "other"),
+    ("r.xpd.rsh", "other"),
+    ("rd0", "other"),
+])
+def test_share_group(device, group):
+    assert share_group(device) == group
+
+
+@pytest.mark.parametrize("factor, passes", [(1.015, True), (0.985, True),
+                                            (1.025, False), (0.975, False)])
+def test_shares_tolerance(factor, passes):
+    vectors = read_rawfile(CASES / "shares_synthetic.raw")
+    vectors["i(inoise_total)"] = vectors["i(inoise_total)"] * factor
+    if passes:
+        noise_shares(vectors)
+    else:
+        with pytest.raises(MeasureError, match="device totals add up to"):
+            noise_shares(vectors)
+
+
+def test_unknown_term_fails_the_sum():
+    # A term name outside NOISE_TERMS is taken for a device, so the sum no longer matches the whole
+    vectors = read_rawfile(CASES / "shares_synthetic.raw")
+    rbody = "i(inoise_total_r.xdut.xfeedback.xrf.rbody"
+    vectors[f"{rbody}_noise)"] = vectors[f"{rbody}_thermal)"]
+    with pytest.raises(MeasureError, match="apart"):
+        noise_shares(vectors)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"i(inoise_total)": [0.0]}, "is zero"),
+    ({"i(inoise_total_r.xpd.rsh)": [-1e-13]}, "negative noise"),
+    ({"i(inoise_total)": [1e-11, 2e-11]}, "looks like a spectrum"),
+])
+def test_shares_rejects_values(change, message):
+    vectors = read_rawfile(CASES / "shares_synthetic.raw")
+    vectors.update({name: np.array(values) for name, values in change.items()})
+    with pytest.raises(MeasureError, match=message):
+        noise_shares(vectors)
+
+
+def test_shares_rejects_a_missing_whole():
+    with pytest.raises(MeasureError, match=r"no i\(inoise_total\)"):
+        noise_shares(read_rawfile(CASES / "shares_spectrum.raw"))
+    with pytest.raises(MeasureError, match="no device entries"):
+        noise_shares({"i(inoise_total)": np.array([1e-11]), "v(onoise_total)": np.array([1e-6])})
+
+
+def test_shares_rejects_a_reversed_band():
+    with pytest.raises(MeasureError, match="not a positive, increasing range"):
+        noise_shares(read_rawfile(CASES / "shares_synthetic.raw"), 10e3, 500)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Values:", "Binary:", "binary rawfile"),
+    ("\t5\ti(inoise", "\t6\ti(inoise", ":12: variable 5 of 62 expected"),
+    ("No. Variables: 62", "No. Variables: many", "is not a count"),
+    ("No. Points: 1\n", "", "no 'No. Points:' line"),
+    ("Flags: real", "Flags: complex", "complex values"),
+    (" 0\t", " 1\t", "where point index 0 is expected"),
+])
+def test_rawfile_rejects(tmp_path, old, new, message):
+    text = (CASES / "shares_synthetic.raw").read_text()
+    assert old in text
+    path = tmp_path / "broken.raw"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        read_rawfile(path)
+
+
+def test_rawfile_rejects_truncation(tmp_path):
+    lines = (CASES / "shares_synthetic.raw").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(MeasureError, match="60 value tokens where 1 point"):
+        read_rawfile(path)
+
+
 # READER
 
 def test_reader_without_header(tmp_path):
@@ -428,6 +725,105 @@ def test_cli_eye(tmp_path):
 def test_cli_rejects(figure, name, message):
     extra = ["--rate", "3000", "--t0", "2m", "--order", "7", "--nbits", "127"] if figure == "eye" else []
     result = run(figure, CASES / name, *extra)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure: ")
+    assert message in result.stderr
+
+
+def figures_of(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines() if not line.startswith("# ")]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_cli_sine(tmp_path):
+    t, v = sine_record(before=5e-3)
+    path = tmp_path / "sine.dat"
+    np.savetxt(path, np.column_stack((t, v)), fmt="%.15e", header="time v(out)", comments=" ")
+
+    result = run("sine", path, "--freq", "1k", "--amplitude", "0.1u", "--start", "2m")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert result.stdout.splitlines()[0] == "transimpedance_db = 120"
+    figures = figures_of(result.stdout)
+    assert list(figures) == ["transimpedance_db", "thd_pct"]
+    assert figures["thd_pct"] == pytest.approx(THD_PCT, abs=0.01)
+
+    result = run("sine", "--freq", "1000", "--amplitude", "1e-7", "--start", "0.002",
+                 "--periods", "3", "--harmonics", "2", env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["thd_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, extra, message", [
+    ("sine_short.dat", [], "holds 3 whole period(s) of 1000 Hz from 0.002 s, 5 are needed"),
+    ("sine_short.dat", ["--periods", "3", "--harmonics", "200"], "harmonics must lie in"),
+    ("no_such_file.dat", [], "no such file"),
+    ("sine_garbled.dat", [], ":19: 'time' is not a number"),
+    ("ac_empty.dat", [], "file is empty"),
+])
+def test_cli_sine_rejects(name, extra, message):
+    result = run("sine", CASES / name, "--freq", "1k", "--amplitude", "0.1u", "--start", "2m", *extra)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure: ")
+    assert message in result.stderr
+
+
+def test_cli_sine_short_record_passes_with_fewer_periods():
+    result = run("sine", CASES / "sine_short.dat", "--freq", "1k", "--amplitude", "0.1u",
+                 "--start", "2m", "--periods", "3")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["transimpedance_db"] == pytest.approx(120.0, abs=1e-3)
+
+
+def test_cli_shares():
+    result = run("shares", CASES / "shares_synthetic.raw", "--band", "100", "10.1k", "--top", "3")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = result.stdout.splitlines()
+    everything = [value for members in SYNTHETIC.values() for value in members.values()]
+    assert lines[0] == f"noise_total_pa = {rss(everything):.6g}"
+    assert lines[1:12] == [f"noise_share_{group}_pa = {rss(members.values()):.6g}"
+                           for group, members in SYNTHETIC.items()]
+    assert lines[12:] == [
+        "# noise_top1_pa is r.xdut.xfeedback.xrf.rbody (feedback)",
+        "noise_top1_pa = 0.128",
+        "# noise_top2_pa is m.xdut.xsink.xmu4_15.msky130_fd_pr__nfet_01v8 (sink_bits)",
+        "noise_top2_pa = 0.077",
+        "# noise_top3_pa is m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8 (sink_bits)",
+        "noise_top3_pa = 0.072",
+    ]
+
+
+def test_cli_shares_signoff_dir(tmp_path):
+    (tmp_path / "noise_devices.raw").write_text((CASES / "shares_small.raw").read_text())
+    result = run("shares", env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    total = float(read_rawfile(CASES / "shares_small.raw")["i(inoise_total)"][0]) / math.sqrt(SMALL_BAND)
+    assert figures["noise_total_pa"] == pytest.approx(total * 1e12, rel=1e-5)
+    assert [name for name in figures if name.startswith("noise_share_")] == \
+        [f"noise_share_{group}_pa" for group in SHARE_GROUPS]
+    assert [name for name in figures if name.startswith("noise_top")] == \
+        [f"noise_top{rank}_pa" for rank in range(1, 9)]
+    comments = [line for line in result.stdout.splitlines() if line.startswith("# ")]
+    assert len(comments) == 8
+    assert comments[0] == "# noise_top1_pa is m.xdut.xsink.xmu0_0.msky130_fd_pr__nfet_01v8 (sink_bits)"
+
+
+@pytest.mark.parametrize("name, extra, message", [
+    ("no_such_file.raw", [], "no such file"),
+    ("ac_good.dat", [], "not an ngspice rawfile"),
+    ("ac_empty.dat", [], "not an ngspice rawfile"),
+    ("shares_spectrum.raw", [], "no i(inoise_total) vector"),
+    ("shares_text_in_value.raw", [], "value.raw:87: '6.000000000x00001e-13' is not a number"),
+    ("shares_mismatch.raw", [], "2.9 % apart"),
+    ("shares_synthetic.raw", ["--band", "10k", "500"], "not a positive, increasing range"),
+    ("shares_synthetic.raw", ["--top", "-1"], "--top must not be negative"),
+])
+def test_cli_shares_rejects(name, extra, message):
+    result = run("shares", CASES / name, *extra)
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("measure: ")
