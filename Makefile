@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability noise openloop outdc power tran prbs startup psrr
 
-.PHONY: all tt gmid prbs rebuild unit signoff test overload crossings clean
+.PHONY: all tt gmid prbs plots rebuild unit signoff test overload crossings clean
 
 all: tt
 
@@ -26,6 +26,9 @@ gmid:
 prbs:
 	$(PYTHON) -m kontia.prbs --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high 0.4u \
 		--name iph --plus vpd --minus junction --out benches/prbs7.inc
+
+plots:
+	$(PYTHON) -m kontia.plots --out doc
 
 # Both generators run again into build/ and must give the committed files.
 rebuild: | build
