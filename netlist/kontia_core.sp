@@ -17,8 +17,8 @@ XMN2 x gcn sn vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58
 XMP2 x gcp sp vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * DOMINANT POLE
-* 12.9 pF puts the main crossover at 5.8 MHz at ff_hot, under the follower pole
-XCC x vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* 15.5 pF puts the main crossover at 5.4 MHz at ff_hot, under the follower pole
+XCC x vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 
 * WIRE LOADS
 cw_sn sn vss 10f

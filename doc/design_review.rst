@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed by hand analysis before any circuit was drawn, and the findings were fixed
+in the plan. The table keeps each finding with the fix that went into the netlists and the run
+that covers it. "Schematic" runs use the netlists with junction areas and estimated wire loads.
+A later review of the plan added R2-1, whose crossing runs are recorded in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - With a regular pfet cascode, ``gcp`` must sit near 0.35 to 0.40 V, under the boost_p output
+       floor of about 0.85 V, so the PMOS cascode would be unboosted.
+     - blocker
+     - MP2 is pfet_01v8_lvt, 100 um / 0.5 um. The boost_p pair is nfet_01v8 1 um / 1 um at a high
+       current density, with an lvt mirror load.
+     - ``openloop`` at the five corners prints ``gcp_margin`` (0.21 to 0.24 V) and the other
+       headroom margins; ``stability`` at the five corners.
+   * - DR2
+     - A PTAT sink current adds to the trip-point drift and puts ``out`` outside 0.45 to 0.85 V.
+     - blocker
+     - The sink reference is Vgs/R from the bias cell (0.4 uA into a four-unit replica).
+       It falls with temperature and threshold, so the sink error partly offsets the trip point.
+     - ``outdc`` with 30 mismatch samples at the five corners, sink current printed
+       (``sink_na``).
+   * - DR3
+     - The core current spans 0.5 uA (ss_cold) to 82 uA (ff_hot). Cc and the booster loops sized
+       at one corner fail at another.
+     - major
+     - Cc = 12.9 pF, sized at the corner of highest crossover. Each booster has a 0.29 pF output
+       capacitor. The booster tails stay on the beta multiplier because the window stays open.
+     - ``stability`` at the five corners: main margin 64 to 87 degrees, booster margins 82 to 96
+       degrees.
+   * - DR4
+     - Fixed 0.25 V references put MN1 and MP1 in triode at ff_hot.
+     - major
+     - ``vrefn`` and ``vrefp`` come from 1/40 replicas of MN1 and MP1 gated by ``in``, feeding
+       low-density followers (nfet_01v8_lvt for ``vrefn``).
+     - ``openloop`` at the five corners prints Vds - Vdsat of MN1, MN2, MP1 and MP2 and
+       ``gain_db``.
+   * - DR5
+     - A start-up bench that reads the "final" level after the ramp passes with a dead reference.
+     - major
+     - ``startup`` takes the on-state from a ``.nodeset`` operating point and stops unless its
+       reference current is within 10 % of n Ut ln 8 / Rb. Ramps of 1 us, 1 ms and 100 ms.
+     - ``startup`` at the five corners. The planted fault with MS3 removed is not caught: the
+       multiplier starts without it in ngspice. It is listed in ``signoff/pending``.
+   * - DR6
+     - The replica noise on the sink gate line and its slow filter.
+     - major
+     - 5.3 Mohm and 85 pF of nfet gate (corner near 320 Hz), with a diode-pair bypass across the
+       filter resistor. The gate line settles to 1 mV in 3.0 to 3.4 ms after the ramp, over the
+       2 ms budget of the plan, while ``out`` settles within 2.0 ms.
+     - ``startup`` prints ``gl_settle_ms``; ``noise`` prints the gate-line share (0.034 pA/rtHz at
+       tt).
+   * - DR7
+     - Sink flicker noise was missing from the budget.
+     - major
+     - Sink units are 3 um / 10 um (30 um2).
+     - ``noise`` prints the per-group and largest per-device shares at every corner.
+   * - DR8
+     - A 2 uA overload at code 0 drives ``in`` above ``vdd``.
+     - minor
+     - Clamp from ``in`` to ``vdd`` in the sink (drain junction of an off pfet, see the note on
+       the kit diode in ``doc/failures``).
+     - ``make overload`` at ss_hot, recorded in ``doc/overload.rst``.
+   * - DR9
+     - The 1.5 dB stretch band cannot hold with res_high_po alone.
+     - minor
+     - None needed by the schematic so far: the stretch row is met at the five corners (118.65 to
+       121.10 dBohm), because the MIM moves the closed-loop corner in the same direction.
+     - ``ac`` at the five corners, stretch row printed.
+   * - DR10
+     - The main crossover binds at ff_cold by hand analysis.
+     - major
+     - Cc sized where the crossover is highest. In the schematic that corner is ff_hot (5.8 MHz),
+       with ff_cold at 4.9 MHz.
+     - ``stability`` prints ``tia_crossover_mhz`` at the five corners.
+   * - DR11
+     - Switching sink gates loads the filtered gate line and steps ``out`` for tens of ms.
+     - major
+     - Every bit's gate stays on the gate line. The bit drains are steered between ``in`` and
+       ``vdd`` (the plan's dump node held near ``in`` was not built, because ``vdd`` needs no
+       extra circuit and the steered charge is small).
+     - ``make overload`` at tt, code 15 to 16 and 3 to 4, recorded in ``doc/overload.rst``.
+   * - DR12
+     - Supply rejection of the self-biased core is only some 8 to 10 dB at 1 kHz.
+     - minor
+     - None in the blocks. The figure is reported.
+     - ``psrr`` at the five corners: 6.1 to 7.4 dB.
+   * - R2-1
+     - The ``x`` ceiling binds at slow, -40 C, 1.62 V with low resistors, a crossing the five
+       corners do not contain.
+     - major
+     - The follower is lvt at a low density and MP2 is wide. The crossing runs show the margin.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
