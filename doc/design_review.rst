@@ -21,7 +21,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - blocker
      - MP2 is pfet_01v8_lvt, 100 um / 0.5 um. The boost_p pair is nfet_01v8 1 um / 1 um at a high
        current density, with an lvt mirror load.
-     - ``openloop`` at the five corners prints ``gcp_margin`` (0.21 to 0.24 V) and the other
+     - ``openloop`` at the five corners prints ``gcp_margin`` (0.22 to 0.25 V) and the other
        headroom margins; ``stability`` at the five corners.
    * - DR2
      - A PTAT sink current adds to the trip-point drift and puts ``out`` outside 0.45 to 0.85 V.
@@ -34,9 +34,9 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - The core current spans 0.5 uA (ss_cold) to 82 uA (ff_hot). Cc and the booster loops sized
        at one corner fail at another.
      - major
-     - Cc = 12.9 pF, sized at the corner of highest crossover. Each booster has a 0.29 pF output
+     - Cc = 15.5 pF, sized at the corner of highest crossover. Each booster has a 0.29 pF output
        capacitor. The booster tails stay on the beta multiplier because the window stays open.
-     - ``stability`` at the five corners: main margin 64 to 87 degrees, booster margins 82 to 96
+     - ``stability`` at the five corners: main margin 63 to 86 degrees, booster margins 83 to 88
        degrees.
    * - DR4
      - Fixed 0.25 V references put MN1 and MP1 in triode at ff_hot.
@@ -44,7 +44,8 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - ``vrefn`` and ``vrefp`` come from 1/40 replicas of MN1 and MP1 gated by ``in``, feeding
        low-density followers (nfet_01v8_lvt for ``vrefn``).
      - ``openloop`` at the five corners prints Vds - Vdsat of MN1, MN2, MP1 and MP2 and
-       ``gain_db``.
+       ``gain_db`` (MN1 at least 0.11 V and MP1 at least 0.09 V above saturation, gain 100.6 to
+       112.2 dB).
    * - DR5
      - A start-up bench that reads the "final" level after the ramp passes with a dead reference.
      - major
@@ -56,7 +57,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - The replica noise on the sink gate line and its slow filter.
      - major
      - 5.3 Mohm and 85 pF of nfet gate (corner near 320 Hz), with a diode-pair bypass across the
-       filter resistor. The gate line settles to 1 mV in 3.0 to 3.4 ms after the ramp, over the
+       filter resistor. The gate line settles to 1 mV in up to 3.4 ms after the 1 us ramp, over the
        2 ms budget of the plan, while ``out`` settles within 2.0 ms.
      - ``startup`` prints ``gl_settle_ms``; ``noise`` prints the gate-line share (0.034 pA/rtHz at
        tt).
@@ -80,8 +81,8 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
    * - DR10
      - The main crossover binds at ff_cold by hand analysis.
      - major
-     - Cc sized where the crossover is highest. In the schematic that corner is ff_hot (5.8 MHz),
-       with ff_cold at 4.9 MHz.
+     - Cc sized where the crossover is highest. In the schematic that corner is ff_hot (5.4 MHz),
+       with ff_cold at 4.5 MHz.
      - ``stability`` prints ``tia_crossover_mhz`` at the five corners.
    * - DR11
      - Switching sink gates loads the filtered gate line and steps ``out`` for tens of ms.
@@ -99,5 +100,8 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - The ``x`` ceiling binds at slow, -40 C, 1.62 V with low resistors, a crossing the five
        corners do not contain.
      - major
-     - The follower is lvt at a low density and MP2 is wide. The crossing runs show the margin.
-     - ``make crossings``, recorded in ``doc/crossings.rst``.
+     - The follower is lvt, 120 um wide, with its body tied to ``out``, and MP2 is wide. The
+       crossing runs first found -0.053 V at ss, 85 C, 1.98 V with low passives, which led to the
+       body tie. ``x_margin`` is now at least 0.14 V at the crossings.
+     - ``make crossings``, recorded in ``doc/crossings.rst``, and the project row ``x_headroom``
+       in ``signoff/kontia.toml`` at the five corners (0.20 V at least).

@@ -1,0 +1,136 @@
+kontia datasheet
+================
+
+kontia is a 1 Mohm photodiode transimpedance channel for PPG on SKY130, built as a gm-boosted
+inverter-cascode TIA with an lvt follower, a res_high_po and cap_mim_m3_1 feedback network and a
+5-bit DC photocurrent sink. Every figure here comes from the schematic netlists (junction areas and
+estimated wire loads, no extracted layout), from ``signoff run signoff/kontia.toml`` unless a
+different run is named.
+
+Pins
+----
+
+========  =================  ============================================================
+Pin       Kind               Function
+========  =================  ============================================================
+pd        analog in          photodiode anode, TIA input
+out       analog out         0.65 V nominal at DC, drives 500 fF
+d4..d0    static 1.8 V CMOS  DC cancellation code, 100 nA a step (code 3 is 0.3 uA)
+vdd, vss  supply             1.62 to 1.98 V
+========  =================  ============================================================
+
+The photodiode cathode goes to a clean supply. Photocurrent flows into ``pd``, so light lowers
+``out``. The code must match the DC photocurrent. The residual difference shows at ``out`` as
+1 mV per nA.
+
+Bias
+----
+
+Branch currents at tt from the operating point of the schematic (1.8 V, 27 C, code 3). The total
+is 38.4 uA from ``vdd``.
+
+===============================================  ==========
+Branch                                           Current
+===============================================  ==========
+core (MN1 to MP1, self-biased)                   19.5 uA
+follower                                         10.5 uA
+boost_n tail, boost_p tail                       0.80 uA, 1.05 uA
+beta multiplier, both branches                   1.0 uA
+sink reference (MC0, MC3, isink)                 1.3 uA
+cascode references (MN1 and MP1 replicas)        1.25 uA
+sink bits steered to vdd at code 3               2.8 uA
+===============================================  ==========
+
+The core current follows the process and the supply because the core biases itself. It is
+0.48 uA at ss_cold and 82 uA at ff_hot.
+
+Performance
+-----------
+
+Limits are those of the specification. "tt" is 1.8 V and 27 C with nominal passives. The
+worst value is over the five corners (tt, ss and ff at -40 and 85 C with 1.62 V for ss and
+1.98 V for ff, slow corners with high passives and fast ones with low), with 0.3 uA of
+photocurrent cancelled by code 3.
+
+===============================================  ====================  ==============  ===============  ==============
+Figure                                           Limit                 tt              Worst            At
+===============================================  ====================  ==============  ===============  ==============
+Transimpedance at 1 kHz                          117.5 to 122.5 dBohm  119.99          118.65, 121.10   ff_cold, ss_hot
+-3 dB bandwidth                                  12 to 30 kHz          18.32           14.37, 24.14     ss_hot, ff_cold
+Phase margin, TIA loop                           at least 55 deg       72.9            63.0             ff_hot
+Main loop crossover                              reported              2.7 MHz         5.4 MHz          ff_hot
+Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz  0.195           0.226            ff_hot
+Open-loop gain, boosted                          at least 75 dB        107.8           100.6            ff_hot
+Open-loop gain, unboosted                        reported              74.3            67.7             ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.657 to 0.680  0.543, 0.809     ss_cold, ff_hot
+Power                                            at most 170 uW at tt  69.2 uW
+1 kHz conversion in transient                    117.5 to 122.5 dBohm  119.99
+THD, 0.1 uA peak at 1 kHz                        at most 1 % (stretch) 0.00001 %       0.0004 %         ss_cold
+PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %         100 %           100 %
+Phase margin, boost_n loop                       at least 45 deg       86.7            83.9             ss_cold
+Phase margin, boost_p loop                       at least 45 deg       87.2            83.2             ss_cold
+Start-up settling after the supply ramp          at most 5 ms          1.79 ms         1.99 ms          ss_cold, 1 us
+Reference current after start-up                 0.95 to 1.05          1.00            1.00
+Supply rejection at 1 kHz, at out                reported              6.3 dB          6.1 dB           ff_cold
+Headroom at x (MP2 Vsd - Vsdsat - 0.1 V)         at least 0 V          0.29 V          0.20 V           ff_hot
+Model against transistors                        at most 0.5 dB        not built yet
+===============================================  ====================  ==============  ===============  ==============
+
+The main loop crossover comes from the ``stability`` bench, run by ``signoff sim`` at each corner
+(``tia_crossover_mhz``). The transimpedance stays inside the 1.5 dB stretch band at the five
+corners.
+
+Supply ripple
+-------------
+
+The loop holds ``out`` at the trip point of the core inverter, which moves with ``vdd``. The
+supply rejection of about 6 dB at 1 kHz means that 1 mV of ripple on ``vdd`` appears as 0.5 mV at
+``out``, the same as 0.5 nA of photocurrent. A PPG pulse is of the order of 3 mV at ``out``, so
+the supply must keep in-band ripple under 60 uV for the ripple to stay below 1 % of a pulse.
+
+Noise
+-----
+
+The input noise is dominated by the thermal noise of Rf and of the three active sink bits, as
+budgeted. At tt the ``noise`` bench gives these shares of the 0.195 pA/rtHz (rms over the band,
+added in quadrature):
+
+==================================  ============
+Group                               pA/rtHz
+==================================  ============
+sink bits and their resistors       0.131
+feedback resistor                   0.129
+sink reference in the bias cell     0.039
+sink gate line and replica          0.034
+core                                0.029
+rest of the bias cell               0.023
+boosters, follower, other           under 0.005
+==================================  ============
+
+Overload and code steps
+-----------------------
+
+From ``make overload`` (``doc/overload.rst``). With 2 uA at code 0 at ss_hot, ``pd`` rises 478 mV
+above ``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.075 ms after
+the code steps to 20. At tt a code step of one LSB with the photocurrent following it moves
+``out`` by at most 7.6 mV for about 11 us.
+
+Area
+----
+
+No layout is drawn yet. The summed device areas of the schematic are 12,600 um2 of gate,
+12,370 um2 of MIM capacitor and 14.5 mm of 0.35 um res_high_po (5,100 um2 of resistor body). Most
+of the gate area (11,050 um2) is in the sink units and the gate-line capacitors, and most of the
+resistor length (11.9 mm) is in the sink degeneration and its filter.
+
+Curves
+------
+
+.. image:: transimpedance.png
+
+.. image:: noise.png
+
+.. image:: eye.png
+
+The curves are drawn by ``make plots`` from the tt runs of the ``ac``, ``noise`` and ``prbs``
+benches.

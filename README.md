@@ -1,0 +1,100 @@
+# kontia
+
+kontia is the photodiode transimpedance channel of a wearable PPG chip on SKY130. It converts the
+photocurrent of a 5 pF photodiode into a voltage for a 500 fF ADC input with 1 Mohm (120 dBohm) of
+transimpedance and an 18 kHz bandwidth, on 1.62 to 1.98 V from -40 to 85 C.
+
+The amplifier is an inverter cascode that biases itself through its feedback. Two five-transistor
+boosters drive its cascode gates (gm-boosting), which multiplies the output resistance of both
+cascodes and holds the open-loop gain near 100 dB at every corner. A low-threshold nfet follower
+buffers the high-impedance node and drives the output and the feedback network, res_high_po in
+parallel with cap_mim_m3_1. A binary-weighted nfet sink, set by a 5-bit code, removes the DC
+photocurrent at the input, and a beta-multiplier reference biases the boosters, the follower and the
+sink.
+
+```
+            vpd
+             |
+        photodiode                 +------ Rf 1 Mohm || Cf 8.7 pF ------+
+             |                     |                                    |
+  pd  -------+---------------------+-- in --[core]-- x --[follower]-----+---- out (500 fF ADC)
+             |                          |   |    ^            ^
+          [sink] <- d4..d0           sn |   | sp | gcn, gcp   | nbias
+             ^                          v   v    |            |
+             | isink               [boost_n] [boost_p]        |
+             |                          ^  vrefn, vrefp       |
+             +---------------------[bias: beta multiplier, start-up, references]
+```
+
+## Results
+
+Figures from `signoff run signoff/kontia.toml`, on the schematic netlists (junction areas and
+estimated wire loads, no layout yet), at the five corners of the specification, with 0.3 uA of
+photocurrent cancelled by code 3. The output level includes 30 mismatch samples at each corner.
+
+| figure | limit | tt | worst | at |
+|---|---|---|---|---|
+| transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65 | ff_cold |
+| -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.37 | ss_hot |
+| phase margin of the TIA loop | at least 55 deg | 72.9 | 63.0 | ff_hot |
+| input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.195 | 0.226 | ff_hot |
+| open-loop gain, boosted | at least 75 dB | 107.8 | 100.6 | ff_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.657 to 0.680 | 0.543, 0.809 | ss_cold, ff_hot |
+| power | at most 170 uW (tt) | 69.2 | | |
+| 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
+| PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
+| boost_n loop phase margin | at least 45 deg | 86.7 | 83.9 | ss_cold |
+| boost_p loop phase margin | at least 45 deg | 87.2 | 83.2 | ss_cold |
+| start-up settling | at most 5 ms | 1.79 | 1.99 | ss_cold, 1 us ramp |
+| reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
+| model against transistors | at most 0.5 dB | not built | | |
+| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.286 | 0.201 | ff_hot |
+| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00001 | 0.0004 | ss_cold |
+| open-loop gain, unboosted (reported) | | 74.3 | 67.7 | ff_hot |
+| supply rejection at 1 kHz (reported) | | 6.3 | 6.1 | ff_cold |
+
+The model row and the layouts are later work and stand in `signoff/pending`, which lists every
+figure not yet met and every part not yet built. The datasheet is `doc/datasheet.rst`.
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| `pd` | analog in | photodiode anode, TIA input |
+| `out` | analog out | 0.65 V nominal at DC, drives 500 fF |
+| `d4..d0` | static 1.8 V CMOS | DC cancellation code, 100 nA per step (code 3 is 0.3 uA) |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+## Set-up
+
+```
+python3 -m pip install numpy scipy matplotlib pytest
+make test
+```
+
+`make` alone runs every bench at tt and prints its rows. `make test` regenerates the gm/ID tables
+and the PRBS stimulus and compares them with the committed files, runs the unit tests, runs
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make overload`
+and `make crossings` are design runs outside CI that write `doc/overload.rst` and
+`doc/crossings.rst`. `make plots` redraws the datasheet curves.
+
+## Tools
+
+- ngspice 45, with the SKY130 kit under `$PDK_ROOT` (`sky130A`, combined models).
+- Python 3.11 with numpy, scipy, matplotlib and pytest.
+- GNU make, patch and rsync.
+- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+  `signoff/pending`, and the design is not signed off while a row stands there.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `netlist/` | one subcircuit a file, with the reasons for the sizes beside the devices |
+| `benches/` | ngspice testbenches, the photodiode model, the PRBS stimulus |
+| `kontia/` | gm/ID table generator, measurement module, plots, overload and crossing runs |
+| `tables/` | gm/ID tables generated by `make gmid` |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, overload and crossing runs, design failure notes |
