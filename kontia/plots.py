@@ -34,26 +34,31 @@ def finish(figure, bench, path):
     plt.close(figure)
 
 
-def transimpedance(out):
-    table, _ = read_columns(run_bench("ac") / "ac.dat")
+def spectrum(bench, data, ylabel, scale, log_y):
+    """One frequency sweep of a bench, on a log frequency axis."""
+    table, _ = read_columns(run_bench(bench) / data)
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
-    axis.semilogx(table[:, 0], 20 * np.log10(table[:, 1]))
+    axis.set_xscale("log")
+    axis.set_yscale("log" if log_y else "linear")
+    axis.plot(table[:, 0], scale(table[:, 1]))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", linewidth=0.3)
+    return figure, axis
+
+
+def transimpedance(out):
+    figure, axis = spectrum("ac", "ac.dat", "transimpedance (dBohm)",
+                            lambda zmag: 20 * np.log10(zmag), log_y=False)
     axis.set_xlim(10, 1e7)
     axis.set_ylim(40, 130)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("transimpedance (dBohm)")
-    axis.grid(True, which="both", linewidth=0.3)
     finish(figure, "ac", out / "transimpedance.png")
 
 
 def noise(out):
-    table, _ = read_columns(run_bench("noise") / "noise.dat")
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
-    axis.loglog(table[:, 0], table[:, 1] * 1e12)
+    figure, axis = spectrum("noise", "noise.dat", "input noise (pA/rtHz)",
+                            lambda density: density * 1e12, log_y=True)
     axis.axvspan(500, 10e3, color="0.9")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (pA/rtHz)")
-    axis.grid(True, which="both", linewidth=0.3)
     finish(figure, "noise", out / "noise.png")
 
 
