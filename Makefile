@@ -10,7 +10,7 @@ all: tt
 # CHANNEL AT TT
 tt:
 	@for bench in $(BENCHES); do \
-		signoff sim signoff/kontia.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
+		signoff sim signoff/kontia.toml $$bench --corner tt > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
 		grep -E '^row ' build/tt_$$bench.log; \
 	done
 

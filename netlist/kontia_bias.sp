@@ -46,6 +46,8 @@ XMF2 vss in vrefp vrefp sky130_fd_pr__pfet_01v8 W=200 L=1.6 nf=1 ad=58 as=58 pd=
 cw_nbias nbias vss 5f
 cw_pbias pbias vss 5f
 cw_st st vss 3f
+cw_rb rb vss 3f
+cw_ms ms1 vss 2f
 cw_vg vg vss 3f
 cw_vgd vgd vss 3f
 cw_vcd vcd vss 3f
