@@ -1,5 +1,3 @@
-"""Datasheet curves at tt from the benches' own output files."""
-
 import argparse
 import subprocess
 import sys
