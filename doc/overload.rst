@@ -25,9 +25,9 @@ the code drops to 0, and stays there for 2 ms. At 3 ms the code steps to 20 (``d
 Figure                                          Value
 ==============================================  =========
 Highest v(pd) above v(vdd) during the overload  478 mV
-Output before the overload (code 3, 0.3 uA)     0.564 V
-Output at the end of the run (code 20, 2 uA)    0.292 V
-Recovery from the code step to within 10 mV     0.0748 ms
+Output before the overload (code 3, 0.3 uA)     0.551 V
+Output at the end of the run (code 20, 2 uA)    0.279 V
+Recovery from the code step to within 10 mV     0.0764 ms
 ==============================================  =========
 
 The recovery is measured from the code step until ``out`` stays within 10 mV of the
@@ -45,7 +45,7 @@ within 1 mV of its final level.
 ========  =============  =========  ==========  =============
 Code      Photocurrent   Peak (mV)  Shift (mV)  Settling (us)
 ========  =============  =========  ==========  =============
-15 to 16  1.5 to 1.6 uA  7.6        -3.8        11
+15 to 16  1.5 to 1.6 uA  7.7        -3.8        11
 3 to 4    0.3 to 0.4 uA  2.4        +0.5        8
 15 to 16  1.5 uA held    96.2       +96.2       40
 3 to 4    0.3 uA held    100.5      +100.5      40

@@ -113,11 +113,18 @@ def heading(title, mark="-"):
     return f"{title}\n{mark * len(title)}"
 
 
+def corners(config=CONFIG):
+    """Corners of a configuration by name, those of its included file among them."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    found = corners(data["include"]) if "include" in data else {}
+    found.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return found
+
+
 def corner_words(name, config=CONFIG):
     """The conditions of a corner of the configuration, in words."""
-    with open(config, "rb") as handle:
-        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    corner = corners[name]
+    corner = corners(config)[name]
     words = f"{corner['process']} devices at {corner['vdd']:g} V and {corner['temp']:g} C"
     if "res" in corner:
         words += f" with {corner['res']} resistors and {corner['cap']} capacitors"

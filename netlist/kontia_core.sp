@@ -2,10 +2,11 @@
 .subckt kontia_core in x gcn gcp sn sp vdd vss
 
 * INPUT PAIR
-* Trip point near 0.65 V at tt with 20 uA. Table point nfet_01v8 tt L = 4 um, gm/ID 14: 0.55 uA/um,
-* 75 nV/rtHz flicker at 1 kHz on 144 um2. pfet_01v8 tt L = 1 to 2 um, gm/ID 13: 0.26 to 0.52 uA/um,
+* Trip point near 0.65 V at tt with 21 uA. Table point nfet_01v8 tt L = 4 um, gm/ID 15: 0.41 uA/um,
+* 63 nV/rtHz flicker at 1 kHz on 208 um2. The width centres out at the crossing of slow, hot, 1.98 V
+* and low resistors, where out sits highest. pfet_01v8 tt L = 1 to 2 um, gm/ID 13: 0.26 to 0.52 uA/um,
 * 44 nV/rtHz on 96 um2.
-XMN1 sn in vss vss sky130_fd_pr__nfet_01v8 W=36 L=4 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMN1 sn in vss vss sky130_fd_pr__nfet_01v8 W=52 L=4 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 XMP1 sp in vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1.6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * CASCODES
@@ -17,8 +18,8 @@ XMN2 x gcn sn vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58
 XMP2 x gcp sp vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * DOMINANT POLE
-* 15.5 pF puts the main crossover at 5.4 MHz at ff_hot, under the follower pole
-XCC x vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
+* 18.4 pF puts the main crossover at 5.3 MHz at ff_hot, under the follower pole
+XCC x vss sky130_fd_pr__cap_mim_m3_1 w=96 l=96
 
 * WIRE LOADS
 cw_sn sn vss 10f
