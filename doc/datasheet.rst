@@ -27,12 +27,12 @@ Bias
 ----
 
 Branch currents at tt from the operating point of the schematic (1.8 V, 27 C, code 3). The total
-is 38.4 uA from ``vdd``.
+is 42.1 uA from ``vdd``.
 
 ===============================================  ==========
 Branch                                           Current
 ===============================================  ==========
-core (MN1 to MP1, self-biased)                   19.5 uA
+core (MN1 to MP1, self-biased)                   23.1 uA
 follower                                         10.5 uA
 boost_n tail, boost_p tail                       0.80 uA, 1.05 uA
 beta multiplier, both branches                   1.0 uA
@@ -42,7 +42,7 @@ sink bits steered to vdd at code 3               2.8 uA
 ===============================================  ==========
 
 The core current follows the process and the supply because the core biases itself. It is
-0.48 uA at ss_cold and 82 uA at ff_hot.
+0.56 uA at ss_cold and 98 uA at ff_hot.
 
 Performance
 -----------
@@ -57,21 +57,21 @@ Figure                                           Limit                 tt       
 ===============================================  ====================  ==============  ===============  ==============
 Transimpedance at 1 kHz                          117.5 to 122.5 dBohm  119.99          118.65, 121.10   ff_cold, ss_hot
 -3 dB bandwidth                                  12 to 30 kHz          18.32           14.37, 24.14     ss_hot, ff_cold
-Phase margin, TIA loop                           at least 55 deg       72.9            63.0             ff_hot
-Main loop crossover                              reported              2.7 MHz         5.4 MHz          ff_hot
-Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz  0.195           0.226            ff_hot
-Open-loop gain, boosted                          at least 75 dB        107.8           100.6            ff_hot
-Open-loop gain, unboosted                        reported              74.3            67.7             ff_hot
-Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.657 to 0.680  0.543, 0.809     ss_cold, ff_hot
-Power                                            at most 170 uW at tt  69.2 uW
+Phase margin, TIA loop                           at least 55 deg       72.6            62.5             ff_hot
+Main loop crossover                              reported              2.7 MHz         5.3 MHz          ff_hot
+Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz  0.194           0.225            ff_hot
+Open-loop gain, boosted                          at least 75 dB        107.7           100.0            ff_hot
+Open-loop gain, unboosted                        reported              74.3            67.6             ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.643 to 0.666  0.536, 0.782     ss_cold, ff_hot
+Power                                            at most 170 uW at tt  75.8 uW
 1 kHz conversion in transient                    117.5 to 122.5 dBohm  119.99
 THD, 0.1 uA peak at 1 kHz                        at most 1 % (stretch) 0.00001 %       0.0004 %         ss_cold
 PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %         100 %           100 %
-Phase margin, boost_n loop                       at least 45 deg       86.7            83.9             ss_cold
-Phase margin, boost_p loop                       at least 45 deg       87.2            83.2             ss_cold
+Phase margin, boost_n loop                       at least 45 deg       86.5            83.8             ss_cold
+Phase margin, boost_p loop                       at least 45 deg       87.2            83.9             ss_cold
 Start-up settling after the supply ramp          at most 5 ms          1.79 ms         1.99 ms          ss_cold, 1 us
 Reference current after start-up                 0.95 to 1.05          1.00            1.00
-Supply rejection at 1 kHz, at out                reported              6.3 dB          6.1 dB           ff_cold
+Supply rejection at 1 kHz, at out                reported              6.8 dB          6.8 dB           ff_cold
 Headroom at x (MP2 Vsd - Vsdsat - 0.1 V)         at least 0 V          0.29 V          0.20 V           ff_hot
 Model against transistors                        at most 0.5 dB        not built yet
 ===============================================  ====================  ==============  ===============  ==============
@@ -84,15 +84,15 @@ Supply ripple
 -------------
 
 The loop holds ``out`` at the trip point of the core inverter, which moves with ``vdd``. The
-supply rejection of about 6 dB at 1 kHz means that 1 mV of ripple on ``vdd`` appears as 0.5 mV at
-``out``, the same as 0.5 nA of photocurrent. A PPG pulse is of the order of 3 mV at ``out``, so
-the supply must keep in-band ripple under 60 uV for the ripple to stay below 1 % of a pulse.
+supply rejection of about 7 dB at 1 kHz means that 1 mV of ripple on ``vdd`` appears as 0.46 mV at
+``out``, the same as 0.46 nA of photocurrent. A PPG pulse is of the order of 3 mV at ``out``, so
+the supply must keep in-band ripple under 65 uV for the ripple to stay below 1 % of a pulse.
 
 Noise
 -----
 
 The input noise is dominated by the thermal noise of Rf and of the three active sink bits, as
-budgeted. At tt the ``noise`` bench gives these shares of the 0.195 pA/rtHz (rms over the band,
+budgeted. At tt the ``noise`` bench gives these shares of the 0.194 pA/rtHz (rms over the band,
 added in quadrature):
 
 ==================================  ============
@@ -102,7 +102,7 @@ sink bits and their resistors       0.131
 feedback resistor                   0.129
 sink reference in the bias cell     0.039
 sink gate line and replica          0.034
-core                                0.029
+core                                0.026
 rest of the bias cell               0.023
 boosters, follower, other           under 0.005
 ==================================  ============
@@ -111,15 +111,15 @@ Overload and code steps
 -----------------------
 
 From ``make overload`` (``doc/overload.rst``). With 2 uA at code 0 at ss_hot, ``pd`` rises 478 mV
-above ``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.075 ms after
+above ``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.076 ms after
 the code steps to 20. At tt a code step of one LSB with the photocurrent following it moves
-``out`` by at most 7.6 mV for about 11 us.
+``out`` by at most 7.7 mV for about 11 us.
 
 Area
 ----
 
-No layout is drawn yet. The summed device areas of the schematic are 12,600 um2 of gate,
-12,370 um2 of MIM capacitor and 14.5 mm of 0.35 um res_high_po (5,100 um2 of resistor body). Most
+No layout is drawn yet. The summed device areas of the schematic are 12,670 um2 of gate,
+13,840 um2 of MIM capacitor and 14.5 mm of 0.35 um res_high_po (5,100 um2 of resistor body). Most
 of the gate area (11,050 um2) is in the sink units and the gate-line capacitors, and most of the
 resistor length (11.9 mm) is in the sink degeneration and its filter.
 

@@ -21,7 +21,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - blocker
      - MP2 is pfet_01v8_lvt, 100 um / 0.5 um. The boost_p pair is nfet_01v8 1 um / 1 um at a high
        current density, with an lvt mirror load.
-     - ``openloop`` at the five corners prints ``gcp_margin`` (0.22 to 0.25 V) and the other
+     - ``openloop`` at the five corners prints ``gcp_margin`` (0.21 to 0.23 V) and the other
        headroom margins; ``stability`` at the five corners.
    * - DR2
      - A PTAT sink current adds to the trip-point drift and puts ``out`` outside 0.45 to 0.85 V.
@@ -31,12 +31,12 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - ``outdc`` with 30 mismatch samples at the five corners, sink current printed
        (``sink_na``).
    * - DR3
-     - The core current spans 0.5 uA (ss_cold) to 82 uA (ff_hot). Cc and the booster loops sized
+     - The core current spans 0.56 uA (ss_cold) to 98 uA (ff_hot). Cc and the booster loops sized
        at one corner fail at another.
      - major
-     - Cc = 15.5 pF, sized at the corner of highest crossover. Each booster has a 0.29 pF output
+     - Cc = 18.4 pF, sized at the corner of highest crossover. Each booster has a 0.29 pF output
        capacitor. The booster tails stay on the beta multiplier because the window stays open.
-     - ``stability`` at the five corners: main margin 63 to 86 degrees, booster margins 83 to 88
+     - ``stability`` at the five corners: main margin 62 to 86 degrees, booster margins 83 to 89
        degrees.
    * - DR4
      - Fixed 0.25 V references put MN1 and MP1 in triode at ff_hot.
@@ -44,7 +44,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - ``vrefn`` and ``vrefp`` come from 1/40 replicas of MN1 and MP1 gated by ``in``, feeding
        low-density followers (nfet_01v8_lvt for ``vrefn``).
      - ``openloop`` at the five corners prints Vds - Vdsat of MN1, MN2, MP1 and MP2 and
-       ``gain_db`` (MN1 at least 0.11 V and MP1 at least 0.09 V above saturation, gain 100.6 to
+       ``gain_db`` (MN1 at least 0.11 V and MP1 at least 0.08 V above saturation, gain 100.0 to
        112.2 dB).
    * - DR5
      - A start-up bench that reads the "final" level after the ramp passes with a dead reference.
@@ -81,7 +81,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
    * - DR10
      - The main crossover binds at ff_cold by hand analysis.
      - major
-     - Cc sized where the crossover is highest. In the schematic that corner is ff_hot (5.4 MHz),
+     - Cc sized where the crossover is highest. In the schematic that corner is ff_hot (5.3 MHz),
        with ff_cold at 4.5 MHz.
      - ``stability`` prints ``tia_crossover_mhz`` at the five corners.
    * - DR11
@@ -95,7 +95,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - Supply rejection of the self-biased core is only some 8 to 10 dB at 1 kHz.
      - minor
      - None in the blocks. The figure is reported.
-     - ``psrr`` at the five corners: 6.1 to 7.4 dB.
+     - ``psrr`` at the five corners: 6.8 to 7.4 dB.
    * - R2-1
      - The ``x`` ceiling binds at slow, -40 C, 1.62 V with low resistors, a crossing the five
        corners do not contain.

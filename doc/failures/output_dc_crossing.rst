@@ -16,6 +16,6 @@ Fix
 ---
 
 MN1 is 52 um wide instead of 36 um, which moves the trip point down by 14 mV at tt and by 25 mV at
-that crossing. ``out`` now reaches 0.825 V there and 0.543 V at the low end (ss_cold). The core
+that crossing. ``out`` now reaches 0.825 V there and 0.536 V at the low end (ss_cold). The core
 draws 23 uA at tt instead of 19.5 uA, and Cc went from 15.5 pF to 18.4 pF to keep the phase
 margin above 62 degrees at ff_hot.

@@ -13,6 +13,7 @@ crossover scales with its gm. The follower pole, at 10 to 14 uA, does not move a
 Fix
 ---
 
-Cc is 12.9 pF (80 um x 80 um MIM). The crossover is now 2.9 MHz at tt, 4.9 MHz at ff_cold and
-5.8 MHz at ff_hot, with 73, 67 and 64 degrees. In this design the highest crossover is at ff_hot,
+Cc became 12.9 pF (80 um x 80 um MIM), which gave 73, 67 and 64 degrees at tt, ff_cold and ff_hot.
+It rose to 18.4 pF later, when the follower and MN1 were widened (see the notes on the crossing
+runs), and the crossover is now 2.7 MHz at tt, 4.5 MHz at ff_cold and 5.3 MHz at ff_hot. In this design the highest crossover is at ff_hot,
 not at ff_cold as the hand analysis expected.
