@@ -35,9 +35,9 @@ XMC4 isink vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32
 
 * CASCODE REFERENCES
 * MN1 and MP1 replicas at 1/40 of W carry a copy of the core current. The followers run at a much
-* lower density (nfet_01v8_lvt gm/ID 29, pfet_01v8 gm/ID 18 at tt), which places vrefn 0.16 V above
+* lower density (nfet_01v8_lvt gm/ID 29, pfet_01v8 gm/ID 18 at tt), which places vrefn 0.15 V above
 * Vdsat(MN1) and vrefp 0.13 V below vdd - Vsdsat(MP1) at tt, tracking the core current over corners.
-XMR1 vrefn in vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XMR1 vrefn in vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=4 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMF1 vdd in vrefn vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMR2 vrefp in vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMF2 vss in vrefp vrefp sky130_fd_pr__pfet_01v8 W=200 L=1.6 nf=1 ad=58 as=58 pd=400.58 ps=400.58
