@@ -27,7 +27,7 @@ Bias
 ----
 
 Branch currents at tt from the operating point of the schematic (1.8 V, 27 C, code 3). The total
-is 42.1 uA from ``vdd``.
+is 42.3 uA from ``vdd``.
 
 ===============================================  ==========
 Branch                                           Current
@@ -37,7 +37,7 @@ follower                                         10.5 uA
 boost_n tail, boost_p tail                       0.80 uA, 1.05 uA
 beta multiplier, both branches                   1.0 uA
 sink reference (MC0, MC3, isink)                 1.3 uA
-cascode references (MN1 and MP1 replicas)        1.25 uA
+cascode references (MN1 and MP1 replicas)        1.4 uA
 sink bits steered to vdd at code 3               2.8 uA
 ===============================================  ==========
 
@@ -57,17 +57,17 @@ Figure                                           Limit                 tt       
 ===============================================  ====================  ==============  ===============  ==============
 Transimpedance at 1 kHz                          117.5 to 122.5 dBohm  119.99          118.65, 121.10   ff_cold, ss_hot
 -3 dB bandwidth                                  12 to 30 kHz          18.32           14.37, 24.14     ss_hot, ff_cold
-Phase margin, TIA loop                           at least 55 deg       72.6            62.5             ff_hot
+Phase margin, TIA loop                           at least 55 deg       72.5            62.4             ff_hot
 Main loop crossover                              reported              2.7 MHz         5.3 MHz          ff_hot
 Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz  0.194           0.225            ff_hot
-Open-loop gain, boosted                          at least 75 dB        107.7           100.0            ff_hot
-Open-loop gain, unboosted                        reported              74.3            67.6             ff_hot
+Open-loop gain, boosted                          at least 75 dB        107.7           99.8             ff_hot
+Open-loop gain, unboosted                        reported              74.2            67.4             ff_hot
 Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.643 to 0.666  0.536, 0.782     ss_cold, ff_hot
-Power                                            at most 170 uW at tt  75.8 uW
+Power                                            at most 170 uW at tt  76.1 uW
 1 kHz conversion in transient                    117.5 to 122.5 dBohm  119.99
 THD, 0.1 uA peak at 1 kHz                        at most 1 % (stretch) 0.00001 %       0.0004 %         ss_cold
 PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %         100 %           100 %
-Phase margin, boost_n loop                       at least 45 deg       86.5            83.8             ss_cold
+Phase margin, boost_n loop                       at least 45 deg       86.7            83.6             ss_cold
 Phase margin, boost_p loop                       at least 45 deg       87.2            83.9             ss_cold
 Start-up settling after the supply ramp          at most 5 ms          1.79 ms         1.99 ms          ss_cold, 1 us
 Reference current after start-up                 0.95 to 1.05          1.00            1.00
@@ -111,7 +111,7 @@ Overload and code steps
 -----------------------
 
 From ``make overload`` (``doc/overload.rst``). With 2 uA at code 0 at ss_hot, ``pd`` rises 478 mV
-above ``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.076 ms after
+above ``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.077 ms after
 the code steps to 20. At tt a code step of one LSB with the photocurrent following it moves
 ``out`` by at most 7.7 mV for about 11 us.
 

@@ -44,7 +44,7 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
      - ``vrefn`` and ``vrefp`` come from 1/40 replicas of MN1 and MP1 gated by ``in``, feeding
        low-density followers (nfet_01v8_lvt for ``vrefn``).
      - ``openloop`` at the five corners prints Vds - Vdsat of MN1, MN2, MP1 and MP2 and
-       ``gain_db`` (MN1 at least 0.11 V and MP1 at least 0.08 V above saturation, gain 100.0 to
+       ``gain_db`` (MN1 at least 0.10 V and MP1 at least 0.08 V above saturation, gain 99.8 to
        112.2 dB).
    * - DR5
      - A start-up bench that reads the "final" level after the ramp passes with a dead reference.

@@ -27,7 +27,7 @@ Figure                                          Value
 Highest v(pd) above v(vdd) during the overload  478 mV
 Output before the overload (code 3, 0.3 uA)     0.551 V
 Output at the end of the run (code 20, 2 uA)    0.279 V
-Recovery from the code step to within 10 mV     0.0764 ms
+Recovery from the code step to within 10 mV     0.0772 ms
 ==============================================  =========
 
 The recovery is measured from the code step until ``out`` stays within 10 mV of the

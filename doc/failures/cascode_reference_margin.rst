@@ -16,5 +16,5 @@ Fix
 ---
 
 The ``vrefn`` follower is an nfet_01v8_lvt, the ``vrefp`` follower is 200 um wide, and MN2 is
-40 um wide. The margins are now 0.12 V for both at ff_hot. MN1 keeps at least 0.16 V at the other corners and
-MP1 at least 0.09 V (ff_cold). The boost_n output has 58 mV of room at ff_hot.
+40 um wide. The margins are now 0.10 V (MN1) and 0.12 V (MP1) at ff_hot. MN1 keeps at least 0.15 V at the
+other corners and MP1 at least 0.09 V (ff_cold). The boost_n output has 60 mV of room at ff_hot.

@@ -36,21 +36,21 @@ photocurrent cancelled by code 3. The output level includes 30 mismatch samples 
 |---|---|---|---|---|
 | transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65 | ff_cold |
 | -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.37 | ss_hot |
-| phase margin of the TIA loop | at least 55 deg | 72.6 | 62.5 | ff_hot |
+| phase margin of the TIA loop | at least 55 deg | 72.5 | 62.4 | ff_hot |
 | input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.194 | 0.225 | ff_hot |
-| open-loop gain, boosted | at least 75 dB | 107.7 | 100.0 | ff_hot |
+| open-loop gain, boosted | at least 75 dB | 107.7 | 99.8 | ff_hot |
 | output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.643 to 0.666 | 0.536, 0.782 | ss_cold, ff_hot |
-| power | at most 170 uW (tt) | 75.8 | | |
+| power | at most 170 uW (tt) | 76.1 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
-| boost_n loop phase margin | at least 45 deg | 86.5 | 83.8 | ss_cold |
+| boost_n loop phase margin | at least 45 deg | 86.7 | 83.6 | ss_cold |
 | boost_p loop phase margin | at least 45 deg | 87.2 | 83.9 | ss_cold |
 | start-up settling | at most 5 ms | 1.79 | 1.99 | ss_cold, 1 us ramp |
 | reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
 | model against transistors | at most 0.5 dB | not built | | |
 | `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.290 | 0.201 | ff_hot |
 | THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00001 | 0.0004 | ss_cold |
-| open-loop gain, unboosted (reported) | | 74.3 | 67.6 | ff_hot |
+| open-loop gain, unboosted (reported) | | 74.2 | 67.4 | ff_hot |
 | supply rejection at 1 kHz (reported) | | 6.8 | 6.8 | ff_cold |
 
 The model row and the layouts are later work and stand in `signoff/pending`, which lists every
