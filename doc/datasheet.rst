@@ -37,7 +37,7 @@ follower                                         10.5 uA
 boost_n tail, boost_p tail                       0.80 uA, 1.05 uA
 beta multiplier, both branches                   1.0 uA
 sink reference (MC0, MC3, isink)                 1.3 uA
-cascode references (MN1 and MP1 replicas)        1.4 uA
+cascode references (MN1 and MP1 replicas)        1.5 uA
 sink bits steered to vdd at code 3               2.8 uA
 ===============================================  ==========
 
