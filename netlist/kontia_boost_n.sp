@@ -17,11 +17,6 @@ XMC dref dref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMD out dref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UNITY-GAIN FREQUENCY
-* 0.29 pF sets the booster loop crossover near 2.4 MHz at tt
+* 0.29 pF sets the booster loop crossover near 2.5 MHz at tt
 XCB out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* WIRE LOADS
-cw_tail tail vss 3f
-cw_dref dref vss 3f
-cw_out out vss 5f
 .ends kontia_boost_n

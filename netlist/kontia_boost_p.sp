@@ -6,10 +6,10 @@
 XMT tail bias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT PAIR
-* nfet_01v8 tt L = 1 um, gm/ID 18: 0.81 uA/um. Narrow for a high current density, so the pair Vgs
-* (with body effect) lowers the output floor below gcp.
-XMA dref ref tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB out sense tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfet_01v8 tt L = 4 um, gm/ID 14: 0.5 uA/um. The long channel's higher threshold (with body effect)
+* lowers the tail, and so the output floor, below gcp.
+XMA dref ref tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB out sense tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
 * pfet_01v8_lvt tt L = 2 um, gm/ID 10.6: 0.33 uA/um. lvt keeps the diode node near vdd - 0.6 V,
@@ -19,9 +19,4 @@ XMD out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd
 
 * UNITY-GAIN FREQUENCY
 XCB out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* WIRE LOADS
-cw_tail tail vss 3f
-cw_dref dref vss 3f
-cw_out out vss 5f
 .ends kontia_boost_p

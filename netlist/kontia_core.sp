@@ -10,19 +10,16 @@ XMN1 sn in vss vss sky130_fd_pr__nfet_01v8 W=52 L=4 nf=1 ad=15.08 as=15.08 pd=10
 XMP1 sp in vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1.6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * CASCODES
-* nfet_01v8 tt L = 1 um, gm/ID 20: 0.45 uA/um. Wide for a low Vgs at the ff_hot current (98 uA),
-* which keeps gcn under the boost_n output ceiling.
-XMN2 x gcn sn vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* pfet_01v8_lvt tt L = 0.5 um, gm/ID 16: 0.16 uA/um. Wide and lvt so its Vsg stays small up to the
-* ff_hot current, leaving gcp above the boost_p output floor.
-XMP2 x gcp sp vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* nfet_01v8_lvt tt L = 1 um, gm/ID 19: 0.68 uA/um. Wide for a low Vgs at the ff_hot current (98 uA),
+* and lvt to take another 0.12 V off it, so gcn stays 0.1 V under the boost_n output ceiling at the
+* hot skew corners with 1.98 V.
+XMN2 x gcn sn vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pfet_01v8_lvt at L = 0.35 um, under the tables' shortest length: Vsg is 0.13 V below that of
+* L = 0.5 um at the same current, which leaves gcp 0.15 V above the boost_p output floor at the hot
+* skew corners. The boosted gain covers the lower gm*ro of the short device.
+XMP2 x gcp sp vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * DOMINANT POLE
 * 18.4 pF puts the main crossover at 5.3 MHz at ff_hot, under the follower pole
 XCC x vss sky130_fd_pr__cap_mim_m3_1 w=96 l=96
-
-* WIRE LOADS
-cw_sn sn vss 10f
-cw_sp sp vss 10f
-cw_x x vss 15f
 .ends kontia_core
