@@ -1,0 +1,235 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).parent))
+import kit
+
+CELL = "kontia_boost_n"
+WORKDIR = Path("build/layout") / CELL
+GDS = Path("build/gds") / f"{CELL}.gds"
+
+DEVICES = {
+    "boostn_pair": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
+    "boostn_load": ("sky130_fd_pr__nfet_01v8", {"w": 1, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
+    "boostn_tail": ("sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
+    "boostn_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 12, "l": 12}),
+}
+
+# PLACEMENT
+# Lower left corners of the diffusion (of capm for the capacitor), in um from the ring's outer corner.
+PAIR_X, PAIR_Y, PAIR_PITCH = 10.75, 7.6, 2.5
+LOAD_X, LOAD_Y, LOAD_PITCH = 11.85, 2.3, 3.1
+TAIL_X = 2.645
+CAP_X, CAP_Y = 28.85, 1.2
+
+# The pair is common-centroid with a dummy at each end, and each device has one finger in each
+# orientation. The load is interdigitated the same way.
+PAIR_ROW = "DABBAD"
+LOAD_ROW = "CDDC"
+GATES = {"A": "ref", "B": "sense"}
+
+# Rail of each source and drain strip, left to right.
+PAIR_STRIPS = [("tail", "tail"), ("tail", "dref_pair"), ("tail", "out"),
+               ("out", "tail"), ("dref_pair", "tail"), ("tail", "tail")]
+LOAD_STRIPS = [("vss", "dref_load"), ("vss", "out"), ("out", "vss"), ("dref_load", "vss")]
+
+# TRACKS
+# Horizontal met2 rails, centre heights in um.
+TRACK = {"vss": 3.9, "dref_load": 4.5, "out": 5.1, "dref_pair": 5.7, "tail": 6.3, "vdd": 6.9,
+         "sense": 10.6, "ref": 11.2}
+DREF_JOIN_X = 24.53
+OUT_VIA_X = 26.8
+RING = (0.0, 0.0, 43.92, 14.41)
+
+
+def square(cell, layer, x, y, size):
+    kit.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y):
+    square(cell, "via1", x, y, 0.15)
+    square(cell, "met1", x, y, 0.32)
+    square(cell, "met2", x, y, 0.32)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met2", x, y, 0.37)
+    square(cell, "met3", x, y, 0.5)
+
+
+def via3(cell, x, y):
+    square(cell, "via3", x, y, 0.2)
+    square(cell, "met3", x, y, 0.5)
+    square(cell, "met4", x, y, 0.5)
+
+
+def cuts(cell, layer, size, space, start, stop, centre, horizontal):
+    """A row of contact cuts centred between start and stop along one axis."""
+    count = int((stop - start + space) // (size + space))
+    first = (start + stop) / 2 - (count * (size + space) - space) / 2 + size / 2
+    first = round(first / 0.005) * 0.005
+    for index in range(count):
+        along = first + index * (size + space)
+        x, y = (along, centre) if horizontal else (centre, along)
+        square(cell, layer, x, y, size)
+
+
+def tap_strip(cell, left, bottom, right, top, implant, margin=0.12):
+    """A tap with licon, li, mcon and met1 along its length; margin keeps the cuts off its ends."""
+    kit.box(cell, "tap", left, bottom, right, top)
+    kit.box(cell, implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    horizontal = right - left > top - bottom
+    if horizontal:
+        centre, start, stop = (bottom + top) / 2, left, right
+    else:
+        centre, start, stop = (left + right) / 2, bottom, top
+    cuts(cell, "licon", 0.17, 0.17, start + margin, stop - margin, centre, horizontal)
+    cuts(cell, "mcon", 0.17, 0.19, start + margin, stop - margin, centre, horizontal)
+    for layer, half, inset in (("li", 0.085, 0.04), ("met1", 0.145, 0.06)):
+        if horizontal:
+            kit.box(cell, layer, start + inset, centre - half, stop - inset, centre + half)
+        else:
+            kit.box(cell, layer, centre - half, start + inset, centre + half, stop - inset)
+
+
+def shapes(layout, device, layer):
+    """Boxes of one layer in a generated device, in its own coordinates."""
+    boxes = []
+    iterator = layout.cell(device).begin_shapes_rec(kit.layer(layout, layer))
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+def put(top, device, left, bottom, mirror=False, layer="diff"):
+    """Places a device by the lower left corner of its diffusion; returns its strips and gate pads."""
+    layout = top.layout()
+    anchor = db.DBox()
+    for box in shapes(layout, device, layer):
+        anchor += box
+    y = bottom + anchor.top if mirror else bottom - anchor.bottom
+    trans = db.DCplxTrans(1, 0, mirror, db.DVector(left - anchor.left, y))
+    kit.place(top, device, left - anchor.left, y, 0, mirror)
+    metal = sorted((box.transformed(trans) for box in shapes(layout, device, "met1")),
+                   key=lambda box: box.left)
+    strips = [box for box in metal if box.height() > box.width()]
+    pads = [box for box in metal if box.height() <= box.width()]
+    return strips, pads
+
+
+def stub(cell, strip, net, wires):
+    """Runs a source or drain strip on met1 to its rail and drops a via there."""
+    x = strip.center().x
+    y = TRACK[net]
+    kit.box(cell, "met1", strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+
+    # The load and pair out strips land 0.2 um apart on the out rail, closer than via1 may be,
+    # so the later strip joins the earlier via on met1 instead.
+    near = [other for other in wires.get(net, []) if abs(other - x) < 0.5]
+    if near:
+        kit.box(cell, "met1", min(x, near[0]) - 0.16, y - 0.16, max(x, near[0]) + 0.16, y + 0.16)
+    else:
+        via1(cell, x, y)
+    wires.setdefault(net, []).append(x)
+
+
+def main():
+    layout = kit.generate(DEVICES, WORKDIR)
+    top = layout.create_cell(CELL)
+    wires = {}
+
+    # INPUT PAIR
+    for index, (name, nets) in enumerate(zip(PAIR_ROW, PAIR_STRIPS)):
+        strips, pads = put(top, "boostn_pair", PAIR_X + index * PAIR_PITCH, PAIR_Y)
+        for strip, net in zip(strips, nets):
+            stub(top, strip, net, wires)
+        pad = pads[0]
+        if name == "D":
+            kit.box(top, "met1", strips[0].left, strips[0].top - 0.2, strips[1].right, pad.top)
+            continue
+        net = GATES[name]
+        x = pad.center().x
+        kit.box(top, "met1", x - 0.16, pad.bottom, x + 0.16, TRACK[net])
+        via1(top, x, TRACK[net])
+        wires.setdefault(net, []).append(x)
+
+    # One implant box and one well for the whole row, so the devices' own implants leave no gaps.
+    pair_right = PAIR_X + (len(PAIR_ROW) - 1) * PAIR_PITCH + 1.58
+    kit.box(top, "psdm", PAIR_X - 0.125, PAIR_Y - 0.125, pair_right + 0.125, PAIR_Y + 2.125)
+    for left in (PAIR_X - 1.135, pair_right + 0.725):
+        tap_strip(top, left, PAIR_Y, left + 0.41, PAIR_Y + 2.0, "nsdm")
+        stub(top, db.DBox(left + 0.09, PAIR_Y + 0.06, left + 0.32, PAIR_Y + 1.94), "tail", wires)
+    kit.box(top, "nwell", PAIR_X - 1.435, PAIR_Y - 0.31, pair_right + 1.435, PAIR_Y + 2.5)
+
+    # TAIL
+    # Drain in the middle finger, on tail; the outer source strips and the well tap go to vdd.
+    strips, pads = put(top, "boostn_tail", TAIL_X, PAIR_Y)
+    for strip, net in zip(strips, ("vdd", "tail", "vdd")):
+        stub(top, strip, net, wires)
+    kit.box(top, "met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    kit.label(top, "met1_label", "bias", pads[0].center().x, pads[0].center().y)
+    tap_strip(top, TAIL_X - 1.135, PAIR_Y, TAIL_X - 0.725, PAIR_Y + 4.0, "nsdm")
+    stub(top, db.DBox(TAIL_X - 1.045, PAIR_Y + 0.06, TAIL_X - 0.815, PAIR_Y + 3.94), "vdd", wires)
+    kit.box(top, "nwell", TAIL_X - 1.435, PAIR_Y - 0.31, TAIL_X + 5.17, PAIR_Y + 4.5)
+
+    # MIRROR LOAD
+    # Mirrored so the gates face the ring and every strip rises to the rails between the rows.
+    for index, nets in enumerate(LOAD_STRIPS):
+        strips, pads = put(top, "boostn_load", LOAD_X + index * LOAD_PITCH, LOAD_Y, mirror=True)
+        for strip, net in zip(strips, nets):
+            stub(top, strip, net, wires)
+    gate = pads[0]
+    load_right = LOAD_X + (len(LOAD_ROW) - 1) * LOAD_PITCH + 2.58
+    kit.box(top, "nsdm", LOAD_X - 0.125, LOAD_Y - 0.125, load_right + 0.125, LOAD_Y + 1.125)
+    kit.box(top, "met1", LOAD_X + 0.31, gate.bottom, DREF_JOIN_X + 0.16, gate.top)
+
+    # The gate bar and both dref rails meet in one met1 riser beyond the load.
+    kit.box(top, "met1", DREF_JOIN_X - 0.16, gate.bottom, DREF_JOIN_X + 0.16, TRACK["dref_pair"])
+    for net in ("dref_load", "dref_pair"):
+        via1(top, DREF_JOIN_X, TRACK[net])
+        wires[net].append(DREF_JOIN_X)
+
+    # RAILS
+    wires["vss"].append(RING[0] + 0.205)
+    via1(top, RING[0] + 0.205, TRACK["vss"])
+    wires["out"].append(OUT_VIA_X)
+    for net, xs in wires.items():
+        y = TRACK[net]
+        kit.box(top, "met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+
+    # CAPACITOR
+    # Top plate (out) reached from the left on met4; bottom plate dropped to the ring on met3.
+    put(top, "boostn_cap", CAP_X, CAP_Y, layer="capm")
+    via2(top, OUT_VIA_X, TRACK["out"])
+    kit.box(top, "met3", OUT_VIA_X - 0.25, TRACK["out"] - 0.25, OUT_VIA_X + 0.25, TRACK["out"] + 0.85)
+    via3(top, OUT_VIA_X, TRACK["out"] + 0.6)
+    kit.box(top, "met4", OUT_VIA_X - 0.25, TRACK["out"] + 0.35, CAP_X + 1.0, TRACK["out"] + 0.85)
+    kit.box(top, "met3", CAP_X + 2.0, RING[1], CAP_X + 6.0, CAP_Y)
+    for x in (CAP_X + 2.5, CAP_X + 3.5, CAP_X + 4.5):
+        via2(top, x, RING[1] + 0.25)
+        via1(top, x + 0.5, RING[1] + 0.25)
+    kit.box(top, "met2", CAP_X + 2.315, RING[1] + 0.065, CAP_X + 5.16, RING[1] + 0.435)
+
+    # SUBSTRATE RING
+    left, bottom, right, ring_top = RING
+    tap_strip(top, left, bottom, right, bottom + 0.41, "psdm")
+    tap_strip(top, left, ring_top - 0.41, right, ring_top, "psdm")
+
+    # The side strips keep their cuts 0.53 um from the ends, clear of the corner cuts.
+    for x in (left, right - 0.41):
+        tap_strip(top, x, bottom, x + 0.41, ring_top, "psdm", margin=0.53)
+
+    # PORTS
+    for net in ("sense", "ref", "out", "vdd"):
+        kit.label(top, "met2_label", net, (min(wires[net]) + max(wires[net])) / 2, TRACK[net])
+    kit.label(top, "met1_label", "vss", left + 0.205, (bottom + ring_top) / 2)
+
+    kit.write(layout, top, GDS)
+
+
+if __name__ == "__main__":
+    main()
