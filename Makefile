@@ -2,15 +2,16 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability noise openloop outdc power tran prbs startup psrr
+LAYOUTS := kontia_core kontia_boost_n kontia_boost_p
 PRBS_ARGS := --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high 0.4u \
 	--name iph --plus vpd --minus junction
 
-.PHONY: all tt gmid prbs plots rebuild unit signoff test overload crossings clean
+.PHONY: all tt gmid prbs plots layout rebuild unit signoff test overload crossings clean
 
 all: tt
 
 # CHANNEL AT TT
-tt: | build
+tt: layout | build
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/kontia.toml $$bench --corner tt > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
 		grep -E '^row ' build/tt_$$bench.log; \
@@ -19,6 +20,11 @@ tt: | build
 build:
 	mkdir -p build
 
+# DRAWN CELLS
+# Each script runs every time: they take about a second, and a planted fault edits a script in place.
+layout:
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py || exit 1; done
+
 # GENERATED FILES
 gmid:
 	$(PYTHON) -m kontia.gmid --out tables
@@ -26,7 +32,7 @@ gmid:
 prbs:
 	$(PYTHON) -m kontia.prbs $(PRBS_ARGS) --out benches/prbs7.inc
 
-plots:
+plots: layout
 	$(PYTHON) -m kontia.plots --out doc
 
 # Both generators run again into build/ and must give the committed files.
@@ -43,12 +49,12 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: rebuild unit signoff
+test: rebuild unit layout signoff
 
 overload:
 	$(PYTHON) -m kontia.overload
 
-crossings:
+crossings: layout
 	$(PYTHON) -m kontia.crossings
 
 clean:

@@ -75,11 +75,13 @@ let gcn_margin = v(xboostn.tail) - v(gcn) - vdsat_bn
 let gcn_floor_margin = v(gcn) - vdsat_bnl
 let gcp_margin = v(gcp) - v(xboostp.tail) - vdsat_bp
 let gcp_ceiling_margin = v(vdd) - v(gcp) - vdsat_bpl
+let booster_margin = min(min(gcn_margin, gcn_floor_margin), min(gcp_margin, gcp_ceiling_margin))
 let boost_n_tail_margin = v(vdd) - v(xboostn.tail) - 0.2
 let boost_p_tail_margin = v(xboostp.tail) - 0.2
 print in_v in_margin_low in_margin_high
 print mn1_vds_margin mn2_vds_margin mp1_vsd_margin mp2_vsd_margin x_margin
-print gcn_margin gcn_floor_margin gcp_margin gcp_ceiling_margin boost_n_tail_margin boost_p_tail_margin
+print gcn_margin gcn_floor_margin gcp_margin gcp_ceiling_margin booster_margin
+print boost_n_tail_margin boost_p_tail_margin
 let core_ua = @m.xrmn1.msky130_fd_pr__nfet_01v8[id] * 1e6
 print core_ua
 

@@ -5,6 +5,9 @@ The plan was reviewed by hand analysis before any circuit was drawn, and the fin
 in the plan. The table keeps each finding with the fix that went into the netlists and the run
 that covers it. "Schematic" runs use the netlists with junction areas and estimated wire loads.
 A later review of the plan added R2-1, whose crossing runs are recorded in ``doc/crossings.rst``.
+The review of the first schematic landing added DR13 to DR16. DR16 was fixed before the core and
+boosters were drawn. DR13 to DR15 belong to the sink repairs and the datasheet, which are not
+built yet, so their runs are marked "not run yet".
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +108,34 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
        body tie. ``x_margin`` is now at least 0.14 V at the crossings.
      - ``make crossings``, recorded in ``doc/crossings.rst``, and the project row ``x_headroom``
        in ``signoff/kontia.toml`` at the five corners (0.20 V at least).
+   * - DR13
+     - The sink's gain error is -14.0 % at ss_hot and +21.6 % at ff_cold. With the photocurrent
+       equal to the code's nominal value, ``out`` is 0.279 V at code 20 at ss_hot and 1.077 V at
+       ff_cold, where the ``x`` margin of MP2 falls to 0.035 V.
+     - major
+     - The code is chosen by a loop that reads ``out``, so the sink needs range, monotonic steps
+       and headroom more than accuracy. To be characterised from code 0 to 31 at every corner, with
+       code 31 covering 2 uA and the headroom held at code 20 against 2 uA.
+     - not run yet (sink transfer bench at the five corners)
+   * - DR14
+     - At code 20 against 2 uA the input noise is 0.524 pA/rtHz at tt and 0.623 pA/rtHz at ff_hot,
+       mostly from the reference path, which is correlated across the bits.
+     - major
+     - A lower gate-line filter corner (a MOS pseudo-resistor in place of the 5.3 Mohm resistor,
+       keeping the start-up bypass of DR6) and less flicker in the reference devices.
+     - not run yet (``noise`` at code 20 against 2 uA at the five corners)
+   * - DR15
+     - The self-biased core draws 0.56 uA at ss_cold and 98 uA at ff_hot. Power is 76 uW at tt and
+       1.8 V but 249 uW at ff_hot, and supply rejection at 1 kHz is 6.8 dB.
+     - minor for the rows, major for the product
+     - None within the five blocks, whose core is self-biased. Power at every corner and supply
+       rejection go into the datasheet with the ripple that the supply must keep out.
+     - not run yet (``power`` at the five corners, reported)
+   * - DR16
+     - At fs, 85 C, 1.98 V and low passives ``gcn`` was 9.4 mV above the boost_n output ceiling in
+       the worst of 30 samples, and at sf ``gcp`` 5.8 mV below the boost_p floor. The gain row
+       still passed.
+     - major, before drawing
+     - MN2 is nfet_01v8_lvt, MP2 is pfet_01v8_lvt 160 um / 0.35 um and the boost_p pair is
+       1 um / 4 um (``doc/failures/booster_window_skew.rst``).
+     - DR16_COVER

@@ -9,23 +9,27 @@ from kontia.overload import CONFIG, corners, heading, rst_table
 DOC = Path("doc/crossings.rst")
 LIMITS = "signoff/kontia.limits.toml"
 JOBS = 6
-CORNERS = ["ss_cold_low_rc", "ff_hot_1v62", "ff_cold_1v62", "ss_hot_1v98_low_rc", "tt_1v62", "tt_1v98"]
+CORNERS = ["ss_cold_low_rc", "ff_hot_1v62", "ff_cold_1v62", "ss_hot_1v98_low_rc", "tt_1v62", "tt_1v98",
+           "fs_hot_1v98_low_rc", "sf_hot_1v98_low_rc"]
+SIGNOFF_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BENCHES = ["openloop", "stability", "outdc", "ac"]
+WINDOW = [("gcn_margin", "gcn below the boost_n ceiling"), ("gcn_floor_margin", "gcn above the boost_n floor"),
+          ("gcp_margin", "gcp above the boost_p floor"), ("gcp_ceiling_margin", "gcp below the boost_p ceiling")]
 
 
-def command(corner):
-    return ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--schematic", "-j", str(JOBS),
+def command(corner, benches=BENCHES):
+    return ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", str(JOBS),
             "--out", f"build/signoff/targets.crossings.{corner}"]
 
 
-def run(corner):
+def run(corner, benches=BENCHES):
     """signoff's own figure and row lines for one corner, and what went wrong."""
     try:
-        result = subprocess.run(command(corner), capture_output=True, text=True)
+        result = subprocess.run(command(corner, benches), capture_output=True, text=True)
     except FileNotFoundError:
         sys.exit("crossings: signoff is not on the PATH, so nothing was simulated")
     lines = (result.stdout + result.stderr).splitlines()
-    figures = [line for line in lines if line.split(" ", 1)[0] in BENCHES]
+    figures = [line for line in lines if line.split(" ", 1)[0] in benches]
     rows = [line for line in lines if line.startswith("row ")]
 
     problems = []
@@ -45,6 +49,31 @@ def corner_table():
         passives = f"{corner['res']}, {corner['cap']}" if "res" in corner else "nominal"
         rows.append((name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", passives))
     return rst_table(("Corner", "Process", "vdd (V)", "Temperature (C)", "Resistors, capacitors"), rows)
+
+
+def worst_margins(figures):
+    """Worst of the mismatch samples for each booster output margin, from signoff's mismatch line."""
+    for line in figures:
+        head, _, values = line.partition(": ")
+        if head.startswith("openloop ") and head.endswith(" mismatch"):
+            found = dict(item.split("=", 1) for item in values.split(", "))
+            try:
+                return [float(found[name].split("..")[0]) for name, _ in WINDOW]
+            except (KeyError, ValueError):
+                return None
+    return None
+
+
+def window_table(results):
+    rows, missing = [], []
+    for corner, (figures, _, _) in results.items():
+        worst = worst_margins(figures)
+        if worst is None:
+            missing.append(corner)
+            continue
+        rows.append((corner, *(f"{1000 * value:.0f}" for value in worst)))
+    header = ("Corner", *(f"{words} (mV)" for _, words in WINDOW))
+    return rst_table(header, rows), missing
 
 
 def literal(lines):
@@ -69,7 +98,8 @@ The sign-off corners of kontia pair slow devices with high resistors and capacit
 devices with low ones. The ranges of the specification also allow the crossings below, so the
 shortest benches of the channel are run once at each of them, outside CI. The fast corners at
 1.62 V keep the low passives of the fast sign-off corners, and the typical corners use nominal
-passives.
+passives. The two skew corners, hot at 1.98 V with low passives, are where the booster output
+windows are narrowest.
 
 {corner_table()}
 
@@ -92,20 +122,37 @@ swing, at zero or more. The other headroom rows hold each condition of the headr
     if problems:
         text += "\nThe last run did not give every row:\n\n" + "\n".join(f"- {problem}" for problem in problems) + "\n"
 
+    table, missing = window_table(results)
+    text += f"""
+{heading("Booster output windows")}
+
+Each booster must hold its cascode gate inside its output range, or the cascode loses its boost
+while the gain row can still pass. The table gives the distance of ``gcn`` and ``gcp`` from each
+end of that range, as the worst of 30 mismatch samples. An end is the tail less Vdsat of the output
+side pair device, or Vdsat of the mirror device. The row ``booster_window`` holds the smallest of the
+four at 50 mV or more in every sample.
+
+{table}
+"""
+    if missing:
+        text += "\nNo mismatch figures came back at " + ", ".join(missing) + ".\n"
+
     for corner, (figures, rows, _) in results.items():
         text += f"\n{heading(corner)}\n\n" + literal(rows + [""] + figures)
 
     text += f"""
 {heading("How the figures were made")}
 
-The figures come from the schematic netlists, and ``outdc`` runs its 30 mismatch samples. The
-benches are those of CI, and the rows are those of the specification (included from the locked
-limits) with the headroom rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a
-corner and copied what signoff printed, for example:
+The figures come from the extracted core and boosters with the other blocks as schematics, after
+``make layout``. ``outdc`` and ``openloop`` run 30 mismatch samples. The benches are those of CI,
+and the rows are those of the specification (included from the locked limits) with the headroom
+rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a crossing corner, and
+``openloop`` alone at the five sign-off corners, and copied what signoff printed, for example:
 
 ::
 
     {shlex.join(command(CORNERS[0]))}
+    {shlex.join(command(",".join(SIGNOFF_CORNERS), ["openloop"]))}
 """
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
@@ -113,8 +160,9 @@ corner and copied what signoff printed, for example:
 
 def main():
     results, problems = {}, []
-    for corner in CORNERS:
-        figures, rows, trouble = run(corner)
+    runs = [(corner, BENCHES) for corner in CORNERS] + [(corner, ["openloop"]) for corner in SIGNOFF_CORNERS]
+    for corner, benches in runs:
+        figures, rows, trouble = run(corner, benches)
         results[corner] = (figures, rows, trouble)
         problems += trouble
         print("\n".join(rows))

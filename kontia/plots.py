@@ -12,7 +12,14 @@ from kontia.measure import MeasureError, read_columns
 from kontia.prbs import prbs
 
 CONFIG = "signoff/kontia.toml"
-FOOTER = "schematic, tt (1.8 V, 27 C), from signoff sim {bench}; drawn by kontia/plots.py (make plots)"
+FOOTER = ("extracted core and boosters, other blocks schematic, tt (1.8 V, 27 C), from signoff sim {bench}; "
+          "drawn by kontia/plots.py (make plots)")
+DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p"]
+LAYOUT_LAYERS = [  # GDS layer, datatype, colour, drawn from the bottom up
+    ((64, 20), "#c8e6c9"), ((65, 20), "#66bb6a"), ((65, 44), "#2e7d32"), ((66, 20), "#e53935"),
+    ((67, 20), "#8d6e63"), ((68, 20), "#42a5f5"), ((69, 20), "#ab47bc"), ((70, 20), "#26c6da"),
+    ((71, 20), "#ffa726"),
+]
 
 
 def run_bench(bench):
@@ -77,6 +84,42 @@ def eye(out):
     finish(figure, "prbs", out / "eye.png")
 
 
+def layout_picture(cell, out):
+    """A plan view of a drawn cell from its built GDS, one translucent colour a layer."""
+    import klayout.db as db
+    from matplotlib.collections import PolyCollection
+
+    path = Path("build/gds") / f"{cell}.gds"
+    if not path.is_file():
+        raise MeasureError(f"no {path}: run make layout first")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    if top is None:
+        raise MeasureError(f"{path} holds no cell {cell}")
+
+    box = top.dbbox()
+    figure, axis = plt.subplots(figsize=(5.5, 5.5 * max(box.height(), 1) / max(box.width(), 1) + 0.4))
+    for (number, datatype), colour in LAYOUT_LAYERS:
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
+                  for polygon in region.each()]
+        axis.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45))
+    axis.set_xlim(box.left, box.right)
+    axis.set_ylim(box.bottom, box.top)
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.set_title(f"{cell}, {box.width():.1f} x {box.height():.1f} um", fontsize=9)
+    figure.text(0.01, 0.01, f"from build/gds/{cell}.gds (make layout); drawn by kontia/plots.py (make plots)",
+                fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / f"layout_{cell}.png", dpi=60)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
@@ -87,6 +130,8 @@ def main(argv=None):
         transimpedance(out)
         noise(out)
         eye(out)
+        for cell in DRAWN:
+            layout_picture(cell, out)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 2
