@@ -104,7 +104,8 @@ def layout_picture(cell, out):
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
+        # Unmerged, so a ring stays four strips rather than becoming its filled hull
+        region = db.Region(top.begin_shapes_rec(index))
         shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
                   for polygon in region.each()]
         axis.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45))
@@ -116,7 +117,7 @@ def layout_picture(cell, out):
     figure.text(0.01, 0.01, f"from build/gds/{cell}.gds (make layout); drawn by kontia/plots.py (make plots)",
                 fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / f"layout_{cell}.png", dpi=60)
+    figure.savefig(out / f"layout_{cell}.png", dpi=110)
     plt.close(figure)
 
 

@@ -28,33 +28,38 @@ sink.
 
 ## Results
 
-Figures from `signoff run signoff/kontia.toml`, on the schematic netlists (junction areas and
-estimated wire loads, no layout yet), at the five corners of the specification, with 0.3 uA of
-photocurrent cancelled by code 3. The output level includes 30 mismatch samples at each corner.
+Figures from `signoff run signoff/kontia.toml`, with the core and both boosters extracted from
+their layouts (`make layout`) and the bias, sink, follower and feedback cells as schematics
+(junction areas and estimated wire loads), at the five corners of the specification, with 0.3 uA
+of photocurrent cancelled by code 3. The output level includes 30 mismatch samples at each corner.
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
-| transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65 | ff_cold |
-| -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.37 | ss_hot |
-| phase margin of the TIA loop | at least 55 deg | 72.5 | 62.4 | ff_hot |
+| transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
+| -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.38 | ss_hot |
+| phase margin of the TIA loop | at least 55 deg | 73.1 | 63.4 | ff_hot |
 | input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.194 | 0.225 | ff_hot |
-| open-loop gain, boosted | at least 75 dB | 107.7 | 99.8 | ff_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.643 to 0.666 | 0.536, 0.782 | ss_cold, ff_hot |
-| power | at most 170 uW (tt) | 76.1 | | |
+| open-loop gain, boosted | at least 75 dB | 105.6 | 98.2 | ff_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.647 to 0.665 | 0.540, 0.780 | ss_cold, ff_hot |
+| power | at most 170 uW (tt) | 77.0 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
-| boost_n loop phase margin | at least 45 deg | 86.7 | 83.6 | ss_cold |
-| boost_p loop phase margin | at least 45 deg | 87.2 | 83.9 | ss_cold |
+| boost_n loop phase margin | at least 45 deg | 85.8 | 83.1 | ss_cold |
+| boost_p loop phase margin | at least 45 deg | 87.1 | 84.9 | ss_cold |
 | start-up settling | at most 5 ms | 1.79 | 1.99 | ss_cold, 1 us ramp |
 | reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
 | model against transistors | at most 0.5 dB | not built | | |
-| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.290 | 0.201 | ff_hot |
-| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00001 | 0.0004 | ss_cold |
-| open-loop gain, unboosted (reported) | | 74.2 | 67.4 | ff_hot |
+| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.306 | 0.233 | ss_hot |
+| booster output windows, worst of 30 samples (own row) | at least 50 mV | BOOSTER_TT | BOOSTER_WORST | BOOSTER_AT |
+| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.0004 | ss_cold |
+| open-loop gain, unboosted (reported) | | 70.1 | 62.4 | ff_hot |
 | supply rejection at 1 kHz (reported) | | 6.8 | 6.8 | ff_cold |
 
-The model row and the layouts are later work and stand in `signoff/pending`, which lists every
-figure not yet met and every part not yet built. The datasheet is `doc/datasheet.rst`.
+Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
+`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`), which runs DRC, LVS and extraction
+and holds that cell's loop stability at the five corners with the cell extracted and the rest as
+schematics. The model row is later work and stands in `signoff/pending`, which lists every figure
+not yet met and every part not yet built. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -68,12 +73,13 @@ figure not yet met and every part not yet built. The datasheet is `doc/datasheet
 ## Set-up
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make` alone runs every bench at tt and prints its rows. `make test` regenerates the gm/ID tables
-and the PRBS stimulus and compares them with the committed files, runs the unit tests, runs
+`make layout` draws the core and both boosters into `build/gds/`. `make` alone draws them and runs
+every bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS
+stimulus and compares them with the committed files, runs the unit tests, draws the layouts, runs
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make overload`
 and `make crossings` are design runs outside CI that write `doc/overload.rst` and
 `doc/crossings.rst`. `make plots` redraws the datasheet curves.
@@ -81,7 +87,8 @@ and `make crossings` are design runs outside CI that write `doc/overload.rst` an
 ## Tools
 
 - ngspice 45, with the SKY130 kit under `$PDK_ROOT` (`sky130A`, combined models).
-- Python 3.11 with numpy, scipy, matplotlib and pytest.
+- Magic 8.3 (its SKY130 device generators draw the devices) and Netgen, both used by `signoff`.
+- Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module.
 - GNU make, patch and rsync.
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -92,9 +99,10 @@ and `make crossings` are design runs outside CI that write `doc/overload.rst` an
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a file, with the reasons for the sizes beside the devices |
+| `layout/` | one layout script a drawn cell, and the Magic device generation they share |
 | `benches/` | ngspice testbenches, the photodiode model, the PRBS stimulus |
 | `kontia/` | gm/ID table generator, measurement module, plots, overload and crossing runs |
 | `tables/` | gm/ID tables generated by `make gmid` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, overload and crossing runs, design failure notes |
+| `doc/` | datasheet, design review, overload and crossing runs, design failure notes, layout pictures |
