@@ -4,6 +4,8 @@ Design review
 The plan was reviewed by hand analysis before any circuit was drawn, and the findings were fixed
 in the plan. The table keeps each finding with the fix that went into the netlists and the run
 that covers it. "Schematic" runs use the netlists with junction areas and estimated wire loads.
+Figures in the rows up to R2-1 come from the schematic runs of their time, except those marked
+extracted, which come from the drawn core and boosters.
 A later review of the plan added R2-1, whose crossing runs are recorded in ``doc/crossings.rst``.
 The review of the first schematic landing added DR13 to DR16. DR16 was fixed before the core and
 boosters were drawn. DR13 to DR15 belong to the sink repairs and the datasheet, which are not
@@ -22,10 +24,10 @@ built yet, so their runs are marked "not run yet".
      - With a regular pfet cascode, ``gcp`` must sit near 0.35 to 0.40 V, under the boost_p output
        floor of about 0.85 V, so the PMOS cascode would be unboosted.
      - blocker
-     - MP2 is pfet_01v8_lvt, 100 um / 0.5 um. The boost_p pair is nfet_01v8 1 um / 1 um at a high
-       current density, with an lvt mirror load.
-     - ``openloop`` at the five corners prints ``gcp_margin`` (0.21 to 0.23 V) and the other
-       headroom margins; ``stability`` at the five corners.
+     - MP2 is pfet_01v8_lvt, first 100 um / 0.5 um and 160 um / 0.35 um since DR16. The boost_p
+       pair is nfet_01v8 (1 um / 4 um since DR16), with an lvt mirror load.
+     - ``openloop`` at the five corners prints ``gcp_margin`` (0.34 to 0.40 V in the worst of 30
+       samples, extracted) and the other headroom margins; ``stability`` at the five corners.
    * - DR2
      - A PTAT sink current adds to the trip-point drift and puts ``out`` outside 0.45 to 0.85 V.
      - blocker
@@ -138,4 +140,7 @@ built yet, so their runs are marked "not run yet".
      - major, before drawing
      - MN2 is nfet_01v8_lvt, MP2 is pfet_01v8_lvt 160 um / 0.35 um and the boost_p pair is
        1 um / 4 um (``doc/failures/booster_window_skew.rst``).
-     - DR16_COVER
+     - ``make crossings`` with 30 samples of ``openloop`` at the skew corners, recorded in
+       ``doc/crossings.rst`` with the extracted core and boosters: 104 mV for ``gcn`` at fs and
+       153 mV for ``gcp`` at sf. The project row ``booster_window`` in ``signoff/kontia.toml``
+       at the five corners (181 mV at least).

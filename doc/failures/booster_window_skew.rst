@@ -22,8 +22,8 @@ Fix
 ---
 
 MN2 is nfet_01v8_lvt, MP2 is pfet_01v8_lvt at 160 um / 0.35 um, and the boost_p pair is 1 um /
-4 um. The worst of 30 samples is now 113 mV for ``gcn`` at fs and 151 mV for ``gcp`` at sf on the
-schematic, and the project row ``booster_window`` in ``signoff/kontia.toml`` holds all four
+4 um. The worst of 30 samples is now 104 mV for ``gcn`` at fs and 153 mV for ``gcp`` at sf, with
+the core and boosters extracted (``make crossings``), and the project row ``booster_window`` in ``signoff/kontia.toml`` holds all four
 output margins at 50 mV or more in every sample at the five corners. ``doc/crossings.rst`` gives
 the margins at the skew corners.
 

@@ -50,7 +50,7 @@ of photocurrent cancelled by code 3. The output level includes 30 mismatch sampl
 | reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
 | model against transistors | at most 0.5 dB | not built | | |
 | `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.306 | 0.233 | ss_hot |
-| booster output windows, worst of 30 samples (own row) | at least 50 mV | BOOSTER_TT | BOOSTER_WORST | BOOSTER_AT |
+| booster output windows, worst of 30 samples (own row) | at least 50 mV | 350 mV | 181 mV | ff_hot |
 | THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.0004 | ss_cold |
 | open-loop gain, unboosted (reported) | | 70.1 | 62.4 | ff_hot |
 | supply rejection at 1 kHz (reported) | | 6.8 | 6.8 | ff_cold |
