@@ -89,3 +89,22 @@ def write(layout, top, path):
     for cell in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
         layout.delete_cell_rec(cell.cell_index())
     layout.write(str(path))
+
+
+def square(cell, name, x, y, size):
+    """A square of the given size in um, centred on (x, y)."""
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via2(cell, x, y):
+    """A met2 to met3 via with its landing pads."""
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met2", x, y, 0.4)
+    square(cell, "met3", x, y, 0.5)
+
+
+def via3(cell, x, y):
+    """A met3 to met4 via with its landing pads."""
+    square(cell, "via3", x, y, 0.2)
+    square(cell, "met3", x, y, 0.5)
+    square(cell, "met4", x, y, 0.5)

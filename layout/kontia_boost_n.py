@@ -44,26 +44,10 @@ OUT_VIA_X = 26.8
 RING = (0.0, 0.0, 43.92, 14.41)
 
 
-def square(cell, layer, x, y, size):
-    kit.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def via1(cell, x, y):
-    square(cell, "via1", x, y, 0.15)
-    square(cell, "met1", x, y, 0.32)
-    square(cell, "met2", x, y, 0.32)
-
-
-def via2(cell, x, y):
-    square(cell, "via2", x, y, 0.2)
-    square(cell, "met2", x, y, 0.37)
-    square(cell, "met3", x, y, 0.5)
-
-
-def via3(cell, x, y):
-    square(cell, "via3", x, y, 0.2)
-    square(cell, "met3", x, y, 0.5)
-    square(cell, "met4", x, y, 0.5)
+    kit.square(cell, "via1", x, y, 0.15)
+    kit.square(cell, "met1", x, y, 0.32)
+    kit.square(cell, "met2", x, y, 0.32)
 
 
 def cuts(cell, layer, size, space, start, stop, centre, horizontal):
@@ -74,7 +58,7 @@ def cuts(cell, layer, size, space, start, stop, centre, horizontal):
     for index in range(count):
         along = first + index * (size + space)
         x, y = (along, centre) if horizontal else (centre, along)
-        square(cell, layer, x, y, size)
+        kit.square(cell, layer, x, y, size)
 
 
 def tap_strip(cell, left, bottom, right, top, implant, margin=0.12):
@@ -204,13 +188,13 @@ def main():
     # CAPACITOR
     # Top plate (out) reached from the left on met4; bottom plate dropped to the ring on met3.
     put(top, "boostn_cap", CAP_X, CAP_Y, layer="capm")
-    via2(top, OUT_VIA_X, TRACK["out"])
+    kit.via2(top, OUT_VIA_X, TRACK["out"])
     kit.box(top, "met3", OUT_VIA_X - 0.25, TRACK["out"] - 0.25, OUT_VIA_X + 0.25, TRACK["out"] + 0.85)
-    via3(top, OUT_VIA_X, TRACK["out"] + 0.6)
+    kit.via3(top, OUT_VIA_X, TRACK["out"] + 0.6)
     kit.box(top, "met4", OUT_VIA_X - 0.25, TRACK["out"] + 0.35, CAP_X + 1.0, TRACK["out"] + 0.85)
     kit.box(top, "met3", CAP_X + 2.0, RING[1], CAP_X + 6.0, CAP_Y)
     for x in (CAP_X + 2.5, CAP_X + 3.5, CAP_X + 4.5):
-        via2(top, x, RING[1] + 0.25)
+        kit.via2(top, x, RING[1] + 0.25)
         via1(top, x + 0.5, RING[1] + 0.25)
     kit.box(top, "met2", CAP_X + 2.315, RING[1] + 0.065, CAP_X + 5.16, RING[1] + 0.435)
 

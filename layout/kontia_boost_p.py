@@ -46,14 +46,6 @@ def via1(cell, x, y):
     kit.box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def via2(cell, x, y):
-    kit.box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def via3(cell, x, y):
-    kit.box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
 def riser(cell, x, bottom, top):
     """A met1 wire 0.3 um wide running up from bottom to top."""
     kit.box(cell, "met1", x - 0.15, bottom, x + 0.15, top)
@@ -195,15 +187,15 @@ def main():
     kit.label(top, "met2_label", "out", OUT_COLUMN + 0.5, OUT_HIGH)
     kit.place(top, "boost_p_cap", CAP_X, CAP_Y)
     kit.box(top, "met3", CAP_X - 2.4, OUT_HIGH - 0.35, CAP_X - 1.4, OUT_HIGH + 0.35)
-    via2(top, CAP_X - 2.15, OUT_HIGH)
-    via3(top, CAP_X - 1.65, OUT_HIGH)
+    kit.via2(top, CAP_X - 2.15, OUT_HIGH)
+    kit.via3(top, CAP_X - 1.65, OUT_HIGH)
     kit.box(top, "met4", CAP_X - 1.9, OUT_HIGH - 0.3, CAP_X + 0.7, OUT_HIGH + 0.3)
 
     # MIM bottom plate down to the ring
     kit.box(top, "met3", CAP_X + 4.0, 0.0, CAP_X + 9.0, CAP_Y + 0.5)
     kit.box(top, "met2", CAP_X + 4.0, 0.05, CAP_X + 9.0, 0.45)
     for step in range(5):
-        via2(top, CAP_X + 4.3 + step * 1.0, 0.25)
+        kit.via2(top, CAP_X + 4.3 + step * 1.0, 0.25)
         via1(top, CAP_X + 4.8 + step * 1.0, 0.25)
 
     # SUBSTRATE RING

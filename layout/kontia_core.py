@@ -52,26 +52,10 @@ def terminals(layout, device, x, y):
     return sorted(strips, key=lambda strip: strip.left), pads
 
 
-def square(cell, layername, x, y, size):
-    kit.box(cell, layername, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def via1(cell, x, y):
-    square(cell, "via1", x, y, 0.15)
+    kit.square(cell, "via1", x, y, 0.15)
     kit.box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    square(cell, "met2", x, y, 0.32)
-
-
-def via2(cell, x, y):
-    square(cell, "via2", x, y, 0.2)
-    square(cell, "met2", x, y, 0.4)
-    square(cell, "met3", x, y, 0.5)
-
-
-def via3(cell, x, y):
-    square(cell, "via3", x, y, 0.2)
-    square(cell, "met3", x, y, 0.5)
-    square(cell, "met4", x, y, 0.4)
+    kit.square(cell, "met2", x, y, 0.32)
 
 
 def tap(cell, kind, left, bottom, right, top, inset=0.3):
@@ -86,8 +70,8 @@ def tap(cell, kind, left, bottom, right, top, inset=0.3):
     for index in range(count):
         along = start + inset + index * 1.0
         x, y = ((left + right) / 2, along) if vertical else (along, (bottom + top) / 2)
-        square(cell, "licon", x, y, 0.17)
-        square(cell, "mcon", x, y, 0.17)
+        kit.square(cell, "licon", x, y, 0.17)
+        kit.square(cell, "mcon", x, y, 0.17)
 
 
 def strap(cell, strips, bottom, reach=()):
@@ -162,9 +146,9 @@ def main():
 
     # OUTPUT ROUTE
     kit.box(top, "met3", ROUTE_X[0], 3.0, ROUTE_X[1], 105.6)
-    via2(top, route_x, 3.45)
-    via2(top, route_x, 76.75)
-    via3(top, route_x, 105.3)
+    kit.via2(top, route_x, 3.45)
+    kit.via2(top, route_x, 76.75)
+    kit.via3(top, route_x, 105.3)
 
     # CAPACITOR STRAPS
     # The generator joins each column of units but not the columns: the wide met4 strips
@@ -183,8 +167,8 @@ def main():
     # bottom plates to the ring
     for x in (20, 40, 60, 80, 100, 120):
         via1(top, x, RING / 2)
-        via2(top, x, RING / 2)
-        via3(top, x, RING / 2)
+        kit.via2(top, x, RING / 2)
+        kit.via3(top, x, RING / 2)
 
     # PORTS
     kit.label(top, "met1_label", "in", 8.0, 40.3)
