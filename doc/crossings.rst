@@ -448,9 +448,9 @@ The figures come from the extracted core and boosters with the other blocks as s
 ``make layout``. ``outdc`` and ``openloop`` run 30 mismatch samples. The benches are those of CI,
 and the rows are those of the specification (included from the locked limits) with the headroom
 rows of ``benches/targets.toml``. ``python3 -m kontia.crossings`` ran one command a crossing corner, and
-``openloop`` alone at the five sign-off corners, and copied what signoff printed, for example:
+``openloop`` alone at each of the five sign-off corners, and copied what signoff printed, for example:
 
 ::
 
     signoff sim benches/targets.toml openloop stability outdc ac --corner ss_cold_low_rc -j 6 --out build/signoff/targets.crossings.ss_cold_low_rc
-    signoff sim benches/targets.toml openloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6 --out build/signoff/targets.crossings.tt,ss_cold,ss_hot,ff_cold,ff_hot
+    signoff sim benches/targets.toml openloop --corner tt -j 6 --out build/signoff/targets.crossings.tt

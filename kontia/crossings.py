@@ -147,12 +147,12 @@ The figures come from the extracted core and boosters with the other blocks as s
 ``make layout``. ``outdc`` and ``openloop`` run 30 mismatch samples. The benches are those of CI,
 and the rows are those of the specification (included from the locked limits) with the headroom
 rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a crossing corner, and
-``openloop`` alone at the five sign-off corners, and copied what signoff printed, for example:
+``openloop`` alone at each of the five sign-off corners, and copied what signoff printed, for example:
 
 ::
 
     {shlex.join(command(CORNERS[0]))}
-    {shlex.join(command(",".join(SIGNOFF_CORNERS), ["openloop"]))}
+    {shlex.join(command(SIGNOFF_CORNERS[0], ["openloop"]))}
 """
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
