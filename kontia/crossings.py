@@ -65,15 +65,13 @@ def worst_margins(figures):
 
 
 def window_table(results):
-    rows, missing = [], []
+    rows = []
     for corner, (figures, _, _) in results.items():
         worst = worst_margins(figures)
-        if worst is None:
-            missing.append(corner)
-            continue
-        rows.append((corner, *(f"{1000 * value:.0f}" for value in worst)))
+        if worst is not None:
+            rows.append((corner, *(f"{1000 * value:.0f}" for value in worst)))
     header = ("Corner", *(f"{words} (mV)" for _, words in WINDOW))
-    return rst_table(header, rows), missing
+    return rst_table(header, rows)
 
 
 def literal(lines):
@@ -122,7 +120,6 @@ swing, at zero or more. The other headroom rows hold each condition of the headr
     if problems:
         text += "\nThe last run did not give every row:\n\n" + "\n".join(f"- {problem}" for problem in problems) + "\n"
 
-    table, missing = window_table(results)
     text += f"""
 {heading("Booster output windows")}
 
@@ -132,10 +129,8 @@ end of that range, as the worst of 30 mismatch samples. An end is the tail less 
 side pair device, or Vdsat of the mirror device. The row ``booster_window`` holds the smallest of the
 four at 50 mV or more in every sample.
 
-{table}
+{window_table(results)}
 """
-    if missing:
-        text += "\nNo mismatch figures came back at " + ", ".join(missing) + ".\n"
 
     for corner, (figures, rows, _) in results.items():
         text += f"\n{heading(corner)}\n\n" + literal(rows + [""] + figures)
@@ -163,6 +158,8 @@ def main():
     runs = [(corner, BENCHES) for corner in CORNERS] + [(corner, ["openloop"]) for corner in SIGNOFF_CORNERS]
     for corner, benches in runs:
         figures, rows, trouble = run(corner, benches)
+        if worst_margins(figures) is None:
+            trouble.append(f"{corner}: no openloop mismatch figures for the booster windows")
         results[corner] = (figures, rows, trouble)
         problems += trouble
         print("\n".join(rows))
