@@ -72,7 +72,7 @@ ss_cold_low_rc
     row phase_margin, met on the schematic: 84.29379 deg (at least 55) at ss_cold_low_rc
     row open_loop_gain, met on the schematic: 108.9357 dB (at least 75) at ss_cold_low_rc
     row output_dc, met on the schematic: 0.6283021 V (at least 0.45, at most 0.85) at ss_cold_low_rc, 3sigma of 30 samples; 2 values from 0.6283 to 0.64987
-    row boost_n_phase_margin, met on the schematic: 80.19363 deg (at least 45) at ss_cold_low_rc
+    row boost_n_phase_margin, met on the schematic: 80.19373 deg (at least 45) at ss_cold_low_rc
     row boost_p_phase_margin, met on the schematic: 82.93831 deg (at least 45) at ss_cold_low_rc
     row transimpedance_tight, missed on the schematic: 118.067 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc
     row open_loop_gain_unboosted, measured on the schematic: 74.75107 dB (no limit) at ss_cold_low_rc
@@ -105,7 +105,7 @@ ff_hot_1v62
     row phase_margin, met on the schematic: 77.20992 deg (at least 55) at ff_hot_1v62
     row open_loop_gain, met on the schematic: 102.6969 dB (at least 75) at ff_hot_1v62
     row output_dc, met on the schematic: 0.5962224 V (at least 0.45, at most 0.85) at ff_hot_1v62, 3sigma of 30 samples; 2 values from 0.59622 to 0.6117
-    row boost_n_phase_margin, met on the schematic: 85.21609 deg (at least 45) at ff_hot_1v62
+    row boost_n_phase_margin, met on the schematic: 85.21614 deg (at least 45) at ff_hot_1v62
     row boost_p_phase_margin, met on the schematic: 86.85273 deg (at least 45) at ff_hot_1v62
     row transimpedance_tight, met on the schematic: 119.188 dBohm (at least 118.5, at most 121.5) at ff_hot_1v62
     row open_loop_gain_unboosted, measured on the schematic: 69.93251 dB (no limit) at ff_hot_1v62
@@ -123,7 +123,7 @@ ff_hot_1v62
     row boost_p_tail_headroom, met on the schematic: 0.3715808 V (at least 0) at ff_hot_1v62
     
     ac ff_hot_1v62: transimpedance_db=119.19, bandwidth_khz=22.769
-    stability ff_hot_1v62: tia_crossover=2.0645e+06, tia_phase_margin_deg=77.21, tia_crossover_mhz=2.0645, boost_n_crossover=3.5277e+06, boost_n_phase_margin_deg=85.216, boost_n_loop_gain_db=37.492, boost_n_crossover_mhz=3.5277, boost_p_crossover=2.1609e+06, boost_p_phase_margin_deg=86.853, boost_p_loop_gain_db=32.045, boost_p_crossover_mhz=2.1609
+    stability ff_hot_1v62: tia_crossover=2.0645e+06, tia_phase_margin_deg=77.21, tia_crossover_mhz=2.0645, boost_n_crossover=3.5276e+06, boost_n_phase_margin_deg=85.216, boost_n_loop_gain_db=37.492, boost_n_crossover_mhz=3.5276, boost_p_crossover=2.1609e+06, boost_p_phase_margin_deg=86.853, boost_p_loop_gain_db=32.045, boost_p_crossover_mhz=2.1609
     openloop ff_hot_1v62: in_v=0.59329, in_margin_low=0.14329, in_margin_high=0.25671, mn1_vds_margin=0.16002, mn2_vds_margin=0.58779, mp1_vsd_margin=0.15649, mp2_vsd_margin=0.30507, x_margin=0.20507, gcn_margin=0.30785, gcn_floor_margin=0.69036, gcp_margin=0.4993, gcp_ceiling_margin=0.20422, booster_margin=0.20422, boost_n_tail_margin=0.24702, boost_p_tail_margin=0.37158, core_ua=18.337, gain_db=102.7, gain_unboosted_db=69.933
     outdc ff_hot_1v62 mismatch: out_v=0.59761..0.60841(sigma 0.00258), in_v=0.59271..0.59381(sigma 0.000305), isink_avg=3.0477e-07..3.1612e-07(sigma 2.83e-09), sink_na=304.77..316.12(sigma 2.83)
     openloop ff_hot_1v62 mismatch: in_v=0.59271..0.59381(sigma 0.000305), in_margin_low=0.14271..0.14381(sigma 0.000305), in_margin_high=0.25619..0.25729(sigma 0.000305), mn1_vds_margin=0.15108..0.17213(sigma 0.0051), mn2_vds_margin=0.57256..0.59947(sigma 0.007), mp1_vsd_margin=0.13698..0.16519(sigma 0.00697), mp2_vsd_margin=0.29789..0.32574(sigma 0.00837), x_margin=0.19789..0.22574(sigma 0.00837), gcn_margin=0.29961..0.31258(sigma 0.00356), gcn_floor_margin=0.6801..0.70499(sigma 0.00582), gcp_margin=0.49302..0.50851(sigma 0.00369), gcp_ceiling_margin=0.17437..0.21912(sigma 0.0118), booster_margin=0.17437..0.21912(sigma 0.0118), boost_n_tail_margin=0.2387..0.25804(sigma 0.00476), boost_p_tail_margin=0.35603..0.38424(sigma 0.0057), core_ua=18.09..18.584(sigma 0.113), gain_db=100.28..103.98(sigma 0.917), gain_unboosted_db=68.818..70.509(sigma 0.4)
@@ -138,7 +138,7 @@ ff_cold_1v62
     row phase_margin, met on the schematic: 85.83504 deg (at least 55) at ff_cold_1v62
     row open_loop_gain, met on the schematic: 109.7386 dB (at least 75) at ff_cold_1v62
     row output_dc, met on the schematic: 0.5889283 V (at least 0.45, at most 0.85) at ff_cold_1v62, 3sigma of 30 samples; 2 values from 0.58893 to 0.60809
-    row boost_n_phase_margin, met on the schematic: 82.88523 deg (at least 45) at ff_cold_1v62
+    row boost_n_phase_margin, met on the schematic: 82.8853 deg (at least 45) at ff_cold_1v62
     row boost_p_phase_margin, met on the schematic: 84.45008 deg (at least 45) at ff_cold_1v62
     row transimpedance_tight, met on the schematic: 118.652 dBohm (at least 118.5, at most 121.5) at ff_cold_1v62
     row open_loop_gain_unboosted, measured on the schematic: 74.94956 dB (no limit) at ff_cold_1v62
@@ -171,7 +171,7 @@ ss_hot_1v98_low_rc
     row phase_margin, met on the schematic: 66.82966 deg (at least 55) at ss_hot_1v98_low_rc
     row open_loop_gain, met on the schematic: 97.85347 dB (at least 75) at ss_hot_1v98_low_rc
     row output_dc, met on the schematic: 0.8246139 V (at least 0.45, at most 0.85) at ss_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.80772 to 0.82461
-    row boost_n_phase_margin, met on the schematic: 85.4825 deg (at least 45) at ss_hot_1v98_low_rc
+    row boost_n_phase_margin, met on the schematic: 85.48256 deg (at least 45) at ss_hot_1v98_low_rc
     row boost_p_phase_margin, met on the schematic: 87.15028 deg (at least 45) at ss_hot_1v98_low_rc
     row transimpedance_tight, met on the schematic: 118.603 dBohm (at least 118.5, at most 121.5) at ss_hot_1v98_low_rc
     row open_loop_gain_unboosted, measured on the schematic: 63.6457 dB (no limit) at ss_hot_1v98_low_rc
@@ -204,7 +204,7 @@ tt_1v62
     row phase_margin, met on the schematic: 82.8591 deg (at least 55) at tt_1v62
     row open_loop_gain, met on the schematic: 108.9583 dB (at least 75) at tt_1v62
     row output_dc, met on the schematic: 0.5646227 V (at least 0.45, at most 0.85) at tt_1v62, 3sigma of 30 samples; 2 values from 0.56462 to 0.58278
-    row boost_n_phase_margin, met on the schematic: 84.96183 deg (at least 45) at tt_1v62
+    row boost_n_phase_margin, met on the schematic: 84.96186 deg (at least 45) at tt_1v62
     row boost_p_phase_margin, met on the schematic: 86.80384 deg (at least 45) at tt_1v62
     row transimpedance_tight, met on the schematic: 119.987 dBohm (at least 118.5, at most 121.5) at tt_1v62
     row open_loop_gain_unboosted, measured on the schematic: 73.8076 dB (no limit) at tt_1v62
@@ -237,7 +237,7 @@ tt_1v98
     row phase_margin, met on the schematic: 64.06916 deg (at least 55) at tt_1v98
     row open_loop_gain, met on the schematic: 100.9085 dB (at least 75) at tt_1v98
     row output_dc, met on the schematic: 0.7489433 V (at least 0.45, at most 0.85) at tt_1v98, 3sigma of 30 samples; 2 values from 0.73062 to 0.74894
-    row boost_n_phase_margin, met on the schematic: 86.06051 deg (at least 45) at tt_1v98
+    row boost_n_phase_margin, met on the schematic: 86.06055 deg (at least 45) at tt_1v98
     row boost_p_phase_margin, met on the schematic: 87.17971 deg (at least 45) at tt_1v98
     row transimpedance_tight, met on the schematic: 119.987 dBohm (at least 118.5, at most 121.5) at tt_1v98
     row open_loop_gain_unboosted, measured on the schematic: 65.3319 dB (no limit) at tt_1v98
@@ -267,10 +267,10 @@ fs_hot_1v98_low_rc
 
     row transimpedance, met on the schematic: 118.89 dBohm (at least 117.5, at most 122.5) at fs_hot_1v98_low_rc
     row bandwidth, met on the schematic: 23.4697 kHz (at least 12, at most 30) at fs_hot_1v98_low_rc
-    row phase_margin, met on the schematic: 65.14236 deg (at least 55) at fs_hot_1v98_low_rc
+    row phase_margin, met on the schematic: 65.14237 deg (at least 55) at fs_hot_1v98_low_rc
     row open_loop_gain, met on the schematic: 96.70012 dB (at least 75) at fs_hot_1v98_low_rc
     row output_dc, met on the schematic: 0.8462746 V (at least 0.45, at most 0.85) at fs_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.83006 to 0.84627
-    row boost_n_phase_margin, met on the schematic: 86.00771 deg (at least 45) at fs_hot_1v98_low_rc
+    row boost_n_phase_margin, met on the schematic: 86.00776 deg (at least 45) at fs_hot_1v98_low_rc
     row boost_p_phase_margin, met on the schematic: 86.42914 deg (at least 45) at fs_hot_1v98_low_rc
     row transimpedance_tight, met on the schematic: 118.89 dBohm (at least 118.5, at most 121.5) at fs_hot_1v98_low_rc
     row open_loop_gain_unboosted, measured on the schematic: 61.6578 dB (no limit) at fs_hot_1v98_low_rc
@@ -303,7 +303,7 @@ sf_hot_1v98_low_rc
     row phase_margin, met on the schematic: 65.14376 deg (at least 55) at sf_hot_1v98_low_rc
     row open_loop_gain, met on the schematic: 97.06483 dB (at least 75) at sf_hot_1v98_low_rc
     row output_dc, met on the schematic: 0.7569374 V (at least 0.45, at most 0.85) at sf_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.73998 to 0.75694
-    row boost_n_phase_margin, met on the schematic: 85.51024 deg (at least 45) at sf_hot_1v98_low_rc
+    row boost_n_phase_margin, met on the schematic: 85.5103 deg (at least 45) at sf_hot_1v98_low_rc
     row boost_p_phase_margin, met on the schematic: 87.38837 deg (at least 45) at sf_hot_1v98_low_rc
     row transimpedance_tight, met on the schematic: 118.89 dBohm (at least 118.5, at most 121.5) at sf_hot_1v98_low_rc
     row open_loop_gain_unboosted, measured on the schematic: 64.25231 dB (no limit) at sf_hot_1v98_low_rc
