@@ -12,8 +12,9 @@ from kontia.measure import MeasureError, read_columns
 from kontia.prbs import prbs
 
 CONFIG = "signoff/kontia.toml"
-FOOTER = ("extracted core and boosters, other blocks schematic, tt (1.8 V, 27 C), from signoff sim {bench}; "
-          "drawn by kontia/plots.py (make plots)")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SOURCE = "extracted core and boosters, other blocks schematic"
+FOOTER = SOURCE + ", {corners}, from signoff sim {bench}; drawn by kontia/plots.py (make plots)"
 DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p"]
 LAYOUT_LAYERS = [  # GDS layer, datatype, colour, drawn from the bottom up
     ((64, 20), "#c8e6c9"), ((65, 20), "#66bb6a"), ((65, 44), "#2e7d32"), ((66, 20), "#e53935"),
@@ -22,49 +23,52 @@ LAYOUT_LAYERS = [  # GDS layer, datatype, colour, drawn from the bottom up
 ]
 
 
-def run_bench(bench):
-    """Run one bench at tt and return its run folder."""
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
-                            capture_output=True, text=True)
-    folder = Path("build/signoff") / f"kontia.sim.{bench}" / "spec" / bench / "tt"
+def run_bench(bench, corner="tt"):
+    """Run one bench at one corner, nominal devices, and return its run folder."""
+    top = Path("build/plots") / f"{bench}_{corner}"
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                             "-j", "1", "--out", str(top)], capture_output=True, text=True)
+    folder = top / "spec" / bench / corner
     if result.returncode != 0 or not folder.is_dir():
-        raise MeasureError(f"signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
+        raise MeasureError(f"signoff sim {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
     return folder
 
 
-def finish(figure, bench, path):
-    figure.text(0.01, 0.01, FOOTER.format(bench=bench), fontsize=6, color="gray")
+def finish(figure, bench, path, corners="tt (1.8 V, 27 C)"):
+    figure.text(0.01, 0.01, FOOTER.format(bench=bench, corners=corners), fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def spectrum(bench, data, ylabel, scale, log_y):
-    """One frequency sweep of a bench, on a log frequency axis."""
-    table, _ = read_columns(run_bench(bench) / data)
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+def spectra(bench, data, ylabel, scale, log_y):
+    """One frequency sweep of a bench at each corner, on a log frequency axis."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
     axis.set_xscale("log")
     axis.set_yscale("log" if log_y else "linear")
-    axis.plot(table[:, 0], scale(table[:, 1]))
+    for corner in CORNERS:
+        table, _ = read_columns(run_bench(bench, corner) / data)
+        axis.plot(table[:, 0], scale(table[:, 1]), label=corner, linewidth=1)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel(ylabel)
     axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
     return figure, axis
 
 
 def transimpedance(out):
-    figure, axis = spectrum("ac", "ac.dat", "transimpedance (dBohm)",
-                            lambda zmag: 20 * np.log10(zmag), log_y=False)
+    figure, axis = spectra("ac", "ac.dat", "transimpedance (dBohm)",
+                           lambda zmag: 20 * np.log10(zmag), log_y=False)
     axis.set_xlim(10, 1e7)
     axis.set_ylim(40, 130)
-    finish(figure, "ac", out / "transimpedance.png")
+    finish(figure, "ac", out / "transimpedance.png", "five corners")
 
 
 def noise(out):
-    figure, axis = spectrum("noise", "noise.dat", "input noise (pA/rtHz)",
-                            lambda density: density * 1e12, log_y=True)
+    figure, axis = spectra("noise", "noise.dat", "input noise (pA/rtHz)",
+                           lambda density: density * 1e12, log_y=True)
     axis.axvspan(500, 10e3, color="0.9")
-    finish(figure, "noise", out / "noise.png")
+    finish(figure, "noise", out / "noise.png", "five corners")
 
 
 def eye(out):
