@@ -1,0 +1,18 @@
+* kontia model check: whole channel on transistors, as in the ac testbench
+
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+vpd vpd 0 {vdd}
+iph vpd junction dc 0.3u ac 1
+xdut pd out d4 d3 d2 d1 d0 vdd vss kontia
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 1 100meg
+let zmag = mag(v(out))
+wrdata channel.dat zmag
+.endc
+.end
