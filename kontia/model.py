@@ -27,6 +27,7 @@ CODE = 3
 LSB = 100e-9  # A, one code step
 SWEEP = (1.0, 100e6, 20)  # start, stop, points a decade, as in the ac testbench
 NGSPICE_MINUTES = 5
+LISTS = ("sink_codes", "noise_freq", "en", "sink_noise", "sink_noise_full")
 
 
 class ModelError(ValueError):
@@ -52,7 +53,7 @@ class Channel:
     temp_c: float = 27.0
 
     def __post_init__(self):
-        for name in ("sink_codes", "noise_freq", "en", "sink_noise", "sink_noise_full"):
+        for name in LISTS:
             object.__setattr__(self, name, tuple(float(value) for value in getattr(self, name)))
 
 
@@ -162,11 +163,18 @@ def _field_names():
     return [item.name for item in fields(Channel)]
 
 
+def _number(value, name, source):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{source}: {name} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"{source}: {name} is {value}, not finite")
+    return float(value)
+
+
 def _validated(values, source):
     """A Channel from a mapping, after checking every field."""
-    names = _field_names()
-    required = [item.name for item in fields(Channel) if item.default is MISSING]
-    missing = [name for name in required if name not in values]
+    names = [item.name for item in fields(Channel)]
+    missing = [item.name for item in fields(Channel) if item.default is MISSING and item.name not in values]
     if missing:
         raise ModelError(f"{source}: missing field(s) {', '.join(missing)}")
     unknown = sorted(set(values) - set(names))
@@ -180,32 +188,14 @@ def _validated(values, source):
         if name not in values:
             continue
         value = values[name]
-        if isinstance(value, (list, tuple)):
-            try:
-                array = np.array(value, dtype=float)
-            except (TypeError, ValueError):
-                raise ModelError(f"{source}: {name} holds a value that is not a number") from None
-            if array.ndim != 1:
-                raise ModelError(f"{source}: {name} must be a flat list")
-            if not np.all(np.isfinite(array)):
-                raise ModelError(f"{source}: {name} holds a non-finite value")
-            checked[name] = tuple(array)
+        if name in LISTS:
+            if not isinstance(value, (list, tuple)):
+                raise ModelError(f"{source}: {name} must be a list")
+            checked[name] = tuple(_number(item, f"{name}[{index}]", source) for index, item in enumerate(value))
         else:
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ModelError(f"{source}: {name} is {value!r}, not a number")
-            if not math.isfinite(value):
-                raise ModelError(f"{source}: {name} is {value}, not finite")
-            checked[name] = float(value)
+            checked[name] = _number(value, name, source)
 
-    lists = ("sink_codes", "noise_freq", "en", "sink_noise", "sink_noise_full")
-    scalars = [name for name in names[1:] if name not in lists]
-    for name in scalars:
-        if isinstance(checked.get(name), tuple):
-            raise ModelError(f"{source}: {name} must be a number, not a list")
-    for name in lists:
-        if not isinstance(checked[name], tuple):
-            raise ModelError(f"{source}: {name} must be a list")
-
+    # LENGTHS AND RANGES
     if len(checked["sink_codes"]) != CODES:
         raise ModelError(f"{source}: sink_codes has {len(checked['sink_codes'])} values, {CODES} are needed")
     grid = np.array(checked["noise_freq"])
@@ -273,7 +263,7 @@ def _at(freq, values, at_hz, path):
 def read_feedback(through_path, total_path):
     """rf, cf, and the network's own capacitance from in to vss."""
     freq, (through_re, through_im) = _table(through_path, ["through_re", "through_im"])
-    total_freq, (total_re, total_im) = _table(total_path, ["total_re", "total_im"])
+    total_freq, (total_im,) = _table(total_path, ["total_im"])
     if total_freq.shape != freq.shape or not np.allclose(total_freq, freq):
         raise ModelError(f"{total_path}: frequencies differ from those of {through_path}")
     if through_re[0] <= 0:

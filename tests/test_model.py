@@ -165,7 +165,7 @@ def garbled(tmp_path, change):
     (lambda values: values.update(sink_codes=values["sink_codes"][:31]), "sink_codes has 31 values"),
     (lambda values: values.update(en=values["en"][1:]), "en has 140 values"),
     (lambda values: values.update(rf=float("nan")), "rf is nan"),
-    (lambda values: values["sink_noise"].__setitem__(4, float("inf")), "sink_noise holds a non-finite"),
+    (lambda values: values["sink_noise"].__setitem__(4, float("inf")), r"sink_noise\[4\] is inf, not finite"),
     (lambda values: values.update(a0="large"), "a0 is 'large'"),
     (lambda values: values.update(noise_freq=values["noise_freq"][::-1]), "ascending"),
     (lambda values: values.update(fp2=-1.0), "fp2 is -1"),

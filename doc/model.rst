@@ -1,0 +1,141 @@
+Channel model
+=============
+
+The Python model (``kontia/model.py``) describes the channel as an inverting amplifier
+with the feedback network from ``out`` to ``in`` and an admittance from ``in`` to AC
+ground. The open-loop gain runs from ``in`` to ``out`` with the follower included:
+
+.. math::
+
+   A(s) = \frac{A_0}{(1 + s/\omega_{p1})(1 + s/\omega_{p2})}, \qquad
+   Z_f = R_f \parallel \frac{1}{s C_f}, \qquad
+   Y_{in} = g_{in} + s C_{in}
+
+.. math::
+
+   Z_t = \frac{-A Z_f}{1 + A + Z_f Y_{in}}
+
+The sign is negative at DC because light pulls ``out`` down. ``transfer()`` returns the
+same response as polynomials in s for time-domain work.
+
+The input-referred noise density leaves out the photocurrent's own shot noise:
+
+.. math::
+
+   i_n^2 = \frac{4kT}{R_f} + e_n^2 \left| \frac{1}{Z_f} + Y_{in} \right|^2 + i_{sink}^2(\mathrm{code})
+
+T is the corner's temperature. The sink power is fitted at every frequency as
+a·code + b·code², where a stands for the bits' own uncorrelated noise and b for the
+reference and gate line that all selected bits share. The two terms are solved from the
+densities at codes 3 and 20.
+
+The output level is ``trip_v - (iph - isink(code)) * rf``. The loop holds ``in`` at the
+core's trip point, so the follower's shift is already inside ``trip_v``.
+
+Parameters
+----------
+
+Every parameter comes from a transistor simulation at the corner in hand. The decks are
+in ``benches/model/``, and the bench includes the corner's header and the netlist that
+signoff gives it, so the core and both boosters are simulated as extracted from their
+layouts and the other blocks as schematics.
+
+==================  ==========================================  ==========================================
+Parameter           Block simulation                            Taken as
+==================  ==========================================  ==========================================
+``rf``, ``cf``      feedback network alone, ``out`` driven,     1/Re(Y) at 1 Hz, Im(Y)/w at 1 kHz
+                    ``in`` held at the trip point
+``cin``             core, boosters, bias, sink at code 3,       Im(Y)/w at 1 kHz, plus the feedback
+                    follower and photodiode, ``in`` driven and  network's own capacitance at ``in``
+                    ``x`` held at its open-loop level
+``gin``             the same run                                Re(Y) at 1 Hz
+``a0``, ``fp1``     core, boosters, bias and follower, loop     gain at 1 mHz and its -3 dB frequency
+                    closed at DC by 1 TH and driven through
+                    1 F, 500 fF on ``out`` and the feedback
+                    network into the photodiode
+``fp2``             the same run                                fits the phase at unity gain after the
+                                                                dominant pole
+``trip_v``          the same run, operating point               v(in)
+``en``              the same run, .noise from 0.1 Hz to 1 MHz   input-referred density
+``sink_codes``      bias and sink, ``in`` held at the trip      current out of ``in`` at each code
+                    point, one operating point a code
+``sink_noise``      the same run, .noise at codes 3 and 20      short-circuit current noise at ``in``
+==================  ==========================================  ==========================================
+
+The same run then simulates the whole channel on transistors as the ``ac`` testbench
+does (code 3, 0.3 uA, photodiode model, 500 fF load) and compares the two at 1 kHz. The
+bench stops with an error when ngspice fails, when a log shows an error or a transient
+operating point, or when the sink draws less than one code step at code 31 (the bias
+reference did not start). It writes the model to ``model.json`` in its run folder.
+
+Results
+-------
+
+The figures below were made with
+``signoff sim signoff/kontia.toml model --corner C -j 2 --out build/model_C`` for each
+of the five corners. Model parameters are from block simulations with the core and
+boosters extracted, the rest schematic.
+
+===============================  =======  =======  =======  =======  =======
+Figure                           tt       ss_cold  ss_hot   ff_cold  ff_hot
+===============================  =======  =======  =======  =======  =======
+Model transimpedance (dBohm)     119.99   120.57   121.10   118.65   119.19
+Channel transimpedance (dBohm)   119.99   120.57   121.10   118.65   119.19
+Error at 1 kHz (dB)              1.4e-5   2.7e-5   1.5e-5   1.1e-5   1.4e-5
+Model bandwidth (kHz)            18.33    15.95    14.38    24.15    22.70
+Channel bandwidth (kHz)          18.32    15.95    14.38    24.14    22.70
+Model noise (pA/rtHz)            0.194    0.169    0.195    0.191    0.225
+Model output level (V)           0.6557   0.5509   0.5522   0.7639   0.7722
+rf (Mohm)                        1.000    1.070    1.138    0.857    0.912
+cf (pF)                          8.70     9.76     9.76     7.70     7.70
+cin (pF)                         7.54     7.31     7.44     7.59     7.41
+gin (nS)                         3.69     4.33     3.41     4.43     7.15
+a0 (dB)                          105.7    110.5    106.2    102.6    98.3
+fp1 (Hz)                         26.4     0.63     12.5     69.9     141.7
+fp2 (MHz)                        9.72     4.14     7.78     12.23    12.13
+trip_v (V)                       0.6535   0.5522   0.5991   0.7072   0.7594
+===============================  =======  =======  =======  =======  =======
+
+The model's noise and output level were checked against the transistor testbenches with
+``signoff sim signoff/kontia.toml noise --corner C -j 2`` and
+``signoff sim signoff/kontia.toml outdc --corner C --samples 0 -j 2``. Both are
+schematic runs with the core and boosters extracted, without mismatch.
+
+=======  =====================  =====================  =================  =================
+Corner   Model noise (pA/rtHz)  .noise (pA/rtHz)       Model out (V)      outdc out_v (V)
+=======  =====================  =====================  =================  =================
+tt       0.1942                 0.1942                 0.6557             0.6556
+ss_cold  0.1686                 0.1688                 0.5509             0.5508
+ss_hot   0.1952                 0.1952                 0.5522             0.5521
+ff_cold  0.1909                 0.1909                 0.7639             0.7638
+ff_hot   0.2253                 0.2253                 0.7722             0.7721
+=======  =====================  =====================  =================  =================
+
+The model's ``a0`` agrees with ``gain_db`` of the ``openloop`` testbench (105.6 dB at tt,
+110.4 dB at ss_cold, run with ``--samples 0``). At ss_cold that testbench reads its gain at
+0.1 Hz, only a factor of 6 below the 0.6 Hz pole, so it reads about 0.1 dB low.
+
+The bench takes about 6 s a corner on one core.
+
+Limits of the model
+-------------------
+
+- The loop gain at 1 kHz is 46 dB at ss_cold, where the dominant pole falls to 0.6 Hz,
+  and 68 to 81 dB at the other corners. The amplifier therefore moves the transimpedance
+  at 1 kHz by at most 0.002 dB, and the agreement row mostly checks ``rf`` and ``cf``.
+  The amplifier parameters show up in the bandwidth and in the noise above a few kHz.
+- The two-pole fit gives the right phase at the open-loop unity-gain frequency only.
+  The booster doublets and the follower's higher poles are not modelled, so the model
+  is not meant for phase margin.
+- ``cin`` is taken with ``x`` held, so the coupling from ``in`` to ``x`` (about 2 fF in
+  the extracted core) is left out. It acts as a small addition to ``cf``.
+- The sink noise at codes other than 3 and 20 comes from the a·code + b·code² fit.
+- Mismatch is not modelled. The bench runs once for each corner at the nominal sample.
+
+Planted fault
+-------------
+
+The fault ``feedback_resistor_half_length`` draws the feedback resistor at half its
+length. The model and the channel move together, so ``model_agreement`` still holds,
+and ``model_transimpedance`` fails at all five corners (112.6 to 115.1 dBohm in
+``signoff run signoff/kontia.toml --only faults -j 2``).
