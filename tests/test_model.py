@@ -5,10 +5,11 @@ from dataclasses import asdict
 import numpy as np
 import pytest
 
+from kontia import model
 from kontia.measure import bandwidth_hz
 from kontia.model import (BOLTZMANN, CODES, Channel, ModelError, band_input_noise, input_noise, load,
                           open_loop_gain, output_level, read_amplifier, read_channel, read_feedback,
-                          read_input, read_sink, save, sink_current, sink_noise_density, transfer,
+                          main, read_input, read_sink, save, sink_current, sink_noise_density, transfer,
                           transimpedance, zf)
 
 GRID = np.logspace(-1, 6, 141)
@@ -284,3 +285,27 @@ def test_missing_column(tmp_path):
     with pytest.raises(ModelError, match="no column zmag"):
         read_channel(path)
 
+
+
+# BENCH
+
+def test_bench_needs_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert main(["bench"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_failed_simulation(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("* broken block\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\n"
+                                     "op\nlet level = v(nowhere)\nwrdata broken.dat level\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setattr(model, "DECKS", decks)
+    monkeypatch.setitem(model.INCLUDES, "broken", [])
+    monkeypatch.setitem(model.OUTPUTS, "broken", ["broken.dat"])
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(ModelError, match=r"v\(nowhere\).*model_broken\.log"):
+        model.simulate("broken", environment)

@@ -41,7 +41,7 @@ let gain_im = imag(gain)
 wrdata amplifier_ac.dat gain_re gain_im
 
 noise v(out) vdrive dec 20 0.1 1meg
-setplot noise1
+setplot previous
 wrdata amplifier_noise.dat inoise_spectrum
 .endc
 .end
