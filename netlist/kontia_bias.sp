@@ -21,17 +21,21 @@ XMS2 st nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=3
 XMS3 pbias st nbias vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK REFERENCE
-* isink = Vgs(MC1)/RC = 0.4 uA at tt. It falls with temperature and with the nfet threshold while
-* RC sets its process spread, so the sink error partly offsets the trip-point drift at out.
-XMC0 vgd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1 vgd vg vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 vcd vgd vg vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC vg vss vss sky130_fd_pr__res_high_po w=0.35 l=1517
-XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* lvt leaves room for Vgs(MC2) + Vgs(MC1) under vdd at ss_cold. 160 um2 gates hold the mirror's
-* flicker under the filtered share of the sink noise.
-XMC3 vcd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC4 isink vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* isink = Vgs(MC1)/RC = 1.6 uA at tt. MC1 takes its bias from MC5, a copy of the reference itself, so
+* the beta multiplier's flicker reaches the sink only through MC0. MC0 carries a tenth of MC1's current
+* and keeps the loop out of its zero-current state. MC5 closes a positive loop of gain nUt/Vgs(MC1),
+* about 0.07, which RC's length already allows for.
+XMC0 vgd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC5 vgd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9 L=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 128 um2 of gate for flicker. The larger gate on vg needs 200 fF at vgd to keep the Vgs loop stable.
+XMC1 vgd vg vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 vcd vgd vg vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRC vg vss vss sky130_fd_pr__res_high_po w=0.35 l=383
+XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* lvt leaves room for Vgs(MC2) + Vgs(MC1) under vdd at ss_cold. The mirror's noise is mostly channel
+* thermal noise, which a wider device raises, so the width only follows the current (0.05 uA/um).
+XMC3 vcd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMC4 isink vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * CASCODE REFERENCES
 * MN1 and MP1 replicas at 1/40 of W carry a copy of the core current. The followers run at a much

@@ -2,35 +2,54 @@
 .subckt kontia_sink in iref d0 d1 d2 d3 d4 vdd vss
 
 * REPLICA
-* Four units at iref = 0.4 uA over R/4. Unit nfet_01v8 W = 3 um, L = 10 um at gm/ID 21 (tt table at
+* Sixteen units at iref = 1.6 uA over R/16. Unit nfet_01v8 W = 3 um, L = 10 um at gm/ID 21 (tt table at
 * L = 8 um: 0.04 uA/um), with 30 um2 of gate so its flicker stays under the thermal floor of the bits.
+* The replica carries 16 units rather than 4 because its thermal noise and that of the reference, relative
+* to the sink current, fall with the square root of the reference current.
 XMR0 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR1 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR2 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR3 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRR sr vss vss sky130_fd_pr__res_high_po w=0.35 l=753
+XMR4 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR5 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR6 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR7 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR8 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR9 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR10 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR11 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR12 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR13 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR14 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR15 iref iref sr vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRR sr vss vss sky130_fd_pr__res_high_po w=0.35 l=188.1
 
 * GATE-LINE FILTER
-* 5.3 Mohm with 85 pF of nfet gate and 8 pF of unit gates puts the corner near 320 Hz,
-* so the reference and replica noise is cut across the 0.5 to 10 kHz band
-XRG iref gl vss sky130_fd_pr__res_high_po w=0.35 l=5300
+* 3.4 Mohm with 136 pF of nfet gate and 8 pF of unit gates puts the corner near 320 Hz, so the reference
+* and replica noise is cut across the 0.5 to 10 kHz band. Start-up settling holds the time constant, and
+* at a given time constant the resistor's own noise at gl falls as the capacitance grows.
+XRG iref gl vss sky130_fd_pr__res_high_po w=0.35 l=3420
 XCG1 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG2 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG3 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG4 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG5 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG6 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG7 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XCG8 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * start-up bypass: the diode pair conducts while the line is far from the replica, and is off once settled
 XMBP1 iref iref gl vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP2 gl gl iref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIT 0
 * Each bit keeps its gates on gl at every code and steers its drain current: the nfet switch
-* sends it to in when the code bit is high, the pfet switch to vdd when it is low.
+* sends it to in when the code bit is high, the pfet switch to vdd when it is low. The pfet switches
+* are 0.5 um long because the subthreshold leakage of an off switch at 0.15 um added 0.09 pA/rtHz at ff_hot.
 * 1 unit over 3 Mohm
 XMU0_0 db0 gl s0 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS0 s0 vss vss sky130_fd_pr__res_high_po w=0.35 l=3011
 XMSI0 db0 d0 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSD0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 1
 * 2 units over 1.5 Mohm
@@ -38,7 +57,7 @@ XMU1_0 db1 gl s1 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XMU1_1 db1 gl s1 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1505
 XMSI1 db1 d1 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSD1 db1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD1 db1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 2
 * 4 units over 0.75 Mohm
@@ -48,7 +67,7 @@ XMU2_2 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XMU2_3 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=752.5
 XMSI2 db2 d2 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSD2 db2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD2 db2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 3
 * 8 units over 0.375 Mohm
@@ -62,7 +81,7 @@ XMU3_6 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XMU3_7 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=376.3
 XMSI3 db3 d3 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSD3 db3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD3 db3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 4
 * 16 units over 0.1875 Mohm
@@ -84,7 +103,7 @@ XMU4_14 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6
 XMU4_15 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=188.1
 XMSI4 db4 d4 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSD4 db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD4 db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT CLAMP
 * The drain junction of an off pfet clamps in to vdd. The kit's pd2nw diode was tried first, but its
