@@ -1,0 +1,164 @@
+DC photocurrent sink
+====================
+
+The sink removes the DC photocurrent at ``in`` in steps of 100 nA, set by the static code on
+``d4..d0`` (code 3 is 0.3 uA, code 20 is 2 uA). Its current is a V/R reference in the bias cell,
+copied into a degenerated replica in the sink cell and spread over five binary-weighted bits whose
+gates share one filtered gate line. Every figure in this note comes from the schematic sink and
+bias, extracted core and boosters, as ``signoff`` simulates them.
+
+Design
+------
+
+The reference sets ``isink = Vgs(MC1)/RC``. MC1 is held at its bias current by the loop through the
+follower MC2, and RC carries the reference current, which the lvt pfet mirror MC3 and MC4 copies to
+the sink. The reference runs at 1.6 uA at tt.
+
+- MC1 takes nine tenths of its bias from MC5, a second output of the MC3 mirror, and one tenth from
+  MC0 on ``pbias``. The beta multiplier's flicker therefore reaches the sink at a tenth of its
+  former weight. MC0 keeps the loop from resting at zero current. MC5 closes a positive loop with
+  a gain of about nUt/Vgs(MC1), 0.07, which RC's length already allows for.
+- XCC at ``vgd`` is 200 fF, because the larger MC1 gate on ``vg`` otherwise leaves the Vgs loop
+  unstable.
+- The replica holds 16 units of the bit device (nfet_01v8, W = 3 um, L = 10 um) over R/16. The bit
+  units see the same degeneration drop, about 0.3 V at tt.
+- The gate line ``gl`` is fed from the replica through XRG (3.42 Mohm res_high_po) and carries
+  144 pF of nfet gate, a 0.49 ms time constant (corner near 320 Hz). The diode pair MBP1, MBP2
+  bypasses XRG while the line is far from the replica after power-up.
+- Bit k holds 2^k units over R/2^k. Every unit's gate stays on ``gl``, and a drain switch steers
+  the bit between ``in`` (nfet switch, bit high) and ``vdd`` (pfet switch, bit low), so a code step
+  does not load the gate line. The pfet switches are 0.5 um long to keep the leakage of an off
+  switch out of ``in`` at ff_hot.
+
+The sink cell draws 4.7 uA at every code (1.6 uA in the replica and 3.1 uA in the bits, steered to
+``in`` or ``vdd``), and its reference in the bias cell another 2.1 uA.
+
+Transfer
+--------
+
+The ``sink`` bench steps the code from 0 to 31, 250 us a code, with the photocurrent equal to each
+code's nominal value so that ``in`` stays at its operating level, and takes the current through
+the five drain switches over the last 50 us of each code. The gain error is the end-point slope,
+(I(31) - I(0)) / 31, against 100 nA a step. The headroom figures are taken at code 20 against
+2 uA. ``x_margin`` is Vsd - Vsdsat of MP2 less 0.1 V, with Vsdsat from a bench copy of MP2, and
+``sink_margin`` is Vds - Vdsat of the bit-4 unit ``xmu4_0``.
+
+Command: ``signoff sim signoff/kontia.toml sink --corner CORNER -j 1``.
+
+=======  =======  =======  ========  ========  ========  =========  =========  ==========  ========  ===========
+Corner   Code 1   Code 3   Code 10   Code 20   Code 31   Min step   Max step   Gain error  x margin  Sink margin
+         (nA)     (nA)     (nA)      (nA)      (nA)      (nA)       (nA)       (%)         (V)       (V)
+=======  =======  =======  ========  ========  ========  =========  =========  ==========  ========  ===========
+tt       100.3    300.7    1001      1998      3100      95.7       100.3      -0.01       0.310     0.283
+ss_cold  100.8    302.4    1007      2009      3117      96.0       100.9      +0.53       0.257     0.170
+ss_hot   84.1     252.3    840       1677      2601      80.5       84.2       -16.1       0.565     0.230
+ff_cold  123.7    371.2    1235      2466      3825      117.9      123.7      +23.4       0.024     0.332
+ff_hot   103.2    309.6    1031      2058      3192      98.7       103.2      +2.95       0.209     0.395
+=======  =======  =======  ========  ========  ========  =========  =========  ==========  ========  ===========
+
+The current at code 0 is below 1 fA at every corner. The smallest step is always the step from
+code 15 to 16, where bit 4's resistor is rounded to 188.1 um.
+
+The gain error follows RC's process corner and temperature coefficient, since Vgs(MC1) moves by
+only about -1.5 to +1 % over the corners. Before this work it was -14.0 % at ss_hot and +21.7 % at
+ff_cold. The reference biased from its own mirror spreads it a little further (-16.1 % and
++23.4 %), and the MP2 headroom at ff_cold, code 20 against 2 uA, fell from 0.055 V to 0.024 V. We
+accepted that for the noise below. It is held by a project row at 0 V. The sink's own headroom is
+smallest at ss_cold (0.170 V).
+
+At code 16 the sink carries the replica current to within 0.6 % at every corner (-0.3 % at tt),
+and ``gl`` sits within 0.03 mV of the replica gate, so the filter leaves no offset
+(``sink_vs_replica_pct`` and ``gl_offset_mv`` in the same bench).
+
+Noise against code
+------------------
+
+Input-referred noise averaged over 0.5 to 10 kHz from .noise, photocurrent shot noise excluded,
+with the photocurrent at each code's nominal value.
+
+Command: ``signoff sim signoff/kontia.toml noise_full --corner CORNER -j 1 --at code=0,3,10,20,31``.
+The ``noise_full`` bench runs at code 20 unless ``code`` is set.
+
+=======  ======  ======  =======  =======  =======
+Corner   Code 0  Code 3  Code 10  Code 20  Code 31
+=======  ======  ======  =======  =======  =======
+tt       0.131   0.189   0.297    0.432    0.572
+ss_cold  0.116   0.164   0.256    0.370    0.488
+ss_hot   0.134   0.191   0.296    0.423    0.554
+ff_cold  0.126   0.184   0.296    0.439    0.591
+ff_hot   0.151   0.216   0.342    0.502    0.669
+=======  ======  ======  =======  =======  =======
+
+All figures are in pA/rtHz. The specification's limit of 0.25 pA/rtHz holds at code 3. The project
+stretch row at code 20 (0.45 pA/rtHz) is met at four corners and missed at ff_hot (0.502).
+
+At code 20, tt, the bits' own thermal noise is 0.339 pA/rtHz and Rf gives 0.129, which sets a floor
+of 0.364 (0.414 at ff_hot). The reference path now adds 0.146 from the sink reference, 0.181 from
+the gate line (XRG alone 0.170) and 0.032 from the beta multiplier, against 0.259, 0.227 and
+0.152 before.
+
+What was tried
+--------------
+
+Each attempt was run at the five corners with ``signoff sim signoff/kontia.toml noise_full`` and
+``sink`` (the code-20 figures below, in pA/rtHz). Each builds on the one above, except that
+attempt 2 was undone before attempt 3.
+
+=====================================================  =====  =======  ======  =======  ======
+Change                                                 tt     ss_cold  ss_hot  ff_cold  ff_hot
+=====================================================  =====  =======  ======  =======  ======
+Design before this work                                0.524  0.449    0.497   0.560    0.623
+1. MC0 and MC3, MC4 with four times the gate area      0.532  0.455    0.504   0.573    0.635
+2. XRG removed, diode pair as pseudo-resistor          10.3   17.0     8.57    14.0     0.411
+3. Reference at 0.8 uA, 8 replica units, MC0 4x area   0.501  0.427    0.478   0.531    0.598
+4. 144 pF gate line with 3.42 Mohm, MC1 4x area,       0.471  0.404    0.453   0.496    0.553
+   XCC 200 fF, pfet switches 0.5 um long, RC retuned
+5. Reference at 1.6 uA, 16 replica units               0.462  0.394    0.445   0.484    0.544
+6. MC1 biased mostly from MC5, RC retuned              0.432  0.370    0.423   0.439    0.502
+=====================================================  =====  =======  ======  =======  ======
+
+- Attempt 1 first enlarged MC1 too, which made the Vgs loop oscillate (see the failure note on the
+  sink reference loop). Without it, the wider MC3 and MC4 were noisier, because their noise at
+  0.4 uA is mostly channel thermal noise (0.151 of 0.161 pA/rtHz each at tt), which grows with
+  gm/ID. MC0's larger gate did help (0.065 to 0.038) and was kept until attempt 6 made MC0 a
+  small start-up leg. MC3 and MC4 went back to
+  W = 8 um.
+- Attempt 2 is the pseudo-resistor filter. Leakage on ``gl`` pulled the line far below the replica
+  (712 nA at code 20 at tt) and ``startup`` did not settle in 6 ms at tt and ss_hot. It was dropped
+  (see the failure note on the gate-line pseudo-resistor).
+- Attempts 3 and 5 raise the reference current, which lowers the thermal noise of MC3, MC4, RC and
+  the replica relative to the sink current. MC2, MC3 and MC4 are widened with the current, so
+  their headroom at ss_cold is unchanged. The cost is 2.4 uA at tt.
+- Attempt 4 keeps the gate-line time constant, which start-up settling sets, and lowers the
+  resistor's own noise with more capacitance. XCC and MC1 are described in the failure note. RC
+  was shortened by 4 % to put the code-3 current back at 302 nA at tt, so that the output DC level
+  keeps its place.
+- Attempt 6 is the present design.
+
+A lower gate-line corner was not reached. A filter resistor large enough to matter for noise
+settles far too slowly through its own small-signal resistance, whatever bypass works at large
+errors, so it needs a bypass that a timer turns off once the supply and the reference have
+settled. A timer that is safe with a 100 ms supply ramp at ss_cold was not designed here.
+
+Start-up and other rows
+-----------------------
+
+With the 1 us ramp (``signoff sim signoff/kontia.toml startup --corner CORNER``), ``out`` settles
+within 10 mV in 1.79 ms after the ramp at ss_hot (1.98 ms before) and 1.83 ms at ss_cold. The gate
+line itself comes within 1 mV of its level 3.10 ms after the ramp at ss_hot (3.40 ms before), so
+the 2 ms start-up budget holds for ``out`` at code 3 but not for the line to 1 mV. The output DC
+level under mismatch (``signoff sim signoff/kontia.toml outdc --corner CORNER --samples 30``) spans
+0.539 V (ss_hot) to 0.774 V (ff_cold) at 3 sigma. Power at tt is 81.5 uW against 78.2 uW before.
+
+The whole configuration was run once with ``make layout && signoff run signoff/kontia.toml -j 3``.
+Every row of the specification and every project row held at the five corners. The verdict was
+SIGNOFF OPEN, on the model agreement row and the start-up fault that were already listed as open,
+and the code-20 noise stretch row was printed as missed at ff_hot. The transfer and noise tables
+above agree with that run.
+
+Area
+----
+
+The sink and its reference use 9.8 mm of 0.35 um res_high_po, against 13.4 mm before (XRG 3.42 mm,
+bits 5.83 mm, replica 0.19 mm, RC 0.38 mm). The gate-line capacitors grew from 10000 to 16000 um2
+of nfet gate, the replica from 120 to 480 um2, and MC3 and MC4 from 160 to 640 um2 each.
