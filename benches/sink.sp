@@ -101,5 +101,15 @@ print sink_vs_replica_pct gl_offset_mv
 * x_margin is Vsd - Vsdsat of MP2 less 0.1 V of swing, as openloop prints it. sink_margin is
 * Vds - Vdsat of a bit-4 unit, the bit with the largest degeneration current.
 print x_margin sink_margin out_code20_v
+
+* TRANSFER TABLE
+* A fresh plot takes the first vector made in it as its scale, so code comes first.
+set transient = $curplot
+setplot new
+let code = vector(32)
+let current_na = {$transient}.current_na
+set wr_singlescale
+set wr_vecnames
+wrdata sink.dat current_na
 .endc
 .end

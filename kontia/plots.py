@@ -71,6 +71,23 @@ def noise(out):
     finish(figure, "noise", out / "noise.png", "five corners")
 
 
+def sink_transfer(out):
+    figure, (axis, error) = plt.subplots(1, 2, figsize=(7.5, 3.2))
+    for corner in CORNERS:
+        table, _ = read_columns(run_bench("sink", corner) / "sink.dat")
+        code, current = table[:, 0], table[:, 1]
+        axis.plot(code, current / 1e3, marker=".", markersize=3, linewidth=0.8, label=corner)
+        error.plot(code[1:], 100 * (current[1:] / (100 * code[1:]) - 1), linewidth=0.8, label=corner)
+    axis.set_xlabel("code")
+    axis.set_ylabel("sink current (uA)")
+    error.set_xlabel("code")
+    error.set_ylabel("error against 100 nA a step (%)")
+    for each in (axis, error):
+        each.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    finish(figure, "sink", out / "sink.png", "five corners")
+
+
 def eye(out):
     table, _ = read_columns(run_bench("prbs") / "eye.dat")
     rate, start, skip = 3e3, 2e-3, 8
@@ -125,18 +142,29 @@ def layout_picture(cell, out):
     plt.close(figure)
 
 
+def layouts(out):
+    for cell in DRAWN:
+        layout_picture(cell, out)
+
+
+PLOTS = {"transimpedance": transimpedance, "noise": noise, "sink": sink_transfer, "eye": eye,
+         "layouts": layouts}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("names", nargs="*", metavar="NAME",
+                        help=f"plots to draw, all by default: {', '.join(PLOTS)}")
     args = parser.parse_args(argv)
+    unknown = [name for name in args.names if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        transimpedance(out)
-        noise(out)
-        eye(out)
-        for cell in DRAWN:
-            layout_picture(cell, out)
+        for name in args.names or PLOTS:
+            PLOTS[name](out)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 2
