@@ -51,7 +51,7 @@ signoff:
 
 test: rebuild unit layout signoff
 
-overload:
+overload: layout
 	$(PYTHON) -m kontia.overload
 
 crossings: layout

@@ -11,8 +11,9 @@ We also look at a single code step of 100 nA. When the photocurrent steps by the
 amount at the same instant, ``out`` should not move, and what remains is the glitch of
 the switching bits. With the photocurrent held, ``out`` moves by 0.1 uA x 1 Mohm.
 
-Every figure below comes from the schematic netlists, without mismatch, and was
-produced by ``python3 -m kontia.overload``.
+Every figure below comes from the core and both boosters extracted from their layouts,
+with the bias, sink, follower and feedback cells as schematic netlists, without mismatch,
+and was produced by ``python3 -m kontia.overload`` (``make overload``).
 
 Overload at ss_hot
 ------------------
@@ -25,9 +26,9 @@ the code drops to 0, and stays there for 2 ms. At 3 ms the code steps to 20 (``d
 Figure                                          Value
 ==============================================  =========
 Highest v(pd) above v(vdd) during the overload  478 mV
-Output before the overload (code 3, 0.3 uA)     0.551 V
-Output at the end of the run (code 20, 2 uA)    0.279 V
-Recovery from the code step to within 10 mV     0.0772 ms
+Output before the overload (code 3, 0.3 uA)     0.545 V
+Output at the end of the run (code 20, 2 uA)    0.231 V
+Recovery from the code step to within 10 mV     0.0775 ms
 ==============================================  =========
 
 The recovery is measured from the code step until ``out`` stays within 10 mV of the
@@ -45,10 +46,10 @@ within 1 mV of its final level.
 ========  =============  =========  ==========  =============
 Code      Photocurrent   Peak (mV)  Shift (mV)  Settling (us)
 ========  =============  =========  ==========  =============
-15 to 16  1.5 to 1.6 uA  7.7        -3.8        11
-3 to 4    0.3 to 0.4 uA  2.4        +0.5        8
-15 to 16  1.5 uA held    96.2       +96.2       40
-3 to 4    0.3 uA held    100.5      +100.5      40
+15 to 16  1.5 to 1.6 uA  7.4        -4.3        8
+3 to 4    0.3 to 0.4 uA  2.3        +0.0        6
+15 to 16  1.5 uA held    95.8       +95.7       40
+3 to 4    0.3 uA held    100.0      +100.0      40
 ========  =============  =========  ==========  =============
 
 The shift of a tracking step is the difference between the sink's own step and the
@@ -61,5 +62,5 @@ The benches are ``benches/overload.sp`` and ``benches/overload_steps.sp``. The s
 one holds four copies of the channel, each with its own photodiode model, code drive
 and 500 fF load. They were run as follows, with the corners of ``benches/targets.toml``:
 
-- ``signoff sim benches/targets.toml overload --corner ss_hot --samples 0 --schematic -j 1 --out build/signoff/targets.overload``
-- ``signoff sim benches/targets.toml overload_steps --corner tt --samples 0 --schematic -j 1 --out build/signoff/targets.overload_steps``
+- ``signoff sim benches/targets.toml overload --corner ss_hot --samples 0 -j 1 --out build/signoff/targets.overload``
+- ``signoff sim benches/targets.toml overload_steps --corner tt --samples 0 -j 1 --out build/signoff/targets.overload_steps``

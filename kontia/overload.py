@@ -29,7 +29,7 @@ class RunError(RuntimeError):
 
 def sim_command(benches, corners, out, jobs=1):
     return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-            "--samples", "0", "--schematic", "-j", str(jobs), "--out", out]
+            "--samples", "0", "-j", str(jobs), "--out", out]
 
 
 def start(benches, corners, out, jobs=1):
@@ -214,8 +214,9 @@ We also look at a single code step of 100 nA. When the photocurrent steps by the
 amount at the same instant, ``out`` should not move, and what remains is the glitch of
 the switching bits. With the photocurrent held, ``out`` moves by 0.1 uA x 1 Mohm.
 
-Every figure below comes from the schematic netlists, without mismatch, and was
-produced by ``python3 -m kontia.overload``.
+Every figure below comes from the core and both boosters extracted from their layouts,
+with the bias, sink, follower and feedback cells as schematic netlists, without mismatch,
+and was produced by ``python3 -m kontia.overload`` (``make overload``).
 
 {heading(f"Overload at {OVERLOAD_CORNER}")}
 
