@@ -8,8 +8,8 @@ Figures in the rows up to R2-1 come from the schematic runs of their time, excep
 extracted, which come from the drawn core and boosters.
 A later review of the plan added R2-1, whose crossing runs are recorded in ``doc/crossings.rst``.
 The review of the first schematic landing added DR13 to DR16. DR16 was fixed before the core and
-boosters were drawn. DR13 to DR15 belong to the sink repairs and the datasheet, which are not
-built yet, so their runs are marked "not run yet".
+boosters were drawn, and DR13 to DR15 with the sink repairs and the datasheet. Their runs use the
+extracted core and boosters.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,8 @@ built yet, so their runs are marked "not run yet".
    * - DR2
      - A PTAT sink current adds to the trip-point drift and puts ``out`` outside 0.45 to 0.85 V.
      - blocker
-     - The sink reference is Vgs/R from the bias cell (0.4 uA into a four-unit replica).
+     - The sink reference is Vgs/R from the bias cell (0.4 uA into a four-unit replica, 1.6 uA into
+       a 16-unit replica since DR14).
        It falls with temperature and threshold, so the sink error partly offsets the trip point.
      - ``outdc`` with 30 mismatch samples at the five corners, sink current printed
        (``sink_na``).
@@ -61,11 +62,12 @@ built yet, so their runs are marked "not run yet".
    * - DR6
      - The replica noise on the sink gate line and its slow filter.
      - major
-     - 5.3 Mohm and 85 pF of nfet gate (corner near 320 Hz), with a diode-pair bypass across the
-       filter resistor. The gate line settles to 1 mV in up to 3.4 ms after the 1 us ramp, over the
-       2 ms budget of the plan, while ``out`` settles within 2.0 ms.
-     - ``startup`` prints ``gl_settle_ms``; ``noise`` prints the gate-line share (0.034 pA/rtHz at
-       tt).
+     - 3.42 Mohm and 144 pF of nfet gate since DR14 (first 5.3 Mohm and 85 pF, corner near
+       320 Hz either way), with a diode-pair bypass across the filter resistor. The gate line
+       settles to 1 mV in up to 3.1 ms after the 1 us ramp at ss_hot, over the 2 ms budget of the
+       plan, while ``out`` settles within 1.8 ms.
+     - ``startup`` prints ``gl_settle_ms``; ``noise`` prints the gate-line share (0.027 pA/rtHz at
+       tt, extracted).
    * - DR7
      - Sink flicker noise was missing from the budget.
      - major
@@ -116,23 +118,36 @@ built yet, so their runs are marked "not run yet".
        ff_cold, where the ``x`` margin of MP2 falls to 0.035 V.
      - major
      - The code is chosen by a loop that reads ``out``, so the sink needs range, monotonic steps
-       and headroom more than accuracy. To be characterised from code 0 to 31 at every corner, with
-       code 31 covering 2 uA and the headroom held at code 20 against 2 uA.
-     - not run yet (sink transfer bench at the five corners)
+       and headroom more than accuracy. The gain follows RC and was left to it. The sink reference
+       now runs at 1.6 uA and biases itself from its own mirror for lower noise (DR14), which
+       moved the gain error to -16.1 % (ss_hot) and +23.4 % (ff_cold) (``doc/sink.rst``).
+     - ``sink`` bench at the five corners in ``signoff run signoff/kontia.toml``, with project
+       rows: code 31 at least 2 uA (2.60 uA at ss_hot), every step at least 1 nA (80.5 nA at
+       ss_hot), MP2's ``x`` headroom at code 20 against 2 uA at least 0 (0.024 V at ff_cold) and
+       the bits' Vds - Vdsat at code 20 at least 0 (0.170 V at ss_cold). Gain error by corner in
+       the datasheet.
    * - DR14
      - At code 20 against 2 uA the input noise is 0.524 pA/rtHz at tt and 0.623 pA/rtHz at ff_hot,
        mostly from the reference path, which is correlated across the bits.
      - major
-     - A lower gate-line filter corner (a MOS pseudo-resistor in place of the 5.3 Mohm resistor,
-       keeping the start-up bypass of DR6) and less flicker in the reference devices.
-     - not run yet (``noise`` at code 20 against 2 uA at the five corners)
+     - A MOS pseudo-resistor in the gate line was tried and dropped, because its leakage pulled the
+       line far from the replica and start-up did not settle. The reference current went from
+       0.4 to 1.6 uA with a 16-unit replica, the gate line from 93 to 144 pF at the same time
+       constant, MC1 grew to 128 um2 and takes most of its bias from the reference's own mirror,
+       and the pfet drain switches are 0.5 um long. The bypass of DR6 is kept.
+     - ``noise_full`` at code 20 against 2 uA at the five corners in ``signoff run``, as a stretch
+       row at 0.45 pA/rtHz: 0.432 at tt, 0.502 at ff_hot (missed there), against a floor of
+       0.414 from the bits and Rf at ff_hot. Noise against code 0 to 31 in ``doc/sink.rst`` and
+       the datasheet.
    * - DR15
      - The self-biased core draws 0.56 uA at ss_cold and 98 uA at ff_hot. Power is 76 uW at tt and
        1.8 V but 249 uW at ff_hot, and supply rejection at 1 kHz is 6.8 dB.
      - minor for the rows, major for the product
      - None within the five blocks, whose core is self-biased. Power at every corner and supply
-       rejection go into the datasheet with the ripple that the supply must keep out.
-     - not run yet (``power`` at the five corners, reported)
+       rejection are in the datasheet with the ripple that the supply must keep out (about 60 uV).
+     - ``power`` at the five corners as the reported row ``power_corners`` of ``signoff run``
+       (27.9 uW at ss_cold to 256.2 uW at ff_hot, 81.5 uW at tt), branch currents from the
+       ``bias`` bench at each corner, and ``supply_rejection`` at the five corners (6.4 to 7.4 dB).
    * - DR16
      - At fs, 85 C, 1.98 V and low passives ``gcn`` was 9.4 mV above the boost_n output ceiling in
        the worst of 30 samples, and at sf ``gcp`` 5.8 mV below the boost_p floor. The gain row
