@@ -6,7 +6,7 @@ LAYOUTS := kontia_core kontia_boost_n kontia_boost_p
 PRBS_ARGS := --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high 0.4u \
 	--name iph --plus vpd --minus junction
 
-.PHONY: all tt gmid prbs plots layout rebuild unit signoff test overload crossings clean
+.PHONY: all tt gmid prbs plots layout rebuild unit signoff test overload crossings ppg prbs31 clean
 
 all: tt
 
@@ -56,6 +56,13 @@ overload:
 
 crossings: layout
 	$(PYTHON) -m kontia.crossings
+
+# MODEL RECORDS
+ppg: layout | build
+	$(PYTHON) -m kontia.records ppg
+
+prbs31: layout | build
+	$(PYTHON) -m kontia.records prbs31
 
 clean:
 	rm -rf build
