@@ -5,6 +5,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -269,12 +270,13 @@ def ppg_record(channel, dc, fraction, bpm, seconds, rng, rate=PPG_RATE, taps=PPG
     width = PPG_BAND[1] - PPG_BAND[0]
     measured = math.sqrt(band_power(noisy - clean, rate, PPG_BAND) / width) / gain
     freq = np.linspace(*PPG_BAND, 1000)
-    expected = math.sqrt(np.trapezoid(model.input_noise(channel, freq, code) ** 2 + 2 * CHARGE * dc, freq)
-                         / width)
+    expected = np.trapezoid(model.input_noise(channel, freq, code) ** 2 + 2 * CHARGE * dc, freq)
+    sink = np.trapezoid(model.sink_noise_density(channel, freq, code) ** 2, freq)
     return {
         "dc": dc, "fraction": fraction, "bpm": bpm, "code": code,
         "snr_db": band_snr_db(clean, noisy, rate, PPG_BAND),
-        "noise_pa": measured * 1e12, "expected_pa": expected * 1e12,
+        "noise_pa": measured * 1e12, "expected_pa": math.sqrt(expected / width) * 1e12,
+        "sink_pct": 100 * sink / expected, "sink_ua": model.sink_current(channel, code) * 1e6,
         "out_low": level + float(noisy.min()), "out_high": level + float(noisy.max()),
     }
 
@@ -543,8 +545,8 @@ The Python model of kontia (``kontia/model.py``) gives the transimpedance Zt(s) 
 channel from the feedback network, the input capacitance and conductance, and the two-pole
 open-loop gain, and the input-referred noise density from the amplifier's voltage noise,
 Rf and the sink. Its parameters come from block simulations at each corner, with the core
-and both boosters extracted from their layouts. Two record types run through it outside CI,
-because they are far too long for ngspice.
+and both boosters extracted from their layouts and the other blocks as schematics. Two record
+types run through it outside CI, because they are far too long for ngspice.
 
 Every record is driven through the zero-order-hold equivalent of Zt(s), run in chunks that
 carry the filter state, from the operating point of its DC photocurrent and code. Noise is a
@@ -558,12 +560,33 @@ the case's index.
 """
 
 
+def reflow(text, width=96):
+    """Plain paragraphs filled to the width, with tables, lists and headings left alone."""
+    blocks = []
+    for block in text.split("\n\n"):
+        lines = block.strip("\n").splitlines()
+        plain = lines and not any(line.startswith(("=", "-", "~", " ")) or set(line) <= set("=-~ ")
+                                  for line in lines)
+        blocks.append(textwrap.fill(" ".join(lines), width, break_long_words=False, break_on_hyphens=False)
+                      if plain else "\n".join(lines))
+    return "\n\n".join(blocks)
+
+
 def write_note(title, body, path=DOC):
-    text = path.read_text() if path.exists() else NOTE_HEAD
-    if not text.startswith(NOTE_HEAD.splitlines()[0]):
-        text = NOTE_HEAD
+    """Replace one section of the note and its opening, keeping the other section."""
+    text = path.read_text() if path.exists() else ""
+    first = re.search(r"^\S[^\n]*\n-+\n", text, re.MULTILINE) if text.startswith(NOTE_HEAD.split("\n")[0]) else None
+    text = NOTE_HEAD + (text[first.start():] if first else "")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(_replace_section(text, title, body).rstrip("\n") + "\n")
+    path.write_text(_replace_section(text, title, reflow(body)).rstrip("\n") + "\n")
+
+
+NOISE_HEADER = ("Corner", "0.3 uA, record / model", "2 uA, record / model", "Sink share (%)",
+                "Sink at code 20 (uA)", "out (V)", "Model bench (s)", "Records (s)")
+EYE_HEADER = ("Corner", "Eye (%)", "Noise-free eye (%)", "1 less 0 (mV)", "Noise (uV rms)", "Expected (uV rms)",
+              "Whole grid (uV rms)", "SNR (dB)", "Phase (bit)", "Model bench (s)", "Record (s)")
+COMPARE_HEADER = ("Corner", "Transistors eye (%)", "Model eye (%)", "Offset (mV)", "Rms difference (mV)",
+                  "Largest difference (mV)", "Bench (s)")
 
 
 def _seconds(value):
@@ -592,14 +615,15 @@ def ppg_body(result):
         run = result["runs"].get(corner, {})
         records = run.get("records")
         if not records:
-            noise_rows.append([corner] + ["failed"] * 5)
+            noise_rows.append([corner] + ["failed"] * (len(NOISE_HEADER) - 1))
             continue
         low = next(record for record in records if record["dc"] == PPG_CASES[0][0])
         high = next(record for record in records if record["dc"] == PPG_CASES[4][0])
         swing = (f"{min(record['out_low'] for record in records):.3f} to "
                  f"{max(record['out_high'] for record in records):.3f}")
-        noise_rows.append([corner, f"{low['noise_pa']:.3f} / {low['expected_pa']:.3f}",
-                           f"{high['noise_pa']:.3f} / {high['expected_pa']:.3f}", swing,
+        noise_rows.append([corner, f"{low['noise_pa']:.2f} / {low['expected_pa']:.2f}",
+                           f"{high['noise_pa']:.2f} / {high['expected_pa']:.2f}",
+                           f"{low['sink_pct']:.0f} / {high['sink_pct']:.0f}", f"{high['sink_ua']:.3f}", swing,
                            _seconds(run["model_seconds"]), _seconds(run["record_seconds"])])
 
     seconds = result["seconds"]
@@ -635,11 +659,13 @@ bins of the record, so the noise power of one record scatters by about
 
 As a check of the noise, the table below gives the input-referred noise of the records in the
 band against the model's density plus shot noise averaged over the band, in pA/rtHz, at the
-lowest and highest DC level. It also gives the output range over every record (noise
-included) and the run time of the model bench and of the records at each corner.
+lowest and highest DC level, and the share of the sink's noise in the model's power at both
+levels. It also gives the sink current at code 20, whose error sets most of the spread of
+the output range over every record (noise included), and the run time of the model bench and
+of the records at each corner. Note that the model is linear, so the output range says
+nothing about clipping.
 
-{rst_table(["Corner", "0.3 uA, record / model", "2 uA, record / model", "out (V)",
-            "Model bench (s)", "Records (s)"], noise_rows)}
+{rst_table(NOISE_HEADER, noise_rows)}
 """
     return text + _how_made(result)
 
@@ -656,16 +682,24 @@ def prbs31_body(result):
                          f"{record['phase']:.2f}", _seconds(run.get("model_seconds")),
                          _seconds(run["record_seconds"])])
         else:
-            rows.append([corner] + ["failed"] * 10)
+            rows.append([corner] + ["failed"] * (len(EYE_HEADER) - 1))
         compare = run.get("compare")
         if compare:
             compare_rows.append([corner, f"{compare['bench_eye_pct']:.3f}", f"{compare['model_eye_pct']:.3f}",
                                  f"{compare['offset_mv']:+.1f}", f"{compare['rms_mv']:.2f}",
                                  f"{compare['largest_mv']:.2f}", _seconds(run.get("bench_seconds"))])
         else:
-            compare_rows.append([corner] + ["failed"] * 6)
+            compare_rows.append([corner] + ["failed"] * (len(COMPARE_HEADER) - 1))
 
     nbits = result["nbits"]
+    left_out = ""
+    measured = {corner: run["record"] for corner, run in result["runs"].items() if run.get("record")}
+    if measured:
+        corner, record = max(measured.items(), key=lambda item: item[1]["grid_uv"] / item[1]["noise_uv"])
+        scale = record["grid_uv"] / record["noise_uv"]
+        left_out = (f"The sample rate leaves out most at {corner}, where the whole grid gives {scale:.2f} times "
+                    f"the noise of the record. If the eye closed in proportion, it would open to about "
+                    f"{100 - (100 - record['eye_pct']) * scale:.2f} % there.")
     text = f"""The segment is the first {nbits} bits of the 2^31-1 PRBS (x^31 + x^28 + 1, every stage
 set at the start) at 3 kbit/s, {nbits / BIT_RATE:.1f} s in all. The photocurrent moves between 0.3
 and 0.4 uA with 1 us edges from 2 ms on, and code 3 cancels the low level, as in the
@@ -681,8 +715,9 @@ noise of the mean photocurrent, integrated through Zt up to half the sample rate
 same integral over the whole of the model's noise grid shows what the sample rate leaves out.
 The run times are those of the model bench and of the record at each corner.
 
-{rst_table(["Corner", "Eye (%)", "Noise-free eye (%)", "1 less 0 (mV)", "Noise (uV rms)",
-            "Expected (uV rms)", "Whole grid (uV rms)", "SNR (dB)", "Phase (bit)", "Model bench (s)", "Record (s)"], rows)}
+{rst_table(EYE_HEADER, rows)}
+
+{left_out}
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -696,8 +731,7 @@ openings come from the measurement module with the first 8 bits left out. The tr
 bench simulates the core and both boosters extracted from their layouts and the bias, sink,
 follower and feedback blocks as schematics. Its run time is given for each corner.
 
-{rst_table(["Corner", "Transistors eye (%)", "Model eye (%)", "Offset (mV)", "Rms difference (mV)",
-            "Largest difference (mV)", "Bench (s)"], compare_rows)}
+{rst_table(COMPARE_HEADER, compare_rows)}
 """
     return text + _how_made(result)
 
@@ -705,11 +739,11 @@ follower and feedback blocks as schematics. Its run time is given for each corne
 def _how_made(result):
     commands = [f"- ``{shlex.join(result['command'])}``"]
     if result["reuse"]:
-        text = ("\n"
-                "The benches were not run again for these figures. The records read the run folders "
-                "of an earlier run under ``build/records``, made by:\n\n")
+        text = ("\nThe benches were not run again for these figures. The first command below read the run "
+                "folders that the others had left under ``build/records`` in an earlier run:\n\n")
     else:
-        text = "\nThe figures were made by the first command below, which ran the benches after it first:\n\n"
+        text = ("\nThe figures were made by the first command below, which ran the benches listed after it "
+                "before the records:\n\n")
     for corner in result["corners"]:
         commands.append(f"- ``{shlex.join(sim_command('model', corner))}``")
     if result["kind"] == "prbs31":

@@ -258,6 +258,7 @@ def test_ppg_record_noise_matches_the_model():
     record = records.ppg_record(channel, 2e-6, 0.02, 60, 20.0, np.random.default_rng(4), rate=40e3,
                                 taps=2 ** 16, chunk=300000)
     assert record["code"] == 20
+    assert 0 < record["sink_pct"] < 100
     assert record["noise_pa"] == pytest.approx(record["expected_pa"], rel=0.15)
     level = model.output_level(channel, 2e-6, 20)
     assert record["out_low"] < level - 0.02 < level + 0.02 < record["out_high"]
@@ -327,14 +328,20 @@ def test_wrong_argument_fails_with_a_message(capsys):
         records.main(["eye"])
 
 
-def test_missing_model_json_fails_and_is_written_down(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("kind, title, headers", [
+    ("ppg", "PPG records", ["NOISE_HEADER"]),
+    ("prbs31", "PRBS31 segment", ["EYE_HEADER", "COMPARE_HEADER"]),
+])
+def test_missing_model_json_fails_and_is_written_down(kind, title, headers, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(records, "RUNS", tmp_path / "runs")
     note = tmp_path / "records.rst"
-    assert records.main(["ppg", "--reuse", "--corners", "tt", "--doc", str(note)]) == 1
+    assert records.main([kind, "--reuse", "--corners", "tt", "--doc", str(note)]) == 1
     error = capsys.readouterr().err
     assert "model.json" in error and "signoff sim" in error
     text = note.read_text()
-    assert "PPG records" in text and "model.json" in text and "failed" in text
+    assert title in text and "model.json" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("tt ")]
+    assert rows == [["tt"] + ["failed"] * (len(getattr(records, header)) - 1) for header in headers]
 
 
 def test_garbled_model_json_fails(tmp_path, monkeypatch):
@@ -355,3 +362,9 @@ def test_one_section_is_replaced_and_the_other_kept(tmp_path):
     assert text.startswith(records.NOTE_HEAD.splitlines()[0])
     assert "second ppg text" in text and "prbs text" in text and "first ppg text" not in text
     assert text.index("PPG records") < text.index("PRBS31 segment")
+
+    note.write_text("Long records through the channel model\n=====\n\nAn older opening.\n\n" + text.split("\n\n", 3)[3])
+    records.write_note("PRBS31 segment", "new prbs text", note)
+    text = note.read_text()
+    assert "older opening" not in text and text.startswith(records.NOTE_HEAD)
+    assert "second ppg text" in text and "new prbs text" in text
