@@ -63,11 +63,11 @@ clipping.
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 Corner   0.3 uA, record / model  2 uA, record / model  Sink share (%)  Sink at code 20 (uA)  out (V)         Model bench (s)  Records (s)
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
-tt       4.20 / 4.06             25.61 / 25.90         97 / 100        2.008                 0.610 to 0.730  6                28
-ss_cold  3.59 / 3.68             23.84 / 23.30         96 / 100        1.985                 0.481 to 0.609  7                28
-ss_hot   4.12 / 3.77             22.92 / 24.02         97 / 100        1.720                 0.222 to 0.564  5                29
-ff_cold  4.41 / 4.48             30.76 / 28.57         97 / 100        2.433                 0.757 to 1.137  7                31
-ff_hot   4.87 / 4.76             29.52 / 30.04         97 / 100        2.098                 0.765 to 0.911  5                27
+tt       4.20 / 4.06             25.61 / 25.90         97 / 100        2.008                 0.610 to 0.730  5                26
+ss_cold  3.59 / 3.68             23.84 / 23.30         96 / 100        1.985                 0.481 to 0.609  6                27
+ss_hot   4.12 / 3.77             22.92 / 24.02         97 / 100        1.720                 0.222 to 0.564  5                28
+ff_cold  4.41 / 4.48             30.76 / 28.57         97 / 100        2.433                 0.757 to 1.137  6                27
+ff_hot   4.87 / 4.76             29.52 / 30.04         97 / 100        2.098                 0.765 to 0.911  6                29
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -81,7 +81,7 @@ the records:
 - ``signoff sim signoff/kontia.toml model --corner ff_hot -j 1 --out build/records/model_ff_hot``
 
 Every figure comes from the model, with parameters from block simulations with the core and
-boosters extracted. The seed is 31, and the whole run took 173 s of wall clock on one core.
+boosters extracted. The seed is 31, and the whole run took 165 s of wall clock on one core.
 
 The model bench printed:
 
@@ -111,11 +111,11 @@ those of the model bench and of the record at each corner.
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 Corner   Eye (%)  Noise-free eye (%)  1 less 0 (mV)  Noise (uV rms)  Expected (uV rms)  Whole grid (uV rms)  SNR (dB)  Phase (bit)  Model bench (s)  Record (s)
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
-tt       99.40    100.000             100.0          67              67                 70                   63.5      0.59         6                58
-ss_cold  99.43    100.000             107.0          72              79                 96                   63.4      0.45         6                61
-ss_hot   99.46    100.000             113.8          69              69                 77                   64.3      0.59         6                61
-ff_cold  99.33    100.000             85.7           65              65                 66                   62.4      0.90         7                62
-ff_hot   99.32    100.000             91.2           71              70                 72                   62.2      0.70         6                61
+tt       99.40    100.000             100.0          67              67                 70                   63.5      0.59         6                61
+ss_cold  99.43    100.000             107.0          72              79                 96                   63.4      0.45         7                62
+ss_hot   99.46    100.000             113.8          69              69                 77                   64.3      0.59         6                60
+ff_cold  99.33    100.000             85.7           65              65                 66                   62.4      0.90         6                58
+ff_hot   99.32    100.000             91.2           71              70                 72                   62.2      0.70         5                60
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 
 The sample rate leaves out most at ss_cold, where the whole grid gives 1.33 times the noise of
@@ -136,11 +136,11 @@ blocks as schematics. Its run time is given for each corner.
 =======  ===================  =============  ===========  ===================  =======================  =========
 Corner   Transistors eye (%)  Model eye (%)  Offset (mV)  Rms difference (mV)  Largest difference (mV)  Bench (s)
 =======  ===================  =============  ===========  ===================  =======================  =========
-tt       100.000              100.000        +0.1         0.14                 1.78                     9
+tt       100.000              100.000        +0.1         0.14                 1.78                     10
 ss_cold  100.000              100.000        +0.1         0.13                 1.44                     10
-ss_hot   100.000              100.000        +0.1         0.14                 1.60                     10
+ss_hot   100.000              100.000        +0.1         0.14                 1.60                     9
 ff_cold  100.000              100.000        +0.1         0.14                 1.95                     10
-ff_hot   100.000              100.000        +0.1         0.14                 1.97                     12
+ff_hot   100.000              100.000        +0.1         0.14                 1.97                     9
 =======  ===================  =============  ===========  ===================  =======================  =========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -160,7 +160,7 @@ the records:
 
 Every figure comes from the model, with parameters from block simulations with the core and
 boosters extracted, except the transistor eye and waveform, which come from the extracted core
-and boosters with the other blocks as schematics. The seed is 31, and the whole run took 383 s
+and boosters with the other blocks as schematics. The seed is 31, and the whole run took 378 s
 of wall clock on one core.
 
 The model bench printed:
