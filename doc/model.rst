@@ -71,48 +71,47 @@ reference did not start). It writes the model to ``model.json`` in its run folde
 Results
 -------
 
-The figures below were made with
-``signoff sim signoff/kontia.toml model --corner C -j 2 --out build/model_C`` for each
-of the five corners. Model parameters are from block simulations with the core and
-boosters extracted, the rest schematic.
+The figures below are those of the ``model`` bench in ``signoff run signoff/kontia.toml``,
+which runs it at the five corners. Model parameters are from block simulations with the core
+and boosters extracted, the rest schematic.
 
 ===============================  =======  =======  =======  =======  =======
 Figure                           tt       ss_cold  ss_hot   ff_cold  ff_hot
 ===============================  =======  =======  =======  =======  =======
 Model transimpedance (dBohm)     119.99   120.57   121.10   118.65   119.19
 Channel transimpedance (dBohm)   119.99   120.57   121.10   118.65   119.19
-Error at 1 kHz (dB)              1.4e-5   2.7e-5   1.5e-5   1.1e-5   1.4e-5
-Model bandwidth (kHz)            18.33    15.95    14.38    24.15    22.70
+Error at 1 kHz (dB)              7.3e-7   1.1e-5   1.8e-6   4.9e-6   4.5e-7
+Model bandwidth (kHz)            18.32    15.95    14.38    24.15    22.70
 Channel bandwidth (kHz)          18.32    15.95    14.38    24.14    22.70
-Model noise (pA/rtHz)            0.194    0.169    0.195    0.191    0.225
-Model output level (V)           0.6557   0.5509   0.5522   0.7639   0.7722
+Model noise (pA/rtHz)            0.189    0.164    0.191    0.184    0.216
+Model output level (V)           0.6542   0.5548   0.5448   0.7682   0.7682
 rf (Mohm)                        1.000    1.070    1.138    0.857    0.912
 cf (pF)                          8.70     9.76     9.76     7.70     7.70
 cin (pF)                         7.54     7.31     7.44     7.59     7.41
-gin (nS)                         3.69     4.33     3.41     4.43     7.15
+gin (nS)                         3.67     4.40     3.29     4.46     3.53
 a0 (dB)                          105.7    110.5    106.2    102.6    98.3
 fp1 (Hz)                         26.4     0.63     12.5     69.9     141.7
-fp2 (MHz)                        9.72     4.14     7.78     12.23    12.13
+fp2 (MHz)                        9.73     4.14     7.78     12.24    12.13
 trip_v (V)                       0.6535   0.5522   0.5991   0.7072   0.7594
 ===============================  =======  =======  =======  =======  =======
 
-The model's noise and output level were checked against the transistor testbenches with
-``signoff sim signoff/kontia.toml noise --corner C -j 2`` and
-``signoff sim signoff/kontia.toml outdc --corner C --samples 0 -j 2``. Both are
-schematic runs with the core and boosters extracted, without mismatch.
+The model's noise is compared with the ``noise`` rows of the same sign-off run, and its output
+level with ``signoff sim signoff/kontia.toml outdc --corner C --samples 0 -j 1``. Both are runs
+with the core and boosters extracted and the rest schematic, and the output level is taken
+without mismatch.
 
 =======  =====================  =====================  =================  =================
 Corner   Model noise (pA/rtHz)  .noise (pA/rtHz)       Model out (V)      outdc out_v (V)
 =======  =====================  =====================  =================  =================
-tt       0.1942                 0.1942                 0.6557             0.6556
-ss_cold  0.1686                 0.1688                 0.5509             0.5508
-ss_hot   0.1952                 0.1952                 0.5522             0.5521
-ff_cold  0.1909                 0.1909                 0.7639             0.7638
-ff_hot   0.2253                 0.2253                 0.7722             0.7721
+tt       0.1890                 0.1890                 0.6542             0.6541
+ss_cold  0.1643                 0.1643                 0.5548             0.5547
+ss_hot   0.1911                 0.1911                 0.5448             0.5447
+ff_cold  0.1837                 0.1837                 0.7682             0.7681
+ff_hot   0.2162                 0.2162                 0.7682             0.7680
 =======  =====================  =====================  =================  =================
 
-The model's ``a0`` agrees with ``gain_db`` of the ``openloop`` testbench (105.6 dB at tt,
-110.4 dB at ss_cold, run with ``--samples 0``). At ss_cold that testbench reads its gain at
+The model's ``a0`` agrees with ``gain_db`` of the ``openloop`` testbench in the same sign-off
+run (105.6 dB at tt, 110.3 dB at ss_cold). At ss_cold that testbench reads its gain at
 0.1 Hz, only a factor of 6 below the 0.6 Hz pole, so it reads about 0.1 dB low.
 
 The bench takes about 6 s a corner on one core.

@@ -37,15 +37,15 @@ periods. It is sampled at 192 kHz with a noise kernel of 2097152 taps (0.09 Hz a
 ===============================  =======  ============  ===========  ============  ===========
 DC, pulse, heart rate            tt (dB)  ss_cold (dB)  ss_hot (dB)  ff_cold (dB)  ff_hot (dB)
 ===============================  =======  ============  ===========  ============  ===========
-0.3 uA (code 3), 0.1 %, 40/min   19.9     21.3          20.1         19.5          18.6
-0.3 uA (code 3), 0.1 %, 180/min  17.8     19.3          19.0         17.0          16.2
-0.3 uA (code 3), 2 %, 40/min     46.3     46.3          46.9         45.2          44.9
-0.3 uA (code 3), 2 %, 180/min    43.2     44.8          44.0         43.1          42.8
-2 uA (code 20), 0.1 %, 40/min    20.7     21.3          21.6         19.1          19.4
-2 uA (code 20), 0.1 %, 180/min   19.0     20.0          19.1         18.1          17.3
-2 uA (code 20), 2 %, 40/min      47.0     47.3          47.7         45.9          45.7
-2 uA (code 20), 2 %, 180/min     45.3     46.3          45.1         44.2          42.6
-1 uA (code 10), 0.5 %, 60/min    34.6     35.4          34.0         33.2          33.0
+0.3 uA (code 3), 0.1 %, 40/min   27.2     28.1          27.2         26.7          26.1
+0.3 uA (code 3), 0.1 %, 180/min  25.0     26.1          26.1         24.3          23.7
+0.3 uA (code 3), 2 %, 40/min     53.5     53.2          54.2         52.6          52.3
+0.3 uA (code 3), 2 %, 180/min    50.6     51.6          51.2         50.4          50.3
+2 uA (code 20), 0.1 %, 40/min    29.9     30.3          30.7         28.4          28.8
+2 uA (code 20), 0.1 %, 180/min   28.1     28.9          28.3         27.3          26.7
+2 uA (code 20), 2 %, 40/min      56.3     56.3          56.9         55.2          55.2
+2 uA (code 20), 2 %, 180/min     54.6     55.2          54.2         53.5          52.0
+1 uA (code 10), 0.5 %, 60/min    43.5     44.0          42.8         42.3          42.1
 ===============================  =======  ============  ===========  ============  ===========
 
 At 180 per minute only the fundamental lies in the band, which puts the SNR 1.9 dB below that at
@@ -63,11 +63,11 @@ clipping.
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 Corner   0.3 uA, record / model  2 uA, record / model  Sink share (%)  Sink at code 20 (uA)  out (V)         Model bench (s)  Records (s)
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
-tt       4.20 / 4.06             25.61 / 25.90         97 / 100        2.008                 0.610 to 0.730  5                26
-ss_cold  3.59 / 3.68             23.84 / 23.30         96 / 100        1.985                 0.481 to 0.609  6                27
-ss_hot   4.12 / 3.77             22.92 / 24.02         97 / 100        1.720                 0.222 to 0.564  5                28
-ff_cold  4.41 / 4.48             30.76 / 28.57         97 / 100        2.433                 0.757 to 1.137  6                27
-ff_hot   4.87 / 4.76             29.52 / 30.04         97 / 100        2.098                 0.765 to 0.911  6                29
+tt       1.81 / 1.76             8.88 / 8.93           84 / 99         1.999                 0.600 to 0.720  6                29
+ss_cold  1.63 / 1.66             8.44 / 8.28           80 / 98         2.009                 0.507 to 0.635  7                29
+ss_hot   1.81 / 1.65             8.04 / 8.38           83 / 99         1.677                 0.173 to 0.557  6                27
+ff_cold  1.91 / 1.93             10.52 / 9.75          85 / 99         2.466                 0.761 to 1.165  6                27
+ff_hot   2.06 / 2.03             10.00 / 10.17         82 / 99         2.058                 0.761 to 0.874  6                27
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -81,15 +81,15 @@ the records:
 - ``signoff sim signoff/kontia.toml model --corner ff_hot -j 1 --out build/records/model_ff_hot``
 
 Every figure comes from the model, with parameters from block simulations with the core and
-boosters extracted. The seed is 31, and the whole run took 165 s of wall clock on one core.
+boosters extracted. The seed is 31, and the whole run took 169 s of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=1.3896e-05, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.19416, model_out_v=0.65568, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5377, gin_ns=3.691, a0_db=105.66, fp1_hz=26.366, fp2_khz=9724.9, trip_v=0.65345``
-- ss_cold: ``model ss_cold: transimpedance_error_db=2.663e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.946, channel_bandwidth_khz=15.949, model_noise_pa=0.16861, model_out_v=0.55086, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3124, gin_ns=4.3276, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141.6, trip_v=0.5522``
-- ss_hot: ``model ss_hot: transimpedance_error_db=1.5361e-05, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.19521, model_out_v=0.55218, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4375, gin_ns=3.4138, a0_db=106.19, fp1_hz=12.524, fp2_khz=7781.8, trip_v=0.59911``
-- ff_cold: ``model ff_cold: transimpedance_error_db=1.1369e-05, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.142, model_noise_pa=0.19089, model_out_v=0.76392, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5864, gin_ns=4.426, a0_db=102.63, fp1_hz=69.904, fp2_khz=12234, trip_v=0.7072``
-- ff_hot: ``model ff_hot: transimpedance_error_db=1.3684e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.22529, model_out_v=0.7722, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4113, gin_ns=7.1487, a0_db=98.304, fp1_hz=141.73, fp2_khz=12125, trip_v=0.75938``
+- tt: ``model tt: transimpedance_error_db=7.3446e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.18896, model_out_v=0.6542, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5368, gin_ns=3.6654, a0_db=105.66, fp1_hz=26.366, fp2_khz=9728.2, trip_v=0.65345``
+- ss_cold: ``model ss_cold: transimpedance_error_db=1.1182e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.945, channel_bandwidth_khz=15.949, model_noise_pa=0.16427, model_out_v=0.55479, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3118, gin_ns=4.399, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141, trip_v=0.5522``
+- ss_hot: ``model ss_hot: transimpedance_error_db=1.8102e-06, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.1911, model_out_v=0.54484, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4357, gin_ns=3.2944, a0_db=106.19, fp1_hz=12.524, fp2_khz=7783.9, trip_v=0.59911``
+- ff_cold: ``model ff_cold: transimpedance_error_db=4.8595e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.141, model_noise_pa=0.18366, model_out_v=0.76823, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5856, gin_ns=4.4555, a0_db=102.63, fp1_hz=69.904, fp2_khz=12236, trip_v=0.7072``
+- ff_hot: ``model ff_hot: transimpedance_error_db=4.51e-07, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.21623, model_out_v=0.76816, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4104, gin_ns=3.5301, a0_db=98.304, fp1_hz=141.73, fp2_khz=12126, trip_v=0.75938``
 
 PRBS31 segment
 --------------
@@ -111,14 +111,14 @@ those of the model bench and of the record at each corner.
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 Corner   Eye (%)  Noise-free eye (%)  1 less 0 (mV)  Noise (uV rms)  Expected (uV rms)  Whole grid (uV rms)  SNR (dB)  Phase (bit)  Model bench (s)  Record (s)
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
-tt       99.40    100.000             100.0          67              67                 70                   63.5      0.59         6                61
-ss_cold  99.43    100.000             107.0          72              79                 96                   63.4      0.45         7                62
-ss_hot   99.46    100.000             113.8          69              69                 77                   64.3      0.59         6                60
-ff_cold  99.33    100.000             85.7           65              65                 66                   62.4      0.90         6                58
-ff_hot   99.32    100.000             91.2           71              70                 72                   62.2      0.70         5                60
+tt       99.42    100.000             100.0          66              65                 68                   63.6      0.34         6                59
+ss_cold  99.43    100.000             107.0          71              78                 95                   63.6      0.45         7                56
+ss_hot   99.47    100.000             113.8          68              67                 75                   64.5      0.95         5                61
+ff_cold  99.35    100.000             85.7           64              63                 65                   62.6      0.55         6                58
+ff_hot   99.33    100.000             91.2           69              68                 70                   62.4      0.99         5                56
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 
-The sample rate leaves out most at ss_cold, where the whole grid gives 1.33 times the noise of
+The sample rate leaves out most at ss_cold, where the whole grid gives 1.34 times the noise of
 the record. If the eye closed in proportion, it would open to about 99.24 % there.
 
 Model against the transistors
@@ -138,9 +138,9 @@ Corner   Transistors eye (%)  Model eye (%)  Offset (mV)  Rms difference (mV)  L
 =======  ===================  =============  ===========  ===================  =======================  =========
 tt       100.000              100.000        +0.1         0.14                 1.78                     10
 ss_cold  100.000              100.000        +0.1         0.13                 1.44                     10
-ss_hot   100.000              100.000        +0.1         0.14                 1.60                     9
+ss_hot   100.000              100.000        +0.1         0.14                 1.60                     10
 ff_cold  100.000              100.000        +0.1         0.14                 1.95                     10
-ff_hot   100.000              100.000        +0.1         0.14                 1.97                     9
+ff_hot   100.000              100.000        +0.1         0.14                 1.97                     10
 =======  ===================  =============  ===========  ===================  =======================  =========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -160,13 +160,13 @@ the records:
 
 Every figure comes from the model, with parameters from block simulations with the core and
 boosters extracted, except the transistor eye and waveform, which come from the extracted core
-and boosters with the other blocks as schematics. The seed is 31, and the whole run took 378 s
+and boosters with the other blocks as schematics. The seed is 31, and the whole run took 369 s
 of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=1.3896e-05, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.19416, model_out_v=0.65568, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5377, gin_ns=3.691, a0_db=105.66, fp1_hz=26.366, fp2_khz=9724.9, trip_v=0.65345``
-- ss_cold: ``model ss_cold: transimpedance_error_db=2.663e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.946, channel_bandwidth_khz=15.949, model_noise_pa=0.16861, model_out_v=0.55086, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3124, gin_ns=4.3276, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141.6, trip_v=0.5522``
-- ss_hot: ``model ss_hot: transimpedance_error_db=1.5361e-05, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.19521, model_out_v=0.55218, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4375, gin_ns=3.4138, a0_db=106.19, fp1_hz=12.524, fp2_khz=7781.8, trip_v=0.59911``
-- ff_cold: ``model ff_cold: transimpedance_error_db=1.1369e-05, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.142, model_noise_pa=0.19089, model_out_v=0.76392, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5864, gin_ns=4.426, a0_db=102.63, fp1_hz=69.904, fp2_khz=12234, trip_v=0.7072``
-- ff_hot: ``model ff_hot: transimpedance_error_db=1.3684e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.22529, model_out_v=0.7722, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4113, gin_ns=7.1487, a0_db=98.304, fp1_hz=141.73, fp2_khz=12125, trip_v=0.75938``
+- tt: ``model tt: transimpedance_error_db=7.3446e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.18896, model_out_v=0.6542, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5368, gin_ns=3.6654, a0_db=105.66, fp1_hz=26.366, fp2_khz=9728.2, trip_v=0.65345``
+- ss_cold: ``model ss_cold: transimpedance_error_db=1.1182e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.945, channel_bandwidth_khz=15.949, model_noise_pa=0.16427, model_out_v=0.55479, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3118, gin_ns=4.399, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141, trip_v=0.5522``
+- ss_hot: ``model ss_hot: transimpedance_error_db=1.8102e-06, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.1911, model_out_v=0.54484, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4357, gin_ns=3.2944, a0_db=106.19, fp1_hz=12.524, fp2_khz=7783.9, trip_v=0.59911``
+- ff_cold: ``model ff_cold: transimpedance_error_db=4.8595e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.141, model_noise_pa=0.18366, model_out_v=0.76823, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5856, gin_ns=4.4555, a0_db=102.63, fp1_hz=69.904, fp2_khz=12236, trip_v=0.7072``
+- ff_hot: ``model ff_hot: transimpedance_error_db=4.51e-07, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.21623, model_out_v=0.76816, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4104, gin_ns=3.5301, a0_db=98.304, fp1_hz=141.73, fp2_khz=12126, trip_v=0.75938``

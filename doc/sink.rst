@@ -150,10 +150,11 @@ the 2 ms start-up budget holds for ``out`` at code 3 but not for the line to 1 m
 level under mismatch (``signoff sim signoff/kontia.toml outdc --corner CORNER --samples 30``) spans
 0.539 V (ss_hot) to 0.774 V (ff_cold) at 3 sigma. Power at tt is 81.5 uW against 78.2 uW before.
 
-The whole configuration was run once with ``make layout && signoff run signoff/kontia.toml -j 3``.
-Every row of the specification and every project row held at the five corners. The verdict was
-SIGNOFF OPEN, on the model agreement row and the start-up fault that were already listed as open,
-and the code-20 noise stretch row was printed as missed at ff_hot. The transfer and noise tables
+The whole configuration was run with ``make layout && signoff run signoff/kontia.toml``, first
+before the model bench existed and again with it. Every row of the specification and every
+project row held at the five corners. The verdict was SIGNOFF OPEN, on the start-up fault that is
+listed as missed (and, in the first run, on the model agreement row, which had no bench yet), and
+the code-20 noise stretch row was printed as missed at ff_hot. The transfer and noise tables
 above agree with that run.
 
 Area

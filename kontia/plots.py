@@ -8,13 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from kontia import model, records
 from kontia.measure import MeasureError, read_columns
-from kontia.prbs import prbs
 
 CONFIG = "signoff/kontia.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SOURCE = "extracted core and boosters, other blocks schematic"
-FOOTER = SOURCE + ", {corners}, from signoff sim {bench}; drawn by kontia/plots.py (make plots)"
+FOOTER = SOURCE + ", {corners},\nfrom signoff sim {bench}; drawn by kontia/plots.py (make plots)"
 DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p"]
 LAYOUT_LAYERS = [  # GDS layer, datatype, colour, drawn from the bottom up
     ((64, 20), "#c8e6c9"), ((65, 20), "#66bb6a"), ((65, 44), "#2e7d32"), ((66, 20), "#e53935"),
@@ -36,7 +36,7 @@ def run_bench(bench, corner="tt"):
 
 def finish(figure, bench, path, corners="tt (1.8 V, 27 C)"):
     figure.text(0.01, 0.01, FOOTER.format(bench=bench, corners=corners), fontsize=6, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
@@ -88,21 +88,29 @@ def sink_transfer(out):
     finish(figure, "sink", out / "sink.png", "five corners")
 
 
-def eye(out):
-    table, _ = read_columns(run_bench("prbs") / "eye.dat")
-    rate, start, skip = 3e3, 2e-3, 8
-    bits = prbs(7, 127)
+def eye_traces(axis, time, level, bits, start, rate, skip=8):
+    """Overlaid two-bit windows of a PRBS response from the given start."""
     period = 1 / rate
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
-    time, level = table[:, 0], table[:, 1]
     for index in range(skip, len(bits) - 1):
         begin = start + index * period
         window = (time >= begin) & (time <= begin + 2 * period)
         axis.plot((time[window] - begin) * 1e6, level[window] * 1e3, color="C0", linewidth=0.4)
     axis.set_xlabel("time in two bits (us)")
-    axis.set_ylabel("out (mV)")
     axis.grid(True, linewidth=0.3)
-    finish(figure, "prbs", out / "eye.png")
+
+
+def eye(out):
+    table, _ = read_columns(run_bench("prbs") / "eye.dat")
+    channel = model.load(run_bench("model") / "model.json")
+    time, level, settings, bits = records.bench_response(channel)
+
+    figure, (transistors, modelled) = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    eye_traces(transistors, table[:, 0], table[:, 1], bits, settings.t0, settings.rate)
+    eye_traces(modelled, time, level, bits, settings.t0, settings.rate)
+    transistors.set_ylabel("out (mV)")
+    transistors.set_title("transistors (prbs bench)", fontsize=9)
+    modelled.set_title("model, same stimulus, noise-free", fontsize=9)
+    finish(figure, "prbs and model", out / "eye.png")
 
 
 def layout_picture(cell, out):
@@ -165,7 +173,7 @@ def main(argv=None):
     try:
         for name in args.names or PLOTS:
             PLOTS[name](out)
-    except MeasureError as error:
+    except (MeasureError, model.ModelError, records.RecordError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 2
     return 0

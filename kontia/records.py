@@ -443,20 +443,24 @@ def bench_stimulus(path=BENCH_STIMULUS):
     return settings, times, currents
 
 
-def compare_with_bench(channel, eye_path, stimulus=BENCH_STIMULUS, rate=COMPARE_RATE):
-    """Noise-free model against the transistor waveform over the bench's own bits."""
+def bench_response(channel, stimulus=BENCH_STIMULUS, rate=COMPARE_RATE):
+    """Noise-free model output for the transistor bench's own PRBS stimulus, with its settings and bits."""
     settings, times, currents = bench_stimulus(stimulus)
-    bits = prbs(settings.order, settings.nbits)
-    table, _ = read_columns(eye_path)
-    bench_t, bench_v = table[:, 0], table[:, 1]
-    if np.any(np.diff(bench_t) < 0):
-        raise RecordError(f"{eye_path}: time does not increase monotonically")
-
     t = np.arange(int(round(BENCH_STOP * rate)) + 1) / rate
     current = np.interp(t, times, currents)
     start = currents[0]
     level = model.output_level(channel, start, PRBS_CODE)
     response = level + ChannelFilter(discretise(*model.transfer(channel), rate))(current - start)
+    return t, response, settings, prbs(settings.order, settings.nbits)
+
+
+def compare_with_bench(channel, eye_path, stimulus=BENCH_STIMULUS, rate=COMPARE_RATE):
+    """Noise-free model against the transistor waveform over the bench's own bits."""
+    table, _ = read_columns(eye_path)
+    bench_t, bench_v = table[:, 0], table[:, 1]
+    if np.any(np.diff(bench_t) < 0):
+        raise RecordError(f"{eye_path}: time does not increase monotonically")
+    t, response, settings, bits = bench_response(channel, stimulus, rate)
 
     end = settings.t0 + len(bits) / settings.rate
     if bench_t[0] > settings.t0 or bench_t[-1] < end:

@@ -38,28 +38,44 @@ of photocurrent cancelled by code 3. The output level includes 30 mismatch sampl
 | transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
 | -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.38 | ss_hot |
 | phase margin of the TIA loop | at least 55 deg | 73.1 | 63.4 | ff_hot |
-| input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.194 | 0.225 | ff_hot |
+| input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.189 | 0.216 | ff_hot |
 | open-loop gain, boosted | at least 75 dB | 105.6 | 98.2 | ff_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.647 to 0.665 | 0.540, 0.780 | ss_cold, ff_hot |
-| power | at most 170 uW (tt) | 77.0 | | |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.649 to 0.660 | 0.539, 0.774 | ss_hot, ff_cold |
+| power | at most 170 uW (tt) | 81.5 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
 | boost_n loop phase margin | at least 45 deg | 85.8 | 83.1 | ss_cold |
 | boost_p loop phase margin | at least 45 deg | 87.1 | 84.9 | ss_cold |
-| start-up settling | at most 5 ms | 1.79 | 1.99 | ss_cold, 1 us ramp |
+| start-up settling | at most 5 ms | 1.63 | 1.83 | ss_cold, 1 us ramp |
 | reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
-| model against transistors | at most 0.5 dB | not built | | |
-| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.306 | 0.233 | ss_hot |
-| booster output windows, worst of 30 samples (own row) | at least 50 mV | 350 mV | 181 mV | ff_hot |
+| model against transistors, 1 kHz | at most 0.5 dB | 0.000001 | 0.00001 | ss_cold |
+| model transimpedance (own row) | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
+| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.307 | 0.241 | ss_hot |
+| booster output windows, worst of 30 samples (own row) | at least 50 mV | 350 mV | 182 mV | ff_hot |
+| sink current at code 31 (own row) | at least 2 uA | 3.10 | 2.60 | ss_hot |
+| smallest sink step (own row) | at least 1 nA | 95.7 | 80.5 | ss_hot |
+| `x` headroom at code 20 against 2 uA (own row) | at least 0 V | 0.310 | 0.024 | ff_cold |
+| sink headroom at code 20 against 2 uA (own row) | at least 0 V | 0.283 | 0.170 | ss_cold |
 | THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.0004 | ss_cold |
-| open-loop gain, unboosted (reported) | | 70.1 | 62.4 | ff_hot |
-| supply rejection at 1 kHz (reported) | | 6.8 | 6.8 | ff_cold |
+| input noise at code 20 against 2 uA (own stretch row) | at most 0.45 pA/rtHz | 0.432 | 0.502 (missed) | ff_hot |
+| open-loop gain, unboosted (reported) | | 70.1 | 62.5 | ff_hot |
+| supply rejection at 1 kHz (reported) | | 6.8 | 6.4 | ff_hot |
+| power at every corner (reported) | | 81.5 | 256.2 | ff_hot |
+
+The Python model (`kontia/model.py`) takes its parameters from block simulations in the same run
+and agrees with the transistors to within 0.00002 dB at 1 kHz, because the loop gain there is
+46 dB or more at every corner and the model reads Rf and Cf from the feedback cell itself. It runs
+the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
+`doc/records.rst`). Over the five corners the PPG records give an SNR of 50.3 to
+56.9 dB for a 2 % pulse and 23.7 to 30.7 dB for a 0.1 % pulse in 0.5 to 5 Hz, where the sink's
+flicker noise dominates, and the PRBS31 segment opens its eye to 99.33 % or more.
 
 Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
 `signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`), which runs DRC, LVS and extraction
 and holds that cell's loop stability at the five corners with the cell extracted and the rest as
-schematics. The model row is later work and stands in `signoff/pending`, which lists every figure
-not yet met and every part not yet built. The datasheet is `doc/datasheet.rst`.
+schematics. `signoff/pending` lists every figure not yet met and every part not yet built. It
+holds one item, the planted start-up fault, which is missed because the beta multiplier starts
+without its start-up device in ngspice. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -82,7 +98,8 @@ every bench at tt and prints its rows. `make test` regenerates the gm/ID tables 
 stimulus and compares them with the committed files, runs the unit tests, draws the layouts, runs
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make overload`
 and `make crossings` are design runs outside CI that write `doc/overload.rst` and
-`doc/crossings.rst`. `make plots` redraws the datasheet curves.
+`doc/crossings.rst`. `make ppg` and `make prbs31` run the long records through the model and
+write `doc/records.rst`. `make plots` redraws the datasheet curves.
 
 ## Tools
 
@@ -101,8 +118,8 @@ and `make crossings` are design runs outside CI that write `doc/overload.rst` an
 | `netlist/` | one subcircuit a file, with the reasons for the sizes beside the devices |
 | `layout/` | one layout script a drawn cell, and the Magic device generation they share |
 | `benches/` | ngspice testbenches, the photodiode model, the PRBS stimulus |
-| `kontia/` | gm/ID table generator, measurement module, plots, overload and crossing runs |
+| `kontia/` | gm/ID table generator, measurement module, channel model, long records, plots, overload and crossing runs |
 | `tables/` | gm/ID tables generated by `make gmid` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, overload and crossing runs, design failure notes, layout pictures |
+| `doc/` | datasheet, design review, sink and model notes, records, overload and crossing runs, design failure notes, curves and layout pictures |
