@@ -74,8 +74,9 @@ Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
 `signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`), which runs DRC, LVS and extraction
 and holds that cell's loop stability at the five corners with the cell extracted and the rest as
 schematics. `signoff/pending` lists every figure not yet met and every part not yet built. It
-holds one item, the planted start-up fault, which is missed because the beta multiplier starts
-without its start-up device in ngspice. The datasheet is `doc/datasheet.rst`.
+holds two items: the planted start-up fault, which is missed because the beta multiplier starts
+without its start-up device in ngspice, and the project's own aim for the noise at code 20 against
+2 uA, which is missed at ff_hot. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
