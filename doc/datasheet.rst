@@ -30,8 +30,8 @@ N           ``signoff sim signoff/kontia.toml noise_full --corner CORNER --at co
 C           ``signoff run signoff/kontia_core.toml`` (and ``kontia_boost_n``, ``kontia_boost_p``)
 O           ``make overload`` (``doc/overload.rst``)
 R           ``make ppg`` and ``make prbs31`` (``doc/records.rst``)
-P           ``make plots``, which runs the ``ac``, ``noise``, ``sink`` and ``prbs`` benches at the
-            corners it draws
+P           ``make plots``, which runs the ``ac``, ``noise`` and ``sink`` benches at the five corners
+            and the ``prbs`` and ``model`` benches at tt
 ==========  ======================================================================================
 
 Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3. "tt" is 1.8 V and
@@ -80,7 +80,8 @@ Inside the bias cell, the beta multiplier carries 1.00 uA in its two branches at
 at tt, split between ``pd`` and ``vdd`` by the code.
 
 The core biases itself through the feedback, so its current follows the process, the temperature
-and the supply. It sets the power at every corner but tt.
+and the supply. It is the largest branch at every corner except ss_cold, where it falls to
+0.58 uA and the follower and the bias cell take most of the 17 uA.
 
 Performance
 -----------
@@ -100,7 +101,7 @@ Open-loop gain, unboosted                        reported              70.1     
 Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.649 to 0.660  0.539, 0.774     ss_hot, ff_cold
 Power                                            at most 170 uW at tt  81.5 uW
 1 kHz conversion in transient                    117.5 to 122.5 dBohm  119.99
-THD, 0.1 uA peak at 1 kHz                        at most 1 % (stretch) 0.00002 %       0.0004 %         ss_cold
+THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %           0.00002 %       0.0004 %         ss_cold
 PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %         100 %           100 %
 Phase margin, boost_n loop                       at least 45 deg       85.8            83.1             ss_cold
 Phase margin, boost_p loop                       at least 45 deg       87.1            84.9             ss_cold
