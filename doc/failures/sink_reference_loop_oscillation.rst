@@ -18,5 +18,6 @@ Fix
 ---
 
 XCC is 200 fF (10 x 10 um MIM). With the larger MC1 the steps are again even (95.7 to 100.3 nA at
-tt, 80.5 to 84.2 nA at ss_hot) and the ``startup`` bench settles as before. The ``sink`` bench
-catches a return of this, because an oscillating reference spreads the 31 steps.
+tt, 80.5 to 84.2 nA at ss_hot) and the ``startup`` bench settles as before. A return of this
+shows in the smallest and largest steps that the ``sink`` bench prints, because an oscillating
+reference spreads the 31 steps. Only a step that falls under 1 nA fails a row.
