@@ -12,7 +12,7 @@ from kontia import model, records
 from kontia.measure import MeasureError, read_columns
 
 CONFIG = "signoff/kontia.toml"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = records.CORNERS
 SOURCE = "extracted core and boosters, other blocks schematic"
 FOOTER = SOURCE + ", {corners},\nfrom signoff sim {bench}; drawn by kontia/plots.py (make plots)"
 DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p"]
