@@ -21,7 +21,7 @@ xboostp sp vrefp gcp nbias vdd_boostp vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink vdd_bias vss kontia_bias
 xsink pd isink d0 d1 d2 d3 d4 vdd_sink vss kontia_sink
 xfollower x out nbias vdd_follower vss kontia_follower
-xfeedback out pd vss kontia_feedback
+xfeedback out pd g vss kontia_feedback
 
 .control
 save v(vdd) i(vdd) i(vam_core) i(vam_boostn) i(vam_boostp) i(vam_bias) i(vam_sink) i(vam_follower)

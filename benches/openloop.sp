@@ -13,7 +13,7 @@ xboostp sp vrefp gcp nbias vdd vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink vdd vss kontia_bias
 xsink pd isink d0 d1 d2 d3 d4 vdd vss kontia_sink
 xfollower x out nbias vdd vss kontia_follower
-xfeedback out pd vss kontia_feedback
+xfeedback out pd g vss kontia_feedback
 
 * Open at DC, so the operating point is the same in both runs; 1 F holds the booster outputs
 * at AC ground for the unboosted figure.

@@ -16,7 +16,7 @@ xboostp sp vrefp gcp_f nbias vdd vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink vdd vss kontia_bias
 xsink pd isink d0 d1 d2 d3 d4 vdd vss kontia_sink
 xfollower x out_f nbias vdd vss kontia_follower
-xfeedback out pd vss kontia_feedback
+xfeedback out pd g vss kontia_feedback
 vzm out out_f dc 0 ac 0
 izm 0 out dc 0 ac 0
 vzn gcn gcn_f dc 0 ac 0

@@ -8,7 +8,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vlogic vlogic 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vpd vpd 0 {vdd}
 iph vpd junction dc 0.3u
-xdut pd out d4 d3 d2 d1 d0 vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
 
 * DESIGN REFERENCE CURRENT
 * n Ut ln 8 / Rb, with n = 1.306 fitted at tt and Rb read from a copy of the bias resistor

@@ -8,7 +8,7 @@ vlogic vlogic 0 {vdd}
 vpd vpd 0 {vdd}
 * 0.1 uA peak on the 0.3 uA that the sink cancels, starting after 2 ms of settling
 iph vpd junction dc 0.3u sin(0.3u 0.1u 1k 2m)
-xdut pd out d4 d3 d2 d1 d0 vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
 
 .control
 set wr_singlescale

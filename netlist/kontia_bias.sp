@@ -27,11 +27,11 @@ XMS3 pbias st nbias vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 * about 0.07, which RC's length already allows for.
 XMC0 vgd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMC5 vgd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9 L=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* 128 um2 of gate for flicker. The larger gate on vg needs 200 fF at vgd to keep the Vgs loop stable.
+* 128 um2 of gate for flicker. The larger gate on vg needs 0.8 pF at vgd to keep the Vgs loop stable.
 XMC1 vgd vg vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC2 vcd vgd vg vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRC vg vss vss sky130_fd_pr__res_high_po w=0.35 l=383
-XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC vgd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * lvt leaves room for Vgs(MC2) + Vgs(MC1) under vdd at ss_cold. The mirror's noise is mostly channel
 * thermal noise, which a wider device raises, so the width only follows the current (0.05 uA/um).
 XMC3 vcd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=20 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

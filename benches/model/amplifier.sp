@@ -16,7 +16,8 @@ visink isink vss 0.9
 * LOADS
 * The feedback network's far end sees the photodiode, as in the channel.
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
-xfeedback out fb vss kontia_feedback
+xfeedback out fb g vss kontia_feedback
+rg g vss 1k
 xpd fb vpd fbj photodiode
 
 * LOOP BREAK

@@ -3,7 +3,8 @@
 vss vss 0 0
 vout out 0 dc {trip_v} ac 1
 vin in 0 dc {trip_v} ac 0
-xfeedback out in vss kontia_feedback
+xfeedback out in g vss kontia_feedback
+rg g vss 1k
 
 .control
 set num_threads=1
