@@ -108,3 +108,50 @@ def via3(cell, x, y):
     square(cell, "via3", x, y, 0.2)
     square(cell, "met3", x, y, 0.5)
     square(cell, "met4", x, y, 0.5)
+
+
+# SHARED BY THE DRAWN CELLS
+
+def via1(cell, x, y):
+    square(cell, "via1", x, y, 0.15)
+    square(cell, "met1", x, y, 0.32)
+    square(cell, "met2", x, y, 0.32)
+
+
+def cuts(cell, layer, size, space, start, stop, centre, horizontal):
+    """A row of contact cuts centred between start and stop along one axis."""
+    count = int((stop - start + space) // (size + space))
+    first = (start + stop) / 2 - (count * (size + space) - space) / 2 + size / 2
+    first = round(first / 0.005) * 0.005
+    for index in range(count):
+        along = first + index * (size + space)
+        x, y = (along, centre) if horizontal else (centre, along)
+        square(cell, layer, x, y, size)
+
+
+def tap_strip(cell, left, bottom, right, top, implant, margin=0.12):
+    """A tap with licon, li, mcon and met1 along its length; margin keeps the cuts off its ends."""
+    box(cell, "tap", left, bottom, right, top)
+    box(cell, implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    horizontal = right - left > top - bottom
+    if horizontal:
+        centre, start, stop = (bottom + top) / 2, left, right
+    else:
+        centre, start, stop = (left + right) / 2, bottom, top
+    cuts(cell, "licon", 0.17, 0.17, start + margin, stop - margin, centre, horizontal)
+    cuts(cell, "mcon", 0.17, 0.19, start + margin, stop - margin, centre, horizontal)
+    for layer, half, inset in (("li", 0.085, 0.04), ("met1", 0.145, 0.06)):
+        if horizontal:
+            box(cell, layer, start + inset, centre - half, stop - inset, centre + half)
+        else:
+            box(cell, layer, centre - half, start + inset, centre + half, stop - inset)
+
+
+def shapes(layout, device, name):
+    """Boxes of one named layer in a generated device, in its own coordinates."""
+    boxes = []
+    iterator = layout.cell(device).begin_shapes_rec(layer(layout, name))
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes

@@ -44,61 +44,16 @@ OUT_VIA_X = 26.8
 RING = (0.0, 0.0, 43.92, 14.41)
 
 
-def via1(cell, x, y):
-    kit.square(cell, "via1", x, y, 0.15)
-    kit.square(cell, "met1", x, y, 0.32)
-    kit.square(cell, "met2", x, y, 0.32)
-
-
-def cuts(cell, layer, size, space, start, stop, centre, horizontal):
-    """A row of contact cuts centred between start and stop along one axis."""
-    count = int((stop - start + space) // (size + space))
-    first = (start + stop) / 2 - (count * (size + space) - space) / 2 + size / 2
-    first = round(first / 0.005) * 0.005
-    for index in range(count):
-        along = first + index * (size + space)
-        x, y = (along, centre) if horizontal else (centre, along)
-        kit.square(cell, layer, x, y, size)
-
-
-def tap_strip(cell, left, bottom, right, top, implant, margin=0.12):
-    """A tap with licon, li, mcon and met1 along its length; margin keeps the cuts off its ends."""
-    kit.box(cell, "tap", left, bottom, right, top)
-    kit.box(cell, implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
-    horizontal = right - left > top - bottom
-    if horizontal:
-        centre, start, stop = (bottom + top) / 2, left, right
-    else:
-        centre, start, stop = (left + right) / 2, bottom, top
-    cuts(cell, "licon", 0.17, 0.17, start + margin, stop - margin, centre, horizontal)
-    cuts(cell, "mcon", 0.17, 0.19, start + margin, stop - margin, centre, horizontal)
-    for layer, half, inset in (("li", 0.085, 0.04), ("met1", 0.145, 0.06)):
-        if horizontal:
-            kit.box(cell, layer, start + inset, centre - half, stop - inset, centre + half)
-        else:
-            kit.box(cell, layer, centre - half, start + inset, centre + half, stop - inset)
-
-
-def shapes(layout, device, layer):
-    """Boxes of one layer in a generated device, in its own coordinates."""
-    boxes = []
-    iterator = layout.cell(device).begin_shapes_rec(kit.layer(layout, layer))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
 def put(top, device, left, bottom, mirror=False, layer="diff"):
     """Places a device by the lower left corner of its diffusion; returns its strips and gate pads."""
     layout = top.layout()
     anchor = db.DBox()
-    for box in shapes(layout, device, layer):
+    for box in kit.shapes(layout, device, layer):
         anchor += box
     y = bottom + anchor.top if mirror else bottom - anchor.bottom
     trans = db.DCplxTrans(1, 0, mirror, db.DVector(left - anchor.left, y))
     kit.place(top, device, left - anchor.left, y, 0, mirror)
-    metal = sorted((box.transformed(trans) for box in shapes(layout, device, "met1")),
+    metal = sorted((box.transformed(trans) for box in kit.shapes(layout, device, "met1")),
                    key=lambda box: box.left)
     strips = [box for box in metal if box.height() > box.width()]
     pads = [box for box in metal if box.height() <= box.width()]
@@ -117,7 +72,7 @@ def stub(cell, strip, net, wires):
     if near:
         kit.box(cell, "met1", min(x, near[0]) - 0.16, y - 0.16, max(x, near[0]) + 0.16, y + 0.16)
     else:
-        via1(cell, x, y)
+        kit.via1(cell, x, y)
     wires.setdefault(net, []).append(x)
 
 
@@ -138,14 +93,14 @@ def main():
         net = GATES[name]
         x = pad.center().x
         kit.box(top, "met1", x - 0.16, pad.bottom, x + 0.16, TRACK[net])
-        via1(top, x, TRACK[net])
+        kit.via1(top, x, TRACK[net])
         wires.setdefault(net, []).append(x)
 
     # One implant box and one well for the whole row, so the devices' own implants leave no gaps.
     pair_right = PAIR_X + (len(PAIR_ROW) - 1) * PAIR_PITCH + 1.58
     kit.box(top, "psdm", PAIR_X - 0.125, PAIR_Y - 0.125, pair_right + 0.125, PAIR_Y + 2.125)
     for left in (PAIR_X - 1.135, pair_right + 0.725):
-        tap_strip(top, left, PAIR_Y, left + 0.41, PAIR_Y + 2.0, "nsdm")
+        kit.tap_strip(top, left, PAIR_Y, left + 0.41, PAIR_Y + 2.0, "nsdm")
         stub(top, db.DBox(left + 0.09, PAIR_Y + 0.06, left + 0.32, PAIR_Y + 1.94), "tail", wires)
     kit.box(top, "nwell", PAIR_X - 1.435, PAIR_Y - 0.31, pair_right + 1.435, PAIR_Y + 2.5)
 
@@ -156,7 +111,7 @@ def main():
         stub(top, strip, net, wires)
     kit.box(top, "met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
     kit.label(top, "met1_label", "bias", pads[0].center().x, pads[0].center().y)
-    tap_strip(top, TAIL_X - 1.135, PAIR_Y, TAIL_X - 0.725, PAIR_Y + 4.0, "nsdm")
+    kit.tap_strip(top, TAIL_X - 1.135, PAIR_Y, TAIL_X - 0.725, PAIR_Y + 4.0, "nsdm")
     stub(top, db.DBox(TAIL_X - 1.045, PAIR_Y + 0.06, TAIL_X - 0.815, PAIR_Y + 3.94), "vdd", wires)
     kit.box(top, "nwell", TAIL_X - 1.435, PAIR_Y - 0.31, TAIL_X + 5.17, PAIR_Y + 4.5)
 
@@ -174,12 +129,12 @@ def main():
     # The gate bar and both dref rails meet in one met1 riser beyond the load.
     kit.box(top, "met1", DREF_JOIN_X - 0.16, gate.bottom, DREF_JOIN_X + 0.16, TRACK["dref_pair"])
     for net in ("dref_load", "dref_pair"):
-        via1(top, DREF_JOIN_X, TRACK[net])
+        kit.via1(top, DREF_JOIN_X, TRACK[net])
         wires[net].append(DREF_JOIN_X)
 
     # RAILS
     wires["vss"].append(RING[0] + 0.205)
-    via1(top, RING[0] + 0.205, TRACK["vss"])
+    kit.via1(top, RING[0] + 0.205, TRACK["vss"])
     wires["out"].append(OUT_VIA_X)
     for net, xs in wires.items():
         y = TRACK[net]
@@ -195,17 +150,17 @@ def main():
     kit.box(top, "met3", CAP_X + 2.0, RING[1], CAP_X + 6.0, CAP_Y)
     for x in (CAP_X + 2.5, CAP_X + 3.5, CAP_X + 4.5):
         kit.via2(top, x, RING[1] + 0.25)
-        via1(top, x + 0.5, RING[1] + 0.25)
+        kit.via1(top, x + 0.5, RING[1] + 0.25)
     kit.box(top, "met2", CAP_X + 2.315, RING[1] + 0.065, CAP_X + 5.16, RING[1] + 0.435)
 
     # SUBSTRATE RING
     left, bottom, right, ring_top = RING
-    tap_strip(top, left, bottom, right, bottom + 0.41, "psdm")
-    tap_strip(top, left, ring_top - 0.41, right, ring_top, "psdm")
+    kit.tap_strip(top, left, bottom, right, bottom + 0.41, "psdm")
+    kit.tap_strip(top, left, ring_top - 0.41, right, ring_top, "psdm")
 
     # The side strips keep their cuts 0.53 um from the ends, clear of the corner cuts.
     for x in (left, right - 0.41):
-        tap_strip(top, x, bottom, x + 0.41, ring_top, "psdm", margin=0.53)
+        kit.tap_strip(top, x, bottom, x + 0.41, ring_top, "psdm", margin=0.53)
 
     # PORTS
     for net in ("sense", "ref", "out", "vdd"):
