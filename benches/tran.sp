@@ -6,8 +6,10 @@
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 vpd vpd 0 {vdd}
-* 0.1 uA peak on the 0.3 uA that the sink cancels, starting after 2 ms of settling
-iph vpd junction dc 0.3u sin(0.3u 0.1u 1k 2m)
+* 0.1 uA peak on the 0.3 uA that the sink cancels, starting after 2 ms of settling; the post reads
+* the same peak from the run's parameters
+.param peak=0.1u
+iph vpd junction dc 0.3u sin(0.3u {peak} 1k 2m)
 xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
 
 .control

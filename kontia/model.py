@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import MISSING, asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -371,8 +371,11 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(name, environment, parameters=None):
-    """Write the block deck with the corner's header and cells, run ngspice, and check its log."""
+def simulate(name, environment, parameters=None, tag=""):
+    """Write the block deck with the corner's header and cells, run ngspice, and check its log.
+
+    Parameters follow the included files, so they override a default that an include sets.
+    """
     folder = Path(environment["SIGNOFF_DIR"])
     try:
         lines = (DECKS / f"{name}.sp").read_text().splitlines()
@@ -384,14 +387,14 @@ def simulate(name, environment, parameters=None):
     deck = [lines[0]] + [f'.include "{path}"' for path in includes]
     deck += [f".param {key}={value:.12g}" for key, value in (parameters or {}).items()]
     deck += lines[1:]
-    path = folder / f"model_{name}.sp"
+    path = folder / f"model_{name}{tag}.sp"
     path.write_text("\n".join(deck) + "\n")
 
     # Old results would hide a run that writes nothing.
     for output in OUTPUTS[name]:
         (folder / output).unlink(missing_ok=True)
 
-    log = folder / f"model_{name}.log"
+    log = folder / f"model_{name}{tag}.log"
     with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
@@ -414,7 +417,7 @@ def build(environment):
     amplifier = read_amplifier(op, ac, noise)
     levels = {"trip_v": amplifier["trip_v"], "x_v": amplifier["x_v"]}
 
-    rf, cf, parasitic = read_feedback(*simulate("feedback", environment, levels))
+    rf, cf, parasitic = read_feedback(*simulate("feedback", environment, dict(levels, grange=0)))
     gin, cin = read_input(*simulate("input", environment, levels))
     codes, low, high = read_sink(*simulate("sink", environment, levels), amplifier["noise_freq"])
     if codes[-1] < LSB:
@@ -431,19 +434,31 @@ def build(environment):
     channel = _validated({key: list(value) if isinstance(value, np.ndarray) else value
                           for key, value in values.items()}, "block simulations")
     measured = read_channel(*simulate("channel", environment))
-    return channel, measured
+
+    # 100 KOHM RANGE
+    # Only the feedback network changes with g, so the range's channel takes the network's
+    # values with g high and keeps every amplifier, input and sink figure.
+    high = dict(levels, grange=1)
+    rf_high, cf_high, parasitic_high = read_feedback(*simulate("feedback", environment, high, "_100k"))
+    channel_100k = replace(channel, rf=rf_high, cf=cf_high, cin=cin + parasitic_high)
+    measured_100k = read_channel(*simulate("channel", environment, {"grange": 1}, "_100k"))
+    return channel, measured, channel_100k, measured_100k
 
 
-def figures(channel, measured):
+def response(channel):
+    """Transimpedance at 1 kHz in dBohm and -3 dB bandwidth in Hz, on the ac testbench's grid."""
     start, stop, per_decade = SWEEP
     count = int(round(math.log10(stop / start) * per_decade)) + 1
     freq = np.logspace(math.log10(start), math.log10(stop), count)
     magnitude = np.abs(transimpedance(channel, freq))
     try:
-        model_db = transimpedance_db(freq, magnitude, AT_HZ)
-        bandwidth = bandwidth_hz(freq, magnitude)
+        return transimpedance_db(freq, magnitude, AT_HZ), bandwidth_hz(freq, magnitude)
     except MeasureError as error:
         raise ModelError(f"model response: {error}") from None
+
+
+def figures(channel, measured):
+    model_db, bandwidth = response(channel)
     channel_db, channel_bandwidth = measured
 
     return [
@@ -465,13 +480,30 @@ def figures(channel, measured):
     ]
 
 
+def figures_100k(channel, measured):
+    model_db, bandwidth = response(channel)
+    channel_db, channel_bandwidth = measured
+    return [
+        ("transimpedance_error_100k_db", abs(model_db - channel_db)),
+        ("model_transimpedance_100k_db", model_db),
+        ("channel_transimpedance_100k_db", channel_db),
+        ("model_bandwidth_100k_khz", bandwidth / 1e3),
+        ("channel_bandwidth_100k_khz", channel_bandwidth / 1e3),
+        ("model_noise_100k_pa", band_input_noise(channel) * 1e12),
+        ("rf_100k_kohm", channel.rf / 1e3),
+        ("cf_100k_pf", channel.cf * 1e12),
+    ]
+
+
 # COMMAND LINE
 
 def bench():
     environment = _environment()
-    channel, measured = build(environment)
-    lines = [f"{name} = {value:.6g}" for name, value in figures(channel, measured)]
+    channel, measured, channel_100k, measured_100k = build(environment)
+    lines = [f"{name} = {value:.6g}" for name, value in
+             figures(channel, measured) + figures_100k(channel_100k, measured_100k)]
     save(channel, Path(environment["SIGNOFF_DIR"]) / "model.json")
+    save(channel_100k, Path(environment["SIGNOFF_DIR"]) / "model_100k.json")
     print("\n".join(lines))
 
 

@@ -57,6 +57,23 @@ def test_one_pole_rc():
     assert bandwidth_hz(freq, np.abs(transimpedance(rc, freq))) == pytest.approx(corner, rel=2e-3)
 
 
+
+def test_range_figures_follow_the_feedback():
+    # 100 kohm with the same Cf: 20 dB down and ten times the corner
+    rc = channel(a0=1e12, fp1=1e9, fp2=1e12, cin=0.0, gin=0.0, rf=1e5, cf=8.7e-12)
+    corner = 1 / (2 * math.pi * 1e5 * 8.7e-12)
+    db, bandwidth = model.response(rc)
+    assert db == pytest.approx(100.0, abs=0.01)
+    assert bandwidth == pytest.approx(corner, rel=0.01)
+
+    figures = dict(model.figures_100k(rc, (100.3, corner * 1.02)))
+    assert figures["transimpedance_error_100k_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["rf_100k_kohm"] == pytest.approx(100.0)
+    assert figures["channel_bandwidth_100k_khz"] == pytest.approx(corner * 1.02e-3)
+
+    # Error is a magnitude either way round
+    assert dict(model.figures_100k(rc, (99.7, corner)))["transimpedance_error_100k_db"] == pytest.approx(0.3, abs=0.01)
+
 def test_feedback_and_gain():
     ch = channel()
     assert zf(ch, [0.0])[0] == pytest.approx(1e6)

@@ -1,10 +1,12 @@
 * kontia model block: feedback network
+* grange = 1 drives g high for the 100 kohm range.
 
 vss vss 0 0
 vout out 0 dc {trip_v} ac 1
 vin in 0 dc {trip_v} ac 0
 xfeedback out in g vss kontia_feedback
-rg g vss 1k
+vgsel gsel 0 {grange * vdd}
+rg g gsel 1k
 
 .control
 set num_threads=1
