@@ -2,14 +2,15 @@
 .include ../netlist/kontia.sp
 .include photodiode.sp
 
-.param overload_start=1m code_step=3m stop=8m
+.param overload_start=1m code_step=3m stop=8m grange=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpd vpd 0 {vdd}
 iph vpd junction pwl(0 0.3u {overload_start} 0.3u {overload_start + 1u} 2u)
 xpd pd vpd junction photodiode
 xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
-rg g vss 1k
+egsel gsel 0 vdd 0 {grange}
+rg g gsel 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 
 * CODE DRIVE
@@ -42,11 +43,12 @@ let before = overload_start - 0.2m
 let window = stop - 1m
 wrdata overload.dat v(out) v(pd) v(d4)
 
-* INPUT ABOVE THE SUPPLY
+* INPUT AGAINST THE SUPPLY
 let pd_over = v(pd) - v(vdd)
 meas tran pd_over_max max pd_over from=$&overload_start to=$&code_step
+meas tran pd_max_v max v(pd) from=$&overload_start to=$&code_step
 let pd_over_mv = 1e3 * pd_over_max
-print pd_over_mv
+print pd_over_mv pd_max_v
 
 * RECOVERY TO 10 MV
 * Settled means inside the band for the last 1 ms and drifting less than 5 mV there.

@@ -8,10 +8,11 @@ from pathlib import Path
 
 CONFIG = "benches/targets.toml"
 DOC = Path("doc/overload.rst")
-RUN_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+RUN_LINE = re.compile(r"^(\S+) (\S+?)(?: grange=([\d.]+))?: (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 OVERLOAD_CORNER = "ss_hot"
+RANGES = {"0.0": "1 Mohm", "1.0": "100 kohm"}
 STEPS_CORNER = "tt"
 STEP_CASES = [  # name in the deck, code step, photocurrent
     ("track15", "15 to 16", "1.5 to 1.6 uA"),
@@ -27,13 +28,14 @@ class RunError(RuntimeError):
 
 # SIGNOFF RUNS
 
-def sim_command(benches, corners, out, jobs=1):
-    return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-            "--samples", "0", "-j", str(jobs), "--out", out]
+def sim_command(benches, corners, out, jobs=1, at=None):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(jobs), "--out", out]
+    return command + (["--at", at] if at else [])
 
 
-def start(benches, corners, out, jobs=1):
-    command = sim_command(benches, corners, out, jobs)
+def start(benches, corners, out, jobs=1, at=None):
+    command = sim_command(benches, corners, out, jobs, at)
     try:
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
@@ -60,12 +62,15 @@ def collect(process, benches, corners):
     results, failures = {}, {}
     for line in output.splitlines():
         match = RUN_LINE.match(line)
-        if match is None or match.group(1) not in benches or match.group(2) not in corners:
+        if match is None or match.group(1) not in benches:
             continue
-        key = (match.group(1), match.group(2))
-        figures = _parse_figures(match.group(3))
+        corner = match.group(2) if match.group(3) is None else f"{match.group(2)} grange={match.group(3)}"
+        if corner not in corners:
+            continue
+        key = (match.group(1), corner)
+        figures = _parse_figures(match.group(4))
         if figures is None:
-            failures[key] = match.group(3)
+            failures[key] = match.group(4)
         else:
             results[key] = figures
 
@@ -144,34 +149,42 @@ def number(value, digits=3):
 # OVERLOAD AT SS_HOT
 
 def overload_rows(results, failures, problems):
-    def get(name):
-        return figure(results, failures, "overload", OVERLOAD_CORNER, name)
+    """One row a figure, with a value for each range."""
+    keys = [f"{OVERLOAD_CORNER} grange={value}" for value in RANGES]
+    rows = {}
 
-    rows = []
-    try:
-        rows.append(("Highest v(pd) above v(vdd) during the overload", f"{get('pd_over_mv'):.0f} mV"))
-    except RunError as error:
-        problems.append(str(error))
-        rows.append(("Highest v(pd) above v(vdd) during the overload", "missing, see below"))
+    def add(label, key, text):
+        rows.setdefault(label, {})[key] = text
 
-    try:
-        rows.append(("Output before the overload (code 3, 0.3 uA)", f"{get('out_before_v'):.3f} V"))
-        rows.append(("Output at the end of the run (code 20, 2 uA)", f"{get('out_final_v'):.3f} V"))
-    except RunError as error:
-        problems.append(str(error))
-        rows.append(("Output levels", "missing, see below"))
+    for key in keys:
+        def get(name):
+            return figure(results, failures, "overload", key, name)
 
-    try:
-        window = get("recovery_window_ms")
-        if get("recovery_settled") > 0.5:
-            recovery = f"{number(get('recovery_ms'))} ms"
-        else:
-            recovery = f"not settled within {window:g} ms"
-    except RunError as error:
-        problems.append(str(error))
-        recovery = "missing, see below"
-    rows.append(("Recovery from the code step to within 10 mV", recovery))
-    return rows
+        try:
+            add("Highest v(pd) during the overload", key, f"{get('pd_max_v'):.3f} V")
+            add("Highest v(pd) above v(vdd)", key, f"{get('pd_over_mv'):.0f} mV")
+        except RunError as error:
+            problems.append(str(error))
+            add("Highest v(pd) during the overload", key, "missing, see below")
+
+        try:
+            add("Output before the overload (code 3, 0.3 uA)", key, f"{get('out_before_v'):.3f} V")
+            add("Output at the end of the run (code 20, 2 uA)", key, f"{get('out_final_v'):.3f} V")
+        except RunError as error:
+            problems.append(str(error))
+            add("Output levels", key, "missing, see below")
+
+        try:
+            window = get("recovery_window_ms")
+            if get("recovery_settled") > 0.5:
+                recovery = f"{number(get('recovery_ms'))} ms"
+            else:
+                recovery = f"not settled within {window:g} ms"
+        except RunError as error:
+            problems.append(str(error))
+            recovery = "missing, see below"
+        add("Recovery from the code step to within 10 mV", key, recovery)
+    return [(label, *(values.get(key, "missing") for key in keys)) for label, values in rows.items()]
 
 
 # CODE STEPS AT TT
@@ -205,26 +218,28 @@ def write_note(overload, steps, commands, problems):
 =======================
 
 The photodiode input of kontia is held at the TIA trip point while the sink cancels
-the DC photocurrent. When the photocurrent exceeds the sink setting, the output runs
-into the ground rail and ``pd`` rises until the drain junction of the off pfet in the
-sink (``XMCL``) clamps it above ``vdd``. The code must then be raised to cancel the new
-photocurrent, and the channel has to come back into its linear range.
+the DC photocurrent. When the photocurrent exceeds the sink setting and what the feedback
+resistor can carry, the output runs into the ground rail and ``pd`` rises until the two
+junctions in series from ``in`` to ``out`` in the feedback cell conduct. The drain junction
+of the off pfet in the sink (``XMCL``) stays as a backstop to ``vdd``. The code must then be
+raised to cancel the new photocurrent, and the channel has to come back into its linear range.
 
 We also look at a single code step of 100 nA. When the photocurrent steps by the same
 amount at the same instant, ``out`` should not move, and what remains is the glitch of
 the switching bits. With the photocurrent held, ``out`` moves by 0.1 uA x 1 Mohm.
 
-Every figure below comes from the core and both boosters extracted from their layouts,
-with the bias, sink, follower and feedback cells as schematic netlists, without mismatch,
-and was produced by ``python3 -m kontia.overload`` (``make overload``).
+Every figure below comes from the channel with every leaf cell extracted from its layout,
+without mismatch, and was produced by ``python3 -m kontia.overload`` (``make overload``).
 
 {heading(f"Overload at {OVERLOAD_CORNER}")}
 
 The corner is {corner_words(OVERLOAD_CORNER)}. The photocurrent is 0.3 uA with code 3 until 1 ms. It then rises to 2 uA in 1 us while
 the code drops to 0, and stays there for 2 ms. At 3 ms the code steps to 20 (``d4`` and
-``d2`` high) with 10 ns edges through 1 kohm, and the 2 uA is kept.
+``d2`` high) with 10 ns edges through 1 kohm, and the 2 uA is kept. The run is made in each
+range, with ``g`` low and high. In the 100 kohm range 2 uA moves ``out`` by only 0.2 V, so
+the channel stays linear there.
 
-{rst_table(("Figure", "Value"), overload)}
+{rst_table(("Figure", *RANGES.values()), overload)}
 
 The recovery is measured from the code step until ``out`` stays within 10 mV of the
 level it settles to. Note that this level differs from the one at code 3, because the
@@ -260,9 +275,11 @@ and 500 fF load. They were run as follows, with the corners of ``{CONFIG}``:
 
 
 def main():
-    overload_run = start(["overload"], [OVERLOAD_CORNER], "build/signoff/targets.overload")
+    overload_run = start(["overload"], [OVERLOAD_CORNER], "build/signoff/targets.overload",
+                         at="grange=" + ",".join(str(int(float(value))) for value in RANGES))
     steps_run = start(["overload_steps"], [STEPS_CORNER], "build/signoff/targets.overload_steps")
-    overload_results = collect(overload_run[1], ["overload"], [OVERLOAD_CORNER])
+    overload_results = collect(overload_run[1], ["overload"],
+                               [f"{OVERLOAD_CORNER} grange={value}" for value in RANGES])
     steps_results = collect(steps_run[1], ["overload_steps"], [STEPS_CORNER])
 
     problems = []
@@ -271,7 +288,7 @@ def main():
     problems = list(dict.fromkeys(problems))
     write_note(overload, steps, (overload_run[0], steps_run[0]), problems)
 
-    print(rst_table(("Figure", "Value"), overload))
+    print(rst_table(("Figure", *RANGES.values()), overload))
     print(rst_table(("Code", "Photocurrent", "Peak (mV)", "Shift (mV)", "Settling (us)"), steps))
     print(f"wrote {DOC}")
     for problem in problems:
