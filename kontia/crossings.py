@@ -13,24 +13,34 @@ CORNERS = ["ss_cold_low_rc", "ff_hot_1v62", "ff_cold_1v62", "ss_hot_1v98_low_rc"
            "fs_hot_1v98_low_rc", "sf_hot_1v98_low_rc"]
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BENCHES = ["openloop", "stability", "outdc", "ac"]
+RANGE_BENCHES = ["stability", "outdc", "ac"]
+RANGE = "grange=1"  # the 100 kohm range, judged by the rows named *_100k
 WINDOW = [("gcn_margin", "gcn below the boost_n ceiling"), ("gcn_floor_margin", "gcn above the boost_n floor"),
           ("gcp_margin", "gcp above the boost_p floor"), ("gcp_ceiling_margin", "gcp below the boost_p ceiling")]
 
 
-def command(corner, benches=BENCHES):
-    return ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", str(JOBS),
-            "--out", f"build/signoff/targets.crossings.{corner}"]
+def command(corner, benches=BENCHES, at=None):
+    out = f"build/signoff/targets.crossings.{corner}" + ("_100k" if at else "")
+    extra = ["--at", at] if at else []
+    return ["signoff", "sim", CONFIG, *benches, "--corner", corner, *extra, "-j", str(JOBS), "--out", out]
 
 
-def run(corner, benches=BENCHES):
-    """signoff's own figure and row lines for one corner, and what went wrong."""
+def range_row(line):
+    return line.split()[1].rstrip(",").endswith("_100k")
+
+
+def run(corner, benches=BENCHES, at=None):
+    """signoff's own figure and row lines for one corner, and what went wrong.
+
+    In the 100 kohm range only the rows of that range apply, and in the 1 Mohm range only the others.
+    """
     try:
-        result = subprocess.run(command(corner, benches), capture_output=True, text=True)
+        result = subprocess.run(command(corner, benches, at), capture_output=True, text=True)
     except FileNotFoundError:
         sys.exit("crossings: signoff is not on the PATH, so nothing was simulated")
     lines = (result.stdout + result.stderr).splitlines()
     figures = [line for line in lines if line.split(" ", 1)[0] in benches]
-    rows = [line for line in lines if line.startswith("row ")]
+    rows = [line for line in lines if line.startswith("row ") and range_row(line) == bool(at)]
 
     problems = []
     if result.returncode != 0:
@@ -138,8 +148,9 @@ four at 50 mV or more in every sample.
     text += f"""
 {heading("How the figures were made")}
 
-The figures come from the extracted core and boosters with the other blocks as schematics, after
-``make layout``. ``outdc`` and ``openloop`` run 30 mismatch samples. The benches are those of CI,
+The figures come from the channel with every leaf cell extracted from its layout, after
+``make layout``. ``outdc`` and ``openloop`` run 30 mismatch samples. Each crossing corner is
+run again in the 100 kohm range (``g`` high), where only the rows of that range apply. The benches are those of CI,
 and the rows are those of the specification (included from the locked limits) with the headroom
 rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a crossing corner, and
 ``openloop`` alone at each of the five sign-off corners, and copied what signoff printed, for example:
@@ -147,6 +158,7 @@ rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a crossing
 ::
 
     {shlex.join(command(CORNERS[0]))}
+    {shlex.join(command(CORNERS[0], RANGE_BENCHES, RANGE))}
     {shlex.join(command(SIGNOFF_CORNERS[0], ["openloop"]))}
 """
     DOC.parent.mkdir(parents=True, exist_ok=True)
@@ -155,12 +167,14 @@ rows of ``{CONFIG}``. ``python3 -m kontia.crossings`` ran one command a crossing
 
 def main():
     results, problems = {}, []
-    runs = [(corner, BENCHES) for corner in CORNERS] + [(corner, ["openloop"]) for corner in SIGNOFF_CORNERS]
-    for corner, benches in runs:
-        figures, rows, trouble = run(corner, benches)
-        if worst_margins(figures) is None:
+    runs = ([(corner, BENCHES, None) for corner in CORNERS]
+            + [(corner, RANGE_BENCHES, RANGE) for corner in CORNERS]
+            + [(corner, ["openloop"], None) for corner in SIGNOFF_CORNERS])
+    for corner, benches, at in runs:
+        figures, rows, trouble = run(corner, benches, at)
+        if "openloop" in benches and worst_margins(figures) is None:
             trouble.append(f"{corner}: no openloop mismatch figures for the booster windows")
-        results[corner] = (figures, rows, trouble)
+        results[f"{corner}, 100 kohm" if at else corner] = (figures, rows, trouble)
         problems += trouble
         print("\n".join(rows))
     write_note(results, problems)
