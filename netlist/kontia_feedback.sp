@@ -4,11 +4,14 @@
 * 1.000 Mohm at 27 C, 995 ohm per um at w = 0.35
 XRF out in vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
 
-* 4 x 2.175 pF, corner of 18 kHz
-XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
-XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
-XCF3 in out sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
-XCF4 in out sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
+* 6 x 1.452 pF, corner of 18 kHz. Six units of 26.775 um give the 8.709 pF of four 32.83 um
+* units (area and edge alike at tt) within the 30 um that the MIM generator allows.
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
+XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
+XCF3 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
+XCF4 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
+XCF5 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
+XCF6 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
 
 * 100 KOHM RANGE
 * 111 kohm in parallel with Rf when g is high. The switch sits at the out end, so its charge lands
