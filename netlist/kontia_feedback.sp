@@ -4,8 +4,8 @@
 * 1.000 Mohm at 27 C, 995 ohm per um at w = 0.35
 XRF out in vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
 
-* 6 x 1.452 pF, corner of 18 kHz. Six units of 26.775 um give the 8.709 pF of four 32.83 um
-* units (area and edge alike at tt) within the 30 um that the MIM generator allows.
+* 6 x 1.388 pF. The extraction adds 0.37 pF from in to out at the plates' edges and straps, which
+* brings Cf to 8.70 pF and the corner to 18.3 kHz. Each unit stays under the generator's 30 um.
 XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
 XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
 XCF3 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
@@ -16,9 +16,10 @@ XCF6 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
 * 100 KOHM RANGE
 * 111 kohm in parallel with Rf when g is high. The switch sits at the out end, so its charge lands
 * on the driven node and, when open, Rf2 floats at the level of in and adds only its body capacitance.
-* nfet_01v8_lvt at 0.1 V of overdrive at ss_cold with out at 0.85 V: 25 um for about 220 ohm.
+* nfet_01v8_lvt at 0.1 V of overdrive at ss_cold with out at 0.85 V: 25 um for about 220 ohm, drawn
+* as two fingers with rs on the shared middle strip.
 XRF2 rs in vss sky130_fd_pr__res_high_po w=0.35 l=111.5
-XMG rs g out vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMG rs g out vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=2.06 as=7.75 pd=12.83 ps=51.24
 
 * INPUT CLAMP
 * Two p+ to n-well junctions in series from in to out carry an overload into the follower's sink once
