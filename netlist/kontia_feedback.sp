@@ -19,7 +19,7 @@ XCF6 in out sky130_fd_pr__cap_mim_m3_1 w=26.18 l=26.18
 * nfet_01v8_lvt at 0.1 V of overdrive at ss_cold with out at 0.85 V: 25 um for about 220 ohm, drawn
 * as two fingers with rs on the shared middle strip.
 XRF2 rs in vss sky130_fd_pr__res_high_po w=0.35 l=111.5
-XMG rs g out vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=2.06 as=7.75 pd=12.83 ps=51.24
+XMG rs g out vss sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=4.13 as=7.75 pd=25.66 ps=51.24
 
 * INPUT CLAMP
 * Two p+ to n-well junctions in series from in to out carry an overload into the follower's sink once
