@@ -271,9 +271,9 @@ most 7.4 mV for about 8 us.
 Area
 ----
 
-The drawn cells' areas are the ``CELL.area_um2`` figures of run C, each on the cell's own
-configuration. The cells that stay schematic are estimated from their summed device areas
-(gate, MIM and res_high_po body at 0.35 um width), as read from their netlists.
+The drawn cells' areas are the ``CELL.area_um2`` figures of each cell's own configuration (run C for
+the core and the boosters). The cells that stay schematic are estimated from their summed device
+areas (gate, MIM and res_high_po body at 0.35 um width), as read from their netlists.
 
 =================  ==========  ==================================================================
 Cell               um2         Source
@@ -282,17 +282,21 @@ kontia_core        13,415      drawn, run C (124.9 x 107.5 um)
 kontia_boost_n     648         drawn, run C (44.2 x 14.7 um)
 kontia_boost_p     859         drawn, run C (59.1 x 14.6 um)
 kontia_sink        20,700      summed device area (17,400 gate, 3,300 resistor body)
-kontia_feedback    4,660       summed device area (4,310 MIM, 350 resistor body)
+kontia_feedback    7,320       drawn, signoff run on kontia_feedback.toml (117.3 x 62.4 um)
 kontia_bias        2,470       summed device area
-kontia_follower    220         summed device area
+kontia_follower    663         drawn, signoff run on kontia_follower.toml (30.2 x 22.0 um)
 =================  ==========  ==================================================================
 
-The drawn core is 1.4 times its summed device area, and the small boosters 3.7 and 4.9 times. At
-1.4 to 2 times their summed device areas, the four cells that stay schematic would take 39,000 to
-56,000 um2, so the whole channel would be of the order of 0.055 to 0.07 mm2. Most of it is the
-sink's gate-line capacitors (16,000 um2 of nfet gate) and the 18.4 pF Cc in the core. The
-extraction adds 1,004 fF of wiring capacitance to the core, 867 fF of it between ``x`` and ``vss``
-from the MIM plates and straps, and 45 fF and 53 fF to the boosters.
+The drawn core is 1.4 times its summed device area, the small boosters 3.7 and 4.9 times, the
+feedback network 1.6 times (4,500 um2 of MIM and resistor body) and the follower 3.0 times (220
+um2). At 1.4 to 2 times their summed device areas, the sink and the bias cell, which stay schematic,
+would take 32,000 to 46,000 um2, so the whole channel would be of the order of 0.055 to 0.07 mm2.
+Most of it is the sink's gate-line capacitors (16,000 um2 of nfet gate) and the 18.4 pF Cc in the
+core. The extraction adds 1,004 fF of wiring capacitance to the core, 867 fF of it between ``x`` and
+``vss`` from the MIM plates and straps, and 45 fF and 53 fF to the boosters. In the feedback network
+it adds 374 fF between ``in`` and ``out`` at the MIM plate edges and straps, for which the Cf units
+are made smaller, and 86 fF from ``out`` to ``vss``. In the follower it adds 60 fF at ``out``, 36 fF
+of it to ``vdd`` through the isolated p-well.
 
 Curves
 ------

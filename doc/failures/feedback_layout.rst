@@ -7,11 +7,12 @@ Extracted Cf above its value
 The first layout drew Cf as six 26.775 um MIM units, which at tt give the 8.709 pF of the four
 32.83 um units in the schematic. The extraction added 391 fF between ``in`` and ``out`` on top of
 the six devices, from the fringe between each met4 top plate and the wider met3 bottom plate and
-from the two straps. That is 4.5 % more Cf, which by calculation puts the corner near 17.5 kHz.
+from the two straps. That is 4.5 % more Cf, and the extracted cell gave a corner of 17.52 kHz at tt
+(``signoff sim signoff/kontia_feedback.toml ac --corner tt``).
 
 The units are now 26.18 um (8.33 pF as devices), and the extraction brings them to 8.70 pF with
 its 374 fF, so the extracted cell gives 119.99 dBohm and 18.32 kHz at tt. The schematic alone
-now has the smaller Cf and a corner of 19.16 kHz at tt.
+now has the smaller Cf and a corner of 19.16 kHz at tt (the same bench with ``--schematic``).
 
 Guard ring contacts on the wrong side
 -------------------------------------

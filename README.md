@@ -32,6 +32,10 @@ Figures from `signoff run signoff/kontia.toml`, with the core and both boosters 
 their layouts (`make layout`) and the bias, sink, follower and feedback cells as schematics
 (junction areas and estimated wire loads), at the five corners of the specification, with 0.3 uA
 of photocurrent cancelled by code 3. The output level includes 30 mismatch samples at each corner.
+The feedback network and the follower have been drawn since. With them extracted too, `make tt`
+moves the TIA phase margin at tt from 73.02 to 72.72 deg and the power from 81.47 to 81.31 uW, and
+every other row at tt by less than 0.1 %, apart from two figures near zero (THD near 0.00002 %
+and the model's agreement near 0.000001 dB).
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
@@ -71,12 +75,14 @@ the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
 flicker noise dominates, and the PRBS31 segment opens its eye to 99.33 % or more.
 
 Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
-`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`), which runs DRC, LVS and extraction
-and holds that cell's loop stability at the five corners with the cell extracted and the rest as
-schematics. `signoff/pending` lists every figure not yet met and every part not yet built. It
-holds two items: the planted start-up fault, which is missed because the beta multiplier starts
-without its start-up device in ngspice, and the project's own aim for the noise at code 20 against
-2 uA, which is missed at ff_hot. The datasheet is `doc/datasheet.rst`.
+`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`, `signoff/kontia_feedback.toml`,
+`signoff/kontia_follower.toml`), which runs DRC, LVS and extraction and holds that cell's row at the
+five corners with the cell extracted and the rest as schematics: the transimpedance for the feedback
+network and a loop's phase margin for the others. `signoff/pending` lists every figure not yet met
+and every part not yet built. It holds two items: the planted start-up fault, which is missed
+because the beta multiplier starts without its start-up device in ngspice, and the project's own aim
+for the noise at code 20 against 2 uA, which is missed at ff_hot. The datasheet is
+`doc/datasheet.rst`.
 
 ## Pins
 
@@ -94,13 +100,13 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make layout` draws the core and both boosters into `build/gds/`. `make` alone draws them and runs
-every bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS
-stimulus and compares them with the committed files, runs the unit tests, draws the layouts, runs
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make overload`
-and `make crossings` are design runs outside CI that write `doc/overload.rst` and
-`doc/crossings.rst`. `make ppg` and `make prbs31` run the long records through the model and
-write `doc/records.rst`. `make plots` redraws the datasheet curves.
+`make layout` draws the core, both boosters, the feedback network and the follower into
+`build/gds/`. `make` alone draws them and runs every bench at tt and prints its rows. `make test`
+regenerates the gm/ID tables and the PRBS stimulus and compares them with the committed files, runs
+the unit tests, draws the layouts, runs `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending`. `make overload` and `make crossings` are design runs outside CI that write
+`doc/overload.rst` and `doc/crossings.rst`. `make ppg` and `make prbs31` run the long records
+through the model and write `doc/records.rst`. `make plots` redraws the datasheet curves.
 
 ## Tools
 
