@@ -20,7 +20,7 @@ DEVICES = {
 }
 
 # PLACEMENT
-# Device origins in um. The capacitor's origin is the centre of its array as Magic drew it.
+# Device origins in um, each at the origin Magic drew it around.
 PLACEMENT = {
     "cf": (61.68, 32.38),
     "rf": (93.0, 5.0),
@@ -43,12 +43,11 @@ def placed(layout, device, name):
                   key=lambda box: (box.left, box.bottom))
 
 
-def stack(cell, x, y, top="met4"):
-    """Vias from met1 up to the given metal at one point."""
+def stack(cell, x, y):
+    """Vias from met1 up to met4 at one point."""
     kit.via1(cell, x, y)
     kit.via2(cell, x, y)
-    if top == "met4":
-        kit.via3(cell, x, y)
+    kit.via3(cell, x, y)
 
 
 def contact(cell, x, bottom, top):
@@ -64,7 +63,7 @@ def resistor_terminals(layout, device):
 
 
 def ring_contacts(cell, ring, edge):
-    """mcon and met1 along one side of a generated guard ring, given by the ring's li boxes."""
+    """mcon and met1 along one side of a generated guard ring, given by the ring's tap boxes."""
     across = [box for box in ring if (box.width() > box.height()) == (edge in ("bottom", "top"))]
     side = {"bottom": lambda: min(across, key=lambda box: box.bottom),
             "top": lambda: max(across, key=lambda box: box.top),
@@ -135,13 +134,14 @@ def main():
     source_y = strips[0].bottom + 1.5
     for strip in (strips[0], strips[2]):
         kit.via1(top, strip.center().x, source_y)
-    kit.box(top, "met2", strips[0].center().x - 0.16, source_y - 0.16, strips[2].center().x + 0.16, source_y + 0.16)
+    kit.box(top, "met2", strips[0].center().x - 0.16, source_y - 0.16,
+            strips[2].center().x + 0.16, source_y + 0.16)
     x = strips[0].center().x
     kit.via2(top, x, source_y)
     kit.box(top, "met3", x - 0.25, out_y - 0.25, x + 0.25, source_y)
     kit.via3(top, x, out_y)
 
-    # The two fingers have their gate contacts at opposite ends: a met1 loop on the right joins them.
+    # The two fingers have their gate contacts at opposite ends, joined by a met1 loop on the right.
     upper, lower = pads[1], pads[0]
     loop = strips[2].right + 0.2
     kit.box(top, "met1", upper.left, upper.bottom, loop + 0.29, upper.top)
@@ -152,9 +152,9 @@ def main():
 
     # SUBSTRATE TIES
     # The three p+ guard rings are vss, joined on li between the switch and Rf2 and on met1 to Rf.
-    rf_ring = [box for box in placed(layout, "rf", "tap")]
-    rf2_ring = [box for box in placed(layout, "rf2", "tap")]
-    mg_ring = [box for box in placed(layout, "mg", "tap")]
+    rf_ring = placed(layout, "rf", "tap")
+    rf2_ring = placed(layout, "rf2", "tap")
+    mg_ring = placed(layout, "mg", "tap")
     mg_top = max(mg_ring, key=lambda box: box.top)
     rf2_bottom = min(rf2_ring, key=lambda box: box.bottom)
     kit.box(top, "li", mg_top.left, mg_top.bottom, mg_top.left + 0.17, rf2_bottom.top)
@@ -171,18 +171,16 @@ def main():
                 max(box.right for box in metal), max(box.top for box in metal))
     anode1 = placed(layout, "dc1", "diff")[0].center()
     anode2 = placed(layout, "dc2", "diff")[0].center()
-    ring1 = placed(layout, "dc1", "li")
-    ring2 = placed(layout, "dc2", "li")
 
     stack(top, anode1.x, anode1.y)
     kit.box(top, "met4", anode1.x - 0.25, anode1.y, anode1.x + 0.25, IN_STRAP[0])
 
-    well1 = ring_contacts(top, [box for box in ring1 if box.width() > 1.5 or box.height() > 5.5], "bottom")
+    well1 = ring_contacts(top, placed(layout, "dc1", "tap"), "bottom")
     kit.via1(top, anode1.x, well1.center().y)
     kit.via1(top, anode2.x, anode2.y)
     kit.box(top, "met2", anode2.x - 0.16, anode2.y, anode2.x + 0.16, well1.center().y)
 
-    well2 = ring_contacts(top, [box for box in ring2 if box.width() > 1.5 or box.height() > 5.5], "bottom")
+    well2 = ring_contacts(top, placed(layout, "dc2", "tap"), "bottom")
     kit.box(top, "met1", anode2.x - 0.16, out_y - 0.16, anode2.x + 0.16, well2.center().y)
     stack(top, anode2.x, out_y)
 

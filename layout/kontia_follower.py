@@ -111,7 +111,8 @@ def main():
     kit.label(top, "met1_label", "x", gate.center().x, gate.center().y)
     gate = sink_gates[len(sink_gates) // 2]
     kit.label(top, "met1_label", "nbias", gate.center().x, gate.center().y)
-    kit.label(top, "met2_label", "out", (follower[-1].center().x + sink[1].center().x) / 2, TRACK["out"])
+    between = (follower[-1].center().x + sink[1].center().x) / 2
+    kit.label(top, "met2_label", "out", between, TRACK["out"])
     kit.label(top, "met2_label", "vdd", follower[3].center().x, TRACK["vdd"])
     kit.label(top, "met2_label", "vss", sink[4].center().x, TRACK["vss"])
 
