@@ -153,18 +153,4 @@ XMSD4 db4 c4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * 0.6 nohm internal series resistance makes the solver lose about 0.1 uA of KCL at in.
 XMCL in vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=4 as=1.16 pd=10 ps=8.58
 
-* WIRE LOADS
-cw_iref iref vss 5f
-cw_sr sr vss 5f
-cw_gl gl vss 20f
-cw_s0 s0 vss 3f
-cw_s1 s1 vss 3f
-cw_s2 s2 vss 4f
-cw_s3 s3 vss 6f
-cw_s4 s4 vss 8f
-cw_db0 db0 vss 2f
-cw_db1 db1 vss 4f
-cw_db2 db2 vss 6f
-cw_db3 db3 vss 8f
-cw_db4 db4 vss 10f
 .ends kontia_sink
