@@ -1,5 +1,4 @@
 * kontia output DC level and sink current
-.include ../netlist/kontia.sp
 .include photodiode.sp
 .include fixture.sp
 
@@ -7,14 +6,25 @@ vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 vpd vpd 0 {vdd}
 iph vpd junction dc 0.3u
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+
+* CHANNEL
+* The leaves of netlist/kontia.sp, with an ammeter at the sink's in port: the drawn sink's devices
+* are renumbered on extraction, so its current is taken at the port.
+xcore pd x gcn gcp sn sp vdd vss kontia_core
+xboostn sn vrefn gcn pbias vdd vss kontia_boost_n
+xboostp sp vrefp gcp nbias vdd vss kontia_boost_p
+xbias pd pbias nbias vrefn vrefp isink vdd vss kontia_bias
+vam_sink pd sink_in 0
+xsink sink_in isink d0 d1 d2 d3 d4 vdd vss kontia_sink
+xfollower x out nbias vdd vss kontia_follower
+xfeedback out pd g vss kontia_feedback
 
 .control
-save v(out) v(pd) @m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xmsi1.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(pd) i(vam_sink)
 tran 10u 20m
 meas tran out_v avg v(out) from=18m to=20m
 meas tran in_v avg v(pd) from=18m to=20m
-let isink = @m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsink.xmsi1.msky130_fd_pr__nfet_01v8[id]
+let isink = i(vam_sink)
 meas tran isink_avg avg isink from=18m to=20m
 let sink_na = isink_avg * 1e9
 print sink_na

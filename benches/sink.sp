@@ -1,11 +1,22 @@
 * kontia sink transfer over codes 0 to 31, and headroom at code 20
-.include ../netlist/kontia.sp
 .include photodiode.sp
 
 vss vss 0 0
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+
+* CHANNEL
+* The leaves of netlist/kontia.sp, with ammeters at the sink's in and iref ports: the drawn sink's
+* devices are renumbered on extraction, and so may the bias cell's be.
+xcore pd x gcn gcp sn sp vdd vss kontia_core
+xboostn sn vrefn gcn pbias vdd vss kontia_boost_n
+xboostp sp vrefp gcp nbias vdd vss kontia_boost_p
+xbias pd pbias nbias vrefn vrefp isink vdd vss kontia_bias
+vam_sink pd sink_in 0
+vam_replica isink sink_ref 0
+xsink sink_in sink_ref d0 d1 d2 d3 d4 vdd vss kontia_sink
+xfollower x out nbias vdd vss kontia_follower
+xfeedback out pd g vss kontia_feedback
 rg g vss 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 xpd pd vpd junction photodiode
@@ -30,33 +41,33 @@ iph2 vpd junction pulse(0 0.4u {first + 4 * dwell} {edge} {edge} {4 * dwell - ed
 iph3 vpd junction pulse(0 0.8u {first + 8 * dwell} {edge} {edge} {8 * dwell - edge} {16 * dwell})
 iph4 vpd junction pulse(0 1.6u {first + 16 * dwell} {edge} {edge} {16 * dwell - edge} {32 * dwell})
 
-* MP2 VDSAT REPLICA
-* The core is extracted and its devices renumbered, so Vsdsat of MP2 comes from a bench copy whose
-* terminals follow the drawn device through unity-gain sources.
-emp2_d rmp2_d 0 xdut.x 0 1
-emp2_g rmp2_g 0 xdut.gcp 0 1
-emp2_s rmp2_s 0 xdut.sp 0 1
+* VDSAT REPLICAS
+* The core and the sink are extracted and their devices renumbered, so Vsdsat of MP2 and Vdsat of a
+* bit-4 unit come from bench copies whose terminals follow the drawn devices through unity-gain
+* sources. db4, s4 and gl are labelled in the sink's layout.
+emp2_d rmp2_d 0 x 0 1
+emp2_g rmp2_g 0 gcp 0 1
+emp2_s rmp2_s 0 sp 0 1
 xrmp2 rmp2_d rmp2_g rmp2_s vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+emu4_d rmu4_d 0 xsink.db4 0 1
+emu4_g rmu4_g 0 xsink.gl 0 1
+emu4_s rmu4_s 0 xsink.s4 0 1
+xrmu4 rmu4_d rmu4_g rmu4_s vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
-save v(out) v(pd) v(xdut.x) v(xdut.sp)
-+ @m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xmsi1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xsink.xmsi2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xmsi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xsink.xmsi4.msky130_fd_pr__nfet_01v8[id]
-+ @m.xrmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xsink.xmu4_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsink.xmu4_0.msky130_fd_pr__nfet_01v8[vdsat]
-+ v(xdut.isink) v(xdut.xsink.gl) @m.xdut.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(pd) v(x) v(sp) i(vam_sink) i(vam_replica)
++ @m.xrmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrmu4.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xsink.db4) v(xsink.s4) v(sink_ref) v(xsink.gl)
 tran 1u 10m 0 2u
 
 * CURRENT AT EACH CODE
-* Mean over the last 50 us of each code's 250 us
-let isink = @m.xdut.xsink.xmsi0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsink.xmsi1.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xsink.xmsi2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsink.xmsi3.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xsink.xmsi4.msky130_fd_pr__nfet_01v8[id]
-let x_margin_all = v(xdut.sp) - v(xdut.x) - abs(@m.xrmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.1
-let sink_margin_all = @m.xdut.xsink.xmu4_0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsink.xmu4_0.msky130_fd_pr__nfet_01v8[vdsat]
-let gl_offset_all = v(xdut.xsink.gl) - v(xdut.isink)
-let replica_all = abs(@m.xdut.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id])
+* Mean over the last 50 us of each code's 250 us. The current at in is that of the five drain
+* switches together with the leakage of the off switches and the clamp.
+let isink = i(vam_sink)
+let x_margin_all = v(sp) - v(x) - abs(@m.xrmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.1
+let sink_margin_all = v(xsink.db4) - v(xsink.s4) - @m.xrmu4.msky130_fd_pr__nfet_01v8[vdsat]
+let gl_offset_all = v(xsink.gl) - v(sink_ref)
+let replica_all = i(vam_replica)
 let current = vector(32)
 let code = 0
 while code < 32
