@@ -38,7 +38,11 @@ DEVICES = {
 # the centre unit (bit 0), so a linear gradient along the column cancels in every bit ratio and in
 # the ratio of each bit to the replica. A dummy at each end gives the outer units the same
 # neighbours as the inner ones; LVS drops the dummies, whose terminals are all on vss.
+# Bits 1 and 2 sit next to the centre and the logic column faces it, because a bit's drain swings
+# between vdd and in at each code step and the capacitance of its track sets the charge that the
+# step puts into in. The replica and bits 3 and 4 are spread over the rest of the column.
 GROUPS = {"r": 16, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+INNER = ["1", "2", "2"]             # from the centre outward, one side
 UNIT_PITCH = 4.2
 DRAIN = {"r": "iref", "4": "db4", "3": "db3", "2": "db2", "1": "db1", "0": "db0"}
 SOURCE = {"r": "sr", "4": "s4", "3": "s3", "2": "s2", "1": "s1", "0": "s0"}
@@ -70,20 +74,23 @@ NTAP = (9.0, 9.41)
 # FLOORPLAN
 # x of the vertical rails and tracks, y of the top band; all in um from the ring's outer corner.
 RING = 0.41
-LOGIC_X, LOGIC_Y = 3.6, 1.2
+LOGIC_X, LOGIC_Y = 3.6, 88.2       # bit 1's slice level with the centre of the unit column
 VSS_X, VDD_X = 1.3, 2.3
 IN_X = LOGIC_X + SLICE_WIDTH + 0.8
-DRAIN_X = {"db0": 20.0, "db1": 20.8, "db2": 21.6, "db3": 22.4, "db4": 23.2, "iref": 24.0}
-UNIT_X, UNIT_Y = 25.6, 2.0
+# The drain tracks are 2 um apart because a bit that turns on pulls its drain from vdd to in, and
+# its neighbour may swing the other way at the same code step: at 0.8 um their coupling tripled
+# the charge that a code step puts into in.
+DRAIN_X = {net: 20.0 + 2.0 * index for index, net in enumerate(["db0", "db1", "db2", "db3", "db4", "iref"])}
+UNIT_X, UNIT_Y = DRAIN_X["iref"] + 1.6, 2.0
 GL_LINE, IREF_LINE = 3.5, 7.0       # gate lines over the unit column, from its left edge
-SOURCE_X = {"sr": 38.0, "s4": 39.0, "s3": 40.0, "s2": 41.0, "s1": 42.0, "s0": 43.0}
-BANK_X, BANK_Y = 45.0, 4.0
-FILTER_X, FILTER_Y = 83.5, 5.9
-BYPASS_X, BYPASS_Y = 101.5, 219.2
-SPINE_X = 99.5
-CAP_X, CAP_Y, CAP_PITCH = 101.0, 2.0, 27.0
+SOURCE_X = {net: UNIT_X + 12.4 + index for index, net in enumerate(["sr", "s4", "s3", "s2", "s1", "s0"])}
+BANK_X, BANK_Y = UNIT_X + 19.4, 4.0
+FILTER_X, FILTER_Y = BANK_X + 38.5, 5.9
+SPINE_X = FILTER_X + 16.0
+BYPASS_X, BYPASS_Y = SPINE_X + 2.0, 219.2
+CAP_X, CAP_Y, CAP_PITCH = SPINE_X + 1.5, 2.0, 27.0
 GL_Y, IREF_Y = 223.4, 224.6
-WIDTH, HEIGHT = 185.1, 227.0
+WIDTH, HEIGHT = CAP_X + 84.1, 227.0
 
 
 def snap(value):
@@ -149,12 +156,12 @@ def abut(cell, x, y, horizontal=True):
 
 def order():
     """Unit groups from the bottom of the column: dummy, mirrored half, bit 0, half, dummy."""
-    half = sum(GROUPS.values()) // 2
+    half = sum(GROUPS.values()) // 2 - len(INNER)
     places = []
     for group, count in GROUPS.items():
-        pairs = count // 2
+        pairs = count // 2 - INNER.count(group)
         places += [((index + 0.5) * half / pairs, group) for index in range(pairs)]
-    side = [group for _, group in sorted(places)]
+    side = INNER + [group for _, group in sorted(places)]
     return ["dummy"] + side[::-1] + ["0"] + side + ["dummy"]
 
 
@@ -476,8 +483,7 @@ def main():
         logic_slice(top, bit, wires)
     logic_top = clamp(top)
     for x in (VSS_X, VDD_X, IN_X):
-        kit.box(top, "met3", x - 0.25, LOGIC_Y - 0.1 if x != VSS_X else 0.05, x + 0.25, logic_top)
-    via12(top, VSS_X, RING / 2)
+        kit.box(top, "met3", x - 0.25, LOGIC_Y - 0.1, x + 0.25, logic_top)
 
     # UNITS, RESISTORS, FILTER, CAPACITORS
     column_top = unit_array(top, wires)
@@ -488,7 +494,7 @@ def main():
     # DRAIN AND SOURCE TRACKS
     for net, x in DRAIN_X.items():
         ys = wires[net] + ([IREF_Y] if net == "iref" else [])
-        kit.box(top, "met2", x - 0.2, min(ys) - 0.16, x + 0.2, max(ys) + 0.16)
+        kit.box(top, "met2", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
     for net, x in SOURCE_X.items():
         ys = wires[net]
         kit.box(top, "met3", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
