@@ -37,11 +37,13 @@ Transfer
 --------
 
 The ``sink`` bench steps the code from 0 to 31, 250 us a code, with the photocurrent equal to each
-code's nominal value so that ``in`` stays at its operating level, and takes the current through
-the five drain switches over the last 50 us of each code. The gain error is the end-point slope,
+code's nominal value so that ``in`` stays at its operating level, and takes the current into the
+sink's ``in`` port over the last 50 us of each code. The gain error is the end-point slope,
 (I(31) - I(0)) / 31, against 100 nA a step. The headroom figures are taken at code 20 against
 2 uA. ``x_margin`` is Vsd - Vsdsat of MP2 less 0.1 V, with Vsdsat from a bench copy of MP2, and
-``sink_margin`` is Vds - Vdsat of the bit-4 unit ``xmu4_0``.
+``sink_margin`` is Vds - Vdsat of a bit-4 unit, with Vdsat from a bench copy whose terminals follow
+``db4``, ``gl`` and ``s4``. The bench instantiates the leaves itself, with ammeters at the sink's
+``in`` and ``iref`` ports, because the drawn sink's devices are renumbered on extraction.
 
 Command: ``signoff sim signoff/kontia.toml sink --corner CORNER -j 1``.
 
@@ -56,8 +58,10 @@ ff_cold  123.7    371.2    1235      2466      3825      117.9      123.7      +
 ff_hot   103.2    309.6    1031      2058      3192      98.7       103.2      +2.95       0.209     0.395
 =======  =======  =======  ========  ========  ========  =========  =========  ==========  ========  ===========
 
-The current at code 0 is below 1 fA at every corner. The smallest step is always the step from
-code 15 to 16, where bit 4's resistor is rounded to 188.1 um.
+The table was taken with the schematic sink, from the currents of the five drain switches. The
+current at code 0 was then below 1 fA at every corner. At the port it is 2.1 pA at tt, the leakage
+of the off switches and the clamp, and the other figures agree to the digits shown. The smallest
+step is always the step from code 15 to 16, where bit 4's resistor is rounded to 188.1 um.
 
 The gain error follows RC's process corner and temperature coefficient, since Vgs(MC1) moves by
 only about -1.5 to +1 % over the corners. Before this work it was -14.0 % at ss_hot and +21.7 % at
@@ -163,3 +167,69 @@ Area
 The sink and its reference use 9.8 mm of 0.35 um res_high_po, against 13.4 mm before (XRG 3.42 mm,
 bits 5.83 mm, replica 0.19 mm, RC 0.38 mm). The gate-line capacitors grew from 10000 to 16000 um2
 of nfet gate, the replica from 120 to 480 um2, and MC3 and MC4 from 160 to 640 um2 each.
+
+Layout
+------
+
+``layout/kontia_sink.py`` draws the cell, 191 x 227 um (43484 um2 by LVS), in five columns from
+left to right: the logic, the unit array, the resistor bank, the gate-line filter XRG and the
+gate capacitors.
+
+- The replica and the bits are one column of 49 units (W = 3 um, L = 10 um) with a dummy at each
+  end. Bit 0 is the centre unit and every other group is mirrored about it, so each group's
+  centroid is the column's centre. Bits 1 and 2 sit next to bit 0, and the replica and bits 3 and
+  4 are spread over the rest of the column. The drain tracks run on met2 2 um apart on the left
+  of the column, the source tracks on met3 on its right, and ``gl`` and the replica's gate line
+  on met2 over it.
+- Each degeneration resistor is a chain of identical four-strip res_high_po snakes, 47.925 um a
+  strip, each extracted as 188.28 um: one for RR and RS4, two for RS3, four for RS2, eight for RS1
+  and sixteen for RS0. The ratios are therefore exact as drawn, and RS0 is 3012 um against 3011 in
+  the schematic.
+- XRG is one snake of 16 strips of 213.75 um, extracted as 3417.8 um. MBP1 and MBP2 sit beside its
+  terminals at the top of the cell.
+- The eight gate capacitors are nfets of four 25 um by 20 um fingers, stacked with a substrate tap
+  under each one.
+- The logic column holds one slice a bit (Schmitt trigger, inverter, both drain switches) and the
+  clamp XMCL. It faces the centre of the unit column, away from ``gl``. The code pins leave the
+  slices on met2 to the cell's left edge and cross neither ``gl`` nor ``in``. ``in`` is a met3
+  line along the slices.
+
+Labels: every port, and ``gl``, ``db4`` and ``s4`` for the benches. The extracted wiring is 486 fF
+on ``gl``, 126 fF on ``iref``, 10.8 fF on ``in``, and 4.2, 5.8, 9.7, 27.6 and 35.7 fF on ``db0`` to
+``db4``.
+
+With the sink extracted as well as the core and boosters (``make tt``), every row at tt is met. The
+rows that moved most against the same benches with the schematic sink are below, and the others
+moved by less than 0.3 %.
+
+===============================  ================  ==============
+Row                              schematic sink    drawn sink
+===============================  ================  ==============
+``sink_monotonic`` (nA)          95.73             99.60
+``sink_range`` (nA)              3099.6            3095.5
+``output_dc``, 3 sigma high (V)  0.6598            0.6585
+``x_headroom`` (V)               0.3073            0.3085
+``x_headroom_full_code`` (V)     0.3097            0.3112
+===============================  ================  ==============
+
+The smallest step grows because the drawn resistors keep the 16:1 ratio between RS0 and RS4
+exactly, where the schematic rounds RS4. The noise benches still run, but the extracted sink's
+devices carry no schematic names, so the noise shares put the whole sink into ``sink_other``.
+
+``code_step`` at tt (``signoff sim signoff/kontia.toml code_step --corner tt``) gives peaks of
+3.37 mV with 1 us edges and 2.99 mV with 10 ns edges, 0.38 mV apart, against 1.98, 1.53 and
+0.45 mV with the schematic sink. The failure note on the sink's drain tracks explains the rise.
+
+``signoff run signoff/kontia_sink.toml`` (the sink extracted, the other cells as schematics) ends
+SIGNOFF PASS. The output DC level over 30 mismatch samples, mean and 3 sigma, is:
+
+=======  ===============
+Corner   out (V)
+=======  ===============
+tt       0.646 to 0.658
+ss_cold  0.545 to 0.560
+ss_hot   0.537 to 0.548
+ff_cold  0.759 to 0.772
+ff_hot   0.761 to 0.771
+=======  ===============
+

@@ -71,9 +71,9 @@ the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
 flicker noise dominates, and the PRBS31 segment opens its eye to 99.33 % or more.
 
 Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
-`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`), which runs DRC, LVS and extraction
-and holds that cell's loop stability at the five corners with the cell extracted and the rest as
-schematics. `signoff/pending` lists every figure not yet met and every part not yet built. It
+`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`, `signoff/kontia_sink.toml`), which
+runs DRC, LVS and extraction and holds one row at the five corners with the cell extracted and the
+rest as schematics: loop stability for the core and boosters, the output DC level for the sink. `signoff/pending` lists every figure not yet met and every part not yet built. It
 holds two items: the planted start-up fault, which is missed because the beta multiplier starts
 without its start-up device in ngspice, and the project's own aim for the noise at code 20 against
 2 uA, which is missed at ff_hot. The datasheet is `doc/datasheet.rst`.
@@ -94,7 +94,7 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make layout` draws the core and both boosters into `build/gds/`. `make` alone draws them and runs
+`make layout` draws the core, both boosters and the sink into `build/gds/`. `make` alone draws them and runs
 every bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS
 stimulus and compares them with the committed files, runs the unit tests, draws the layouts, runs
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make overload`
