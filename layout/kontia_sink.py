@@ -48,9 +48,10 @@ DRAIN = {"r": "iref", "4": "db4", "3": "db3", "2": "db2", "1": "db1", "0": "db0"
 SOURCE = {"r": "sr", "4": "s4", "3": "s3", "2": "s2", "1": "s1", "0": "s0"}
 
 # DEGENERATION RESISTORS
-# Every resistor is a chain of identical 188.1 um snakes, so the ratios R/2^k hold as drawn:
+# Every resistor is a chain of identical four-strip snakes, so the ratios R/2^k hold as drawn:
 # RR and RS4 one segment, RS3 two, RS2 four, RS1 eight, RS0 sixteen. Rows of eight, left to right;
-# RS0 turns at the right edge and comes back along the top row.
+# RS0 turns at the right edge and comes back along the top row. The strips are 47.925 um, not
+# 188.1 / 4, because Magic counts the bends short: a segment extracts as 188.28 um.
 SEGMENT_PITCH = 4.6                 # rpm spacing; one psdm box and an li bar join each row
 ROW_PITCH = 52.0
 CHAINS = {"sr": (0, 0), "s4": (0, 1), "s3": (0, 2), "s2": (0, 4), "s1": (1, 0), "s0": (2, 0)}
@@ -78,12 +79,14 @@ LOGIC_X, LOGIC_Y = 3.6, 88.2       # bit 1's slice level with the centre of the 
 VSS_X, VDD_X = 1.3, 2.3
 IN_X = LOGIC_X + SLICE_WIDTH + 0.8
 # The drain tracks are 2 um apart because a bit that turns on pulls its drain from vdd to in, and
-# its neighbour may swing the other way at the same code step: at 0.8 um their coupling tripled
-# the charge that a code step puts into in.
-DRAIN_X = {net: 20.0 + 2.0 * index for index, net in enumerate(["db0", "db1", "db2", "db3", "db4", "iref"])}
+# its neighbour may swing the other way at the same code step. At 0.8 um the neighbours made two
+# thirds of a drain track's capacitance.
+DRAINS = ["db0", "db1", "db2", "db3", "db4", "iref"]
+DRAIN_X = {net: 20.0 + 2.0 * index for index, net in enumerate(DRAINS)}
 UNIT_X, UNIT_Y = DRAIN_X["iref"] + 1.6, 2.0
 GL_LINE, IREF_LINE = 3.5, 7.0       # gate lines over the unit column, from its left edge
-SOURCE_X = {net: UNIT_X + 12.4 + index for index, net in enumerate(["sr", "s4", "s3", "s2", "s1", "s0"])}
+SOURCES = ["sr", "s4", "s3", "s2", "s1", "s0"]
+SOURCE_X = {net: UNIT_X + 12.4 + index for index, net in enumerate(SOURCES)}
 BANK_X, BANK_Y = UNIT_X + 19.4, 4.0
 FILTER_X, FILTER_Y = BANK_X + 38.5, 5.9
 SPINE_X = FILTER_X + 16.0
@@ -112,7 +115,7 @@ def put(top, device, left, bottom, mirror=False, anchor="diff"):
     trans = db.DCplxTrans(1, 0, mirror, db.DVector(snap(left - box.left), snap(y)))
     top.insert(db.DCellInstArray(layout.cell(device).cell_index(), trans))
     found = {}
-    for name in ("met1", "li", "diff"):
+    for name in ("met1", "li"):
         found[name] = sorted((shape.transformed(trans) for shape in merged(layout, device, name)),
                              key=lambda shape: (shape.left, shape.bottom))
     return found
@@ -144,14 +147,10 @@ def li_tap(cell, left, bottom, right, top):
     kit.cuts(cell, "licon", 0.17, 0.17, bottom + 0.12, top - 0.12, (left + right) / 2, False)
 
 
-def abut(cell, x, y, horizontal=True):
-    """Joins the li and met1 of a tap strip to the ring's side that it abuts at (x, y)."""
-    if horizontal:
-        kit.box(cell, "li", x - 0.25, y - 0.085, x + 0.25, y + 0.085)
-        kit.box(cell, "met1", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
-    else:
-        kit.box(cell, "li", x - 0.085, y - 0.25, x + 0.085, y + 0.25)
-        kit.box(cell, "met1", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+def abut(cell, x, y):
+    """Joins the li and met1 of a horizontal tap strip to the ring's side that it abuts at (x, y)."""
+    kit.box(cell, "li", x - 0.25, y - 0.085, x + 0.25, y + 0.085)
+    kit.box(cell, "met1", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
 
 
 def order():
@@ -236,9 +235,8 @@ def bank(top, wires):
         kit.box(top, "met1", min(xa, xb) - 0.145, y - 0.15, max(xa, xb) + 0.145, y + 0.15)
 
     def ground(terminal):
-        x, pad = terminal
-        ring_bottom = pad.bottom - 0.48
-        kit.box(top, "li", pad.left, ring_bottom, pad.right, pad.bottom + 0.2)
+        _, pad = terminal
+        kit.box(top, "li", pad.left, pad.bottom - 0.48, pad.right, pad.bottom + 0.2)
 
     # row 0: RR, RS4, RS3, RS2; row 1: RS1; rows 2 and 3: RS0
     ends = [(0, 0), (0, 1), (0, 3), (0, 7), (1, 7)]
