@@ -28,5 +28,7 @@ Fix
 - The logic column faces the centre of the unit column in place of its foot.
 
 ``db2`` fell to 9.7 fF and ``db1`` to 5.8 fF. The same bench now gives 3.37 mV with 1 us edges and
-2.99 mV with 10 ns edges, 0.38 mV apart, inside the 1 mV row. The remaining step over the
-schematic comes from the larger extracted drain nodes and the wiring of the switch gates.
+2.99 mV with 10 ns edges, 0.38 mV apart, inside the 1 mV row. With the extracted wiring of every
+sink net added to the schematic sink as loads to vss, the bench gives 2.89 and 2.82 mV, so most
+of the remaining rise over the schematic is wiring capacitance to ground, and the coupling between
+the sink's nets adds about 0.5 mV with slow edges.
