@@ -46,15 +46,4 @@ XMF1 vdd in vrefn vss sky130_fd_pr__nfet_01v8_lvt W=60 L=2 nf=1 ad=17.4 as=17.4 
 XMR2 vrefp in vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMF2 vss in vrefp vrefp sky130_fd_pr__pfet_01v8 W=200 L=1.6 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 
-* WIRE LOADS
-cw_nbias nbias vss 5f
-cw_pbias pbias vss 5f
-cw_st st vss 3f
-cw_rb rb vss 3f
-cw_ms ms1 vss 2f
-cw_vg vg vss 3f
-cw_vgd vgd vss 3f
-cw_vcd vcd vss 3f
-cw_vrefn vrefn vss 5f
-cw_vrefp vrefp vss 5f
 .ends kontia_bias
