@@ -18,16 +18,36 @@ vam_follower vdd vdd_follower 0
 xcore pd x gcn gcp sn sp vdd_core vss kontia_core
 xboostn sn vrefn gcn pbias vdd_boostn vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdd_boostp vss kontia_boost_p
-xbias pd pbias nbias vrefn vrefp isink vdd_bias vss kontia_bias
+xbias pd pbias nbias vrefn vrefp isink_bias vdd_bias vss kontia_bias
+vam_isink isink_bias isink 0
 xsink pd isink d0 d1 d2 d3 d4 vdd_sink vss kontia_sink
 xfollower x out nbias vdd_follower vss kontia_follower
 xfeedback out pd g vss kontia_feedback
 
+* BENCH COPIES
+* Extraction renumbers the bias cell's devices, so the branches inside it are read from copies whose
+* terminals follow the drawn ones through unity-gain sources, with ammeters in series. RB's copy
+* follows rb, so it carries MB2's current. The pfet copy runs from its own copy of vdd to keep its
+* current out of i(vdd).
+ecopy vdd_copy 0 vdd 0 1
+emb1 mb1_g 0 nbias 0 1
+vmb1 mb1_g mb1_d 0
+xmb1 mb1_d mb1_g vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+erb rb_copy 0 xbias.rb 0 1
+vrb rb_copy rb_end 0
+xrb rb_end vss vss sky130_fd_pr__res_high_po w=0.35 l=140
+emr1_g mr1_g 0 pd 0 1
+emr1_d mr1_e 0 vrefn 0 1
+vmr1 mr1_e mr1_d 0
+xmr1 mr1_d mr1_g vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=4 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+emr2_g mr2_g 0 pd 0 1
+emr2_d mr2_e 0 vrefp 0 1
+vmr2 mr2_d mr2_e 0
+xmr2 mr2_d mr2_g vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 W=1.5 L=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
 .control
 save v(vdd) i(vdd) i(vam_core) i(vam_boostn) i(vam_boostp) i(vam_bias) i(vam_sink) i(vam_follower)
-+ @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmb2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmr1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xbias.xmr2.msky130_fd_pr__pfet_01v8[id]
++ i(vam_isink) i(vmb1) i(vrb) i(vmr1) i(vmr2)
 tran 10u 20m
 
 * SETTLED LEVELS
@@ -39,11 +59,11 @@ meas tran i_boostp avg i(vam_boostp) from=18m to=20m
 meas tran i_bias avg i(vam_bias) from=18m to=20m
 meas tran i_sink avg i(vam_sink) from=18m to=20m
 meas tran i_follower avg i(vam_follower) from=18m to=20m
-meas tran i_unit1 avg @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] from=18m to=20m
-meas tran i_unit2 avg @m.xbias.xmb2.msky130_fd_pr__nfet_01v8[id] from=18m to=20m
-meas tran i_isink avg @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id] from=18m to=20m
-meas tran i_replica_n avg @m.xbias.xmr1.msky130_fd_pr__nfet_01v8[id] from=18m to=20m
-meas tran i_replica_p avg @m.xbias.xmr2.msky130_fd_pr__pfet_01v8[id] from=18m to=20m
+meas tran i_unit1 avg i(vmb1) from=18m to=20m
+meas tran i_unit2 avg i(vrb) from=18m to=20m
+meas tran i_isink avg i(vam_isink) from=18m to=20m
+meas tran i_replica_n avg i(vmr1) from=18m to=20m
+meas tran i_replica_p avg i(vmr2) from=18m to=20m
 
 * Supply currents flow out of the sources' plus nodes, so they read negative.
 let total_ua = -i_total * 1e6

@@ -24,6 +24,15 @@ izn 0 gcn dc 0 ac 0
 vzp gcp gcp_f dc 0 ac 0
 izp 0 gcp dc 0 ac 0
 
+* BIAS LOOP PROBES
+* The bias loops are read closed, since the drawn cell leaves no wire to break. A small current goes
+* into the loop's high-impedance node and the response is read one stage round the loop, where it
+* follows T/(1 + T). Peaking and overshoot vanish above 65.5 and 76 deg, so the second-order
+* equivalent is read at the response's -90 deg point instead, where its magnitude is 1/(2 zeta) of
+* the low-frequency value, and zeta gives the margin of a two-pole loop.
+isr 0 xbias.vgd dc 0 ac 0
+ibm 0 pbias dc 0 ac 0
+
 .control
 op
 
@@ -79,5 +88,37 @@ meas ac boost_p_phase_margin_deg find loop_deg when loop_db=0
 meas ac boost_p_loop_gain_db find loop_db at=1k
 let boost_p_crossover_mhz = boost_p_crossover/1e6
 print boost_p_crossover_mhz
+
+* SINK REFERENCE LOOP
+* Injected at vgd (MC1's drain and XCC), read at vg (MC2's source, MC1's gate)
+alter isr acmag=1
+ac dec 40 1k 1g
+alter isr acmag=0
+let response = v(xbias.vg)/v(xbias.vg)[0]
+let response_mag = mag(response)
+let response_deg = cph(response)*180/pi
+meas ac sink_reference_f90 when response_deg=-90
+meas ac sink_reference_m90 find response_mag when response_deg=-90
+let zeta = 1/(2*sink_reference_m90)
+let sink_reference_phase_margin_deg = atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))*180/pi
+let sink_reference_f90_mhz = sink_reference_f90/1e6
+print sink_reference_f90_mhz sink_reference_phase_margin_deg
+
+* BETA MULTIPLIER LOOP
+* Injected at pbias (MB4's diode, the higher impedance of the two), read at nbias. The loop is
+* positive with a gain near 0.3, so it never crosses 0 dB; the equivalent margin falls towards
+* 45 deg only if its two poles close in on instability.
+alter ibm acmag=1
+ac dec 40 1k 1g
+alter ibm acmag=0
+let response = v(nbias)/v(nbias)[0]
+let response_mag = mag(response)
+let response_deg = cph(response)*180/pi
+meas ac beta_multiplier_f90 when response_deg=-90
+meas ac beta_multiplier_m90 find response_mag when response_deg=-90
+let zeta = 1/(2*beta_multiplier_m90)
+let beta_multiplier_phase_margin_deg = atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))*180/pi
+let beta_multiplier_f90_mhz = beta_multiplier_f90/1e6
+print beta_multiplier_f90_mhz beta_multiplier_phase_margin_deg
 .endc
 .end

@@ -1,14 +1,34 @@
 * kontia start-up from a supply ramp
 .include ../netlist/kontia.sp
 .include photodiode.sp
-.include fixture.sp
 
 .param ramp=1m
+vss vss 0 0
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vlogic vlogic 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vpd vpd 0 {vdd}
-iph vpd junction dc 0.3u
+iph vpd junction dc {code * 100n}
 xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+.param grange=0
+egsel gsel 0 vlogic 0 {grange}
+rg g gsel 1k
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
+xpd pd vpd junction photodiode
+
+* CODE
+* Code 3 (0.3 uA) unless the run sets code, each bit driven from the ramped logic supply through
+* 1 kohm as in the fixture. Bit b of the code is floor(code / 2^b) mod 2.
+.param code=3
+ed0 dsrc0 0 vlogic 0 {floor(code) - 2 * floor(code / 2)}
+ed1 dsrc1 0 vlogic 0 {floor(code / 2) - 2 * floor(code / 4)}
+ed2 dsrc2 0 vlogic 0 {floor(code / 4) - 2 * floor(code / 8)}
+ed3 dsrc3 0 vlogic 0 {floor(code / 8) - 2 * floor(code / 16)}
+ed4 dsrc4 0 vlogic 0 {floor(code / 16) - 2 * floor(code / 32)}
+rd0 dsrc0 d0 1k
+rd1 dsrc1 d1 1k
+rd2 dsrc2 d2 1k
+rd3 dsrc3 d3 1k
+rd4 dsrc4 d4 1k
 
 * DESIGN REFERENCE CURRENT
 * n Ut ln 8 / Rb, with n = 1.306 fitted at tt and Rb read from a copy of the bias resistor
@@ -17,14 +37,20 @@ xrb rbcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=140
 bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 bramp rampend 0 v = {ramp}
 
+* REFERENCE CURRENT
+* Extraction renumbers MB1, so its current comes from a bench copy whose gate and drain follow nbias.
+emb1 mb1_g 0 xdut.nbias 0 1
+vmb1 mb1_g mb1_d 0
+xmb1 mb1_d mb1_g vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * ON STATE
 .nodeset v(xdut.nbias)=0.52 v(xdut.pbias)=0.73 v(xdut.xbias.st)=0
 .tran 2u {ramp + 6m} uic
-.save v(out) v(xdut.xsink.gl) v(thermal) v(rampend) i(vrb) @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+.save v(out) v(xdut.xsink.gl) v(thermal) v(rampend) i(vrb) i(vmb1)
 
 .control
 op
-let iref_on = @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+let iref_on = i(vmb1)
 let iref_design = 1.306 * v(thermal) * ln(8) * abs(i(vrb))
 let out_on = v(out)
 let gl_on = v(xdut.xsink.gl)
@@ -42,7 +68,7 @@ else
   let settle_ms = 1e3 * (vecmax(outside * time) - op1.rampend) * (vecmax(outside * time) gt op1.rampend) + 0
   let gl_outside = (abs(v(xdut.xsink.gl) - op1.gl_on) gt 0.001) * late
   let gl_settle_ms = 1e3 * (vecmax(gl_outside * time) - op1.rampend) * (vecmax(gl_outside * time) gt op1.rampend) + 0
-  let iref = @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
+  let iref = i(vmb1)
   let bias_ratio = iref[length(iref) - 1] / op1.iref_on
   print settle_ms gl_settle_ms bias_ratio
 end
