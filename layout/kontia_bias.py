@@ -11,7 +11,7 @@ WORKDIR = Path("build/layout") / CELL
 GDS = Path("build/gds") / f"{CELL}.gds"
 
 DEVICES = {
-    "bias_mb": ("sky130_fd_pr__nfet_01v8", {"w": 4, "l": 1, "nf": 2, "guard": 0, "botc": 0}),
+    "bias_mb": ("sky130_fd_pr__nfet_01v8", {"w": 8, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
     "bias_ms2": ("sky130_fd_pr__nfet_01v8", {"w": 8, "l": 1, "nf": 2, "guard": 0, "botc": 0}),
     "bias_ms3": ("sky130_fd_pr__nfet_01v8", {"w": 1, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
     "bias_mc2": ("sky130_fd_pr__nfet_01v8", {"w": 8, "l": 1, "nf": 2, "guard": 0, "botc": 0}),
@@ -25,6 +25,8 @@ DEVICES = {
     "bias_mc": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 16, "l": 20, "nf": 1, "guard": 0, "botc": 0}),
     "bias_mc5": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 9, "l": 20, "nf": 1, "guard": 0, "botc": 0}),
     "bias_mf2": ("sky130_fd_pr__pfet_01v8", {"w": 20, "l": 1.6, "nf": 10, "guard": 0, "botc": 0}),
+    # Each bend of a snake extracts shorter than the generator's length, so the segments are drawn
+    # longer until RB and RC extract at 140 and 383 um (139.99 and 383.01).
     "bias_rb": ("sky130_fd_pr__res_high_po_0p35", {"l": 35.94, "nx": 4, "snake": 1, "guard": 1}),
     "bias_rc": ("sky130_fd_pr__res_high_po_0p35", {"l": 38.6, "nx": 10, "snake": 1, "guard": 1}),
     "bias_cc": ("sky130_fd_pr__cap_mim_m3_1", {"w": 20, "l": 20}),
@@ -36,12 +38,15 @@ DEVICES = {
 #
 # MB1 (A) and the eight units of MB2 (B) are nine equal W = 8 units with A in the middle and a
 # dummy at each end, so a linear gradient in threshold or mobility moves both sides of the
-# beta multiplier alike and the end units see the same neighbours as the inner ones.
-DUMMY = ("bias_mb", ("vss", "vss", "vss"), "tie")
-UNIT_A = ("bias_mb", ("vss", "nbias", "vss"), "nbias")
-UNIT_B = ("bias_mb", ("rb", "pbias", "rb"), "nbias")
+# beta multiplier alike and the end units see the same neighbours as the inner ones. Each unit is
+# one finger: a W = 4 finger falls in another of the kit's model bins and ran 4 % stronger than
+# the W = 8 device of the schematic at the same Vgs.
+DUMMY = ("bias_mb", ("vss", "vss"), "tie")
+UNIT_A = ("bias_mb", ("vss", "nbias"), "nbias")
+UNIT_B = ("bias_mb", ("rb", "pbias"), "nbias")
+UNIT_B_MIRRORED = ("bias_mb", ("pbias", "rb"), "nbias")
 TAP = "tap"
-NFET_ROW = [DUMMY, *[UNIT_B] * 4, UNIT_A, *[UNIT_B] * 4, DUMMY, TAP,
+NFET_ROW = [TAP, DUMMY, *[UNIT_B] * 4, UNIT_A, *[UNIT_B_MIRRORED] * 4, DUMMY, TAP,
             ("bias_ms2", ("vss", "st", "vss"), "nbias"),
             ("bias_ms3", ("pbias", "nbias"), "st"),
             ("bias_mc2", ("vg", "vcd", "vg"), "vgd"), TAP,

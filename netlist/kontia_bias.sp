@@ -7,9 +7,12 @@
 XMB1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 pbias nbias rb vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XRB rb vss vss sky130_fd_pr__res_high_po w=0.35 l=140
-* pfet_01v8 tt L = 2 um, gm/ID 15: 0.14 uA/um
-XMB3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet_01v8 tt L = 2 um, gm/ID 15: 0.14 uA/um. Each is drawn as two W = 2 units interleaved with
+* the other's, and listed so here, because W = 2 falls in another model bin than W = 4.
+XMB3A nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB3B nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4A pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4B pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
 * MS3 pulls pbias into nbias while the multiplier is off, until MS2 pulls st low.
