@@ -18,8 +18,8 @@ the sink. The reference runs at 1.6 uA at tt.
   MC0 on ``pbias``. The beta multiplier's flicker therefore reaches the sink at a tenth of its
   former weight. MC0 keeps the loop from resting at zero current. MC5 closes a positive loop with
   a gain of about nUt/Vgs(MC1), 0.07, which RC's length already allows for.
-- XCC at ``vgd`` is 200 fF, because the larger MC1 gate on ``vg`` otherwise leaves the Vgs loop
-  unstable.
+- XCC at ``vgd`` is 0.8 pF, because the larger MC1 gate on ``vg`` otherwise leaves the Vgs loop
+  with too little margin (the bias cell note, section "Bias loops").
 - The replica holds 16 units of the bit device (nfet_01v8, W = 3 um, L = 10 um) over R/16. The bit
   units see the same degeneration drop, about 0.3 V at tt.
 - The gate line ``gl`` is fed from the replica through XRG (3.42 Mohm res_high_po) and carries
