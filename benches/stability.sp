@@ -29,7 +29,8 @@ izp 0 gcp dc 0 ac 0
 * into the loop's high-impedance node and the response is read one stage round the loop, where it
 * follows T/(1 + T). Peaking and overshoot vanish above 65.5 and 76 deg, so the second-order
 * equivalent is read at the response's -90 deg point instead, where its magnitude is 1/(2 zeta) of
-* the low-frequency value, and zeta gives the margin of a two-pole loop.
+* the low-frequency value, and zeta gives the margin of a two-pole loop. On the schematic the sink
+* reference reads 6 to 8 deg above a double-injection probe at the five corners.
 isr 0 xbias.vgd dc 0 ac 0
 ibm 0 pbias dc 0 ac 0
 
@@ -106,8 +107,8 @@ print sink_reference_f90_mhz sink_reference_phase_margin_deg
 
 * BETA MULTIPLIER LOOP
 * Injected at pbias (MB4's diode, the higher impedance of the two), read at nbias. The loop is
-* positive with a gain near 0.3, so it never crosses 0 dB; the equivalent margin falls towards
-* 45 deg only if its two poles close in on instability.
+* positive with a gain near 0.3 and never crosses 0 dB. Its equivalent margin falls towards 45 deg
+* only if its two poles close in on instability.
 alter ibm acmag=1
 ac dec 40 1k 1g
 alter ibm acmag=0
