@@ -20,6 +20,7 @@ FLAT_LIMIT = 1e-9  # fundamental relative to the waveform level
 SHARE_TOLERANCE = 0.02
 SHARE_GROUPS = ("core", "boostn", "boostp", "bias", "bias_sink_ref", "sink_bits", "sink_gateline",
                 "sink_other", "follower", "feedback", "other")
+SINK_REFERENCE_NETS = {"vgd", "vg", "vcd", "isink"}
 BLOCKS = {"xcore": "core", "xboostn": "boostn", "xboostp": "boostp",
           "xfollower": "follower", "xfeedback": "feedback"}
 NOISE_TERMS = {"1overf", "thermal", "id", "rd", "rs", "rg", "rb", "rc", "re", "ib", "ic",
@@ -406,8 +407,32 @@ def _is_noise_term(entry, entries):
     return bool(match) and match.group(2) in NOISE_TERMS and match.group(1) in entries
 
 
-def share_group(device):
-    """Block group of a device from its instance path below xdut."""
+def sink_reference_devices(netlist):
+    """Instances of the bias cell on the sink reference's nets, from the text of a netlist.
+
+    An extracted cell numbers its devices, so they are grouped by their nets instead of their names.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+kontia_bias\b.*?$(.*?)^\.ends\b", netlist)
+    if not match:
+        return None
+    body = re.sub(r"\n\+", " ", match.group(1))
+    devices = set()
+    for line in body.lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        if SINK_REFERENCE_NETS & set(nets):
+            devices.add(words[0])
+    return devices
+
+
+def share_group(device, sink_reference=None):
+    """Block group of a device from its instance path below xdut.
+
+    sink_reference holds the bias cell's instances that belong to the sink reference; without it
+    they are known by their schematic names, and a numbered (extracted) one is an error.
+    """
     parts = device.split(".")
     if "xdut" not in parts:
         return "other"
@@ -417,6 +442,11 @@ def share_group(device):
     block, instance = below[0], below[1]
 
     if block == "xbias":
+        if sink_reference is not None:
+            return "bias_sink_ref" if instance in sink_reference else "bias"
+        if re.fullmatch(r"x\d+", instance):
+            raise MeasureError(f"{device} is numbered as in an extracted bias cell, so its group "
+                               "needs the netlist (cells.spice beside the rawfile)")
         return "bias_sink_ref" if instance.startswith("xmc") or instance == "xrc" else "bias"
     if block == "xsink":
         if instance.startswith(("xmu", "xrs", "xmsi", "xmsd")):
@@ -427,7 +457,7 @@ def share_group(device):
     return BLOCKS.get(block, "other")
 
 
-def noise_shares(vectors, f_lo=500.0, f_hi=10e3):
+def noise_shares(vectors, f_lo=500.0, f_hi=10e3, sink_reference=None):
     """Input noise density of the whole, of every group and of every device, from integrated noise."""
     if not 0 < f_lo < f_hi:
         raise MeasureError(f"band {f_lo:g} to {f_hi:g} Hz is not a positive, increasing range")
@@ -469,7 +499,7 @@ def noise_shares(vectors, f_lo=500.0, f_hi=10e3):
     scale = 1 / math.sqrt(f_hi - f_lo)
     powers = dict.fromkeys(SHARE_GROUPS, 0.0)
     for device, value in devices.items():
-        powers[share_group(device)] += value ** 2
+        powers[share_group(device, sink_reference)] += value ** 2
     groups = {group: math.sqrt(power) * scale for group, power in powers.items()}
     ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
     return total * scale, groups, {device: value * scale for device, value in ranked}
@@ -489,11 +519,11 @@ def _default_file(name):
     return os.path.join(directory, name)
 
 
-def _share_lines(total, groups, devices, top):
+def _share_lines(total, groups, devices, top, sink_reference=None):
     lines = [f"noise_total_pa = {total * 1e12:.6g}"]
     lines += [f"noise_share_{group}_pa = {value * 1e12:.6g}" for group, value in groups.items()]
     for rank, (device, value) in enumerate(list(devices.items())[:top], 1):
-        lines.append(f"# noise_top{rank}_pa is {device} ({share_group(device)})")
+        lines.append(f"# noise_top{rank}_pa is {device} ({share_group(device, sink_reference)})")
         lines.append(f"noise_top{rank}_pa = {value * 1e12:.6g}")
     return lines
 
@@ -518,6 +548,13 @@ def _run(args):
             raise MeasureError(f"--top must not be negative, got {args.top}")
         path = args.file or _default_file("noise_devices.raw")
         vectors = read_rawfile(path)
+
+        # signoff writes the bench's cells beside the rawfile
+        cells = os.path.join(os.path.dirname(path), "cells.spice")
+        sink_reference = None
+        if os.path.isfile(cells):
+            with open(cells) as handle:
+                sink_reference = sink_reference_devices(handle.read())
     else:
         path = args.file or _default_file(f"{args.figure}.dat")
         table, _ = read_columns(path)
@@ -525,7 +562,8 @@ def _run(args):
     # A failure must leave no partial figures on stdout
     try:
         if args.figure == "shares":
-            lines = _share_lines(*noise_shares(vectors, *args.band), args.top)
+            shares = noise_shares(vectors, *args.band, sink_reference=sink_reference)
+            lines = _share_lines(*shares, args.top, sink_reference)
         else:
             lines = [f"{name} = {value:.6g}" for name, value in _figures(args, table[:, 0], table[:, 1])]
     except ValueError as error:

@@ -10,6 +10,7 @@ import pytest
 
 from kontia.measure import (SHARE_GROUPS, MeasureError, band_noise, bandwidth_hz, eye_opening_pct,
                             noise_shares, read_columns, read_rawfile, share_group, sine_figures,
+                            sink_reference_devices,
                             transimpedance_db)
 from kontia.prbs import main as prbs_main
 from kontia.prbs import prbs, pwl, spice_number
@@ -925,3 +926,37 @@ def test_spice_number(text, value):
 def test_spice_number_rejects():
     with pytest.raises(ValueError):
         spice_number("2 ms")
+
+
+EXTRACTED_BIAS = """* kontia_bias, extracted by Magic
+.subckt kontia_bias in pbias nbias vrefn vrefp isink vdd vss
+X0 vdd pbias pbias vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X1 vgd vg vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58
++ as=2.32 ps=16.58 w=8 l=16
+X14 vss vg vss sky130_fd_pr__res_high_po_0p35 l=383.01001
+X20 isink vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20
+Cw1 in vgd 1.6e-15
+.ends
+.subckt kontia_sink in iref d0 d1 d2 d3 d4 vdd vss
+X0 vg vg vss vss sky130_fd_pr__nfet_01v8 w=3 l=10
+.ends
+"""
+
+
+def test_sink_reference_from_nets():
+    assert sink_reference_devices(EXTRACTED_BIAS) == {"x1", "x14", "x20"}
+    assert sink_reference_devices(".subckt kontia_sink a b\n.ends\n") is None
+
+
+@pytest.mark.parametrize("device, group", [
+    ("m.xdut.xbias.x1.msky130_fd_pr__nfet_01v8", "bias_sink_ref"),
+    ("_r.xdut.xbias.x14.x0.rbody", "bias_sink_ref"),
+    ("m.xdut.xbias.x0.msky130_fd_pr__pfet_01v8", "bias"),
+])
+def test_share_group_of_an_extracted_bias_cell(device, group):
+    assert share_group(device, sink_reference_devices(EXTRACTED_BIAS)) == group
+
+
+def test_share_group_refuses_numbered_bias_devices_without_a_netlist():
+    with pytest.raises(MeasureError, match="extracted bias cell"):
+        share_group("m.xdut.xbias.x1.msky130_fd_pr__nfet_01v8")
