@@ -75,6 +75,9 @@ Extraction renumbers the devices, so no bench reads a bias device by name.
 - ``bias`` reads MB1's current from the same copy, MB2's from a copy of RB that follows ``rb``, the
   sink current from an ammeter at the ``isink`` port, and the replica currents from copies of MR1
   and MR2. The pfet copy runs from its own copy of ``vdd``, so the supply ammeters are unchanged.
+- The noise benches split the bias cell's share between the sink reference and the rest by the
+  nets each device touches (``vgd``, ``vg``, ``vcd``, ``isink``), since the extracted devices are
+  numbered.
 
 Bias loops
 ----------

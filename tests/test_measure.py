@@ -10,8 +10,7 @@ import pytest
 
 from kontia.measure import (SHARE_GROUPS, MeasureError, band_noise, bandwidth_hz, eye_opening_pct,
                             noise_shares, read_columns, read_rawfile, share_group, sine_figures,
-                            sink_reference_devices,
-                            transimpedance_db)
+                            sink_reference_devices, transimpedance_db)
 from kontia.prbs import main as prbs_main
 from kontia.prbs import prbs, pwl, spice_number
 
