@@ -66,8 +66,8 @@ PFET_ROW = [TAP, ("bias_mp", ("nbias", "vdd"), "pbias"),
             ("bias_ms1", ("ms2", "vdd"), "vss"), TAP,
             ("bias_mr2", ("vrefp", "vdd"), "in"), TAP]
 
-# MC3 and MC4 in two W = 16 units each, ABBA, with MC5 beside them; the sink current is the
-# ratio of MC4 to MC3, so they share the centroid.
+# MC3 and MC4 in two W = 16 units each, ABBA, with MC5 beside them. The sink current is the
+# ratio of MC4 to MC3, so the two share a centroid.
 # An n-tap between every two units keeps each point of pdiff within 15 um of one (LU.3).
 MIRROR_ROW = [TAP, ("bias_mc", ("vcd", "vdd"), "vcd"), TAP,
               ("bias_mc", ("isink", "vdd"), "vcd"), TAP,
@@ -131,19 +131,12 @@ def put(top, device, left, bottom, anchor_layer="diff"):
     return strips, pads
 
 
-def width(layout, device, layer="diff"):
-    extent = db.DBox()
-    for box in kit.shapes(layout, device, layer):
-        extent += box
-    return extent.width()
-
-
-class Router:
-    """Drops via1s onto channel tracks and draws each track across the x positions it collected."""
+class Tracks:
+    """Drops via1s onto the channel tracks and draws each track across the x positions it collected."""
 
     def __init__(self, cell):
         self.cell = cell
-        self.taps = {}
+        self.stops = {}
 
     def drop(self, channel, net, x, y_from):
         """A met1 stub from y_from to the track, with a via1 there."""
@@ -151,7 +144,7 @@ class Router:
         kit.box(self.cell, "met1", x - 0.13, min(y, y_from), x + 0.13, max(y, y_from))
 
         # Two strips of one net closer than a via1 allows share the first one's via on met1.
-        taken = self.taps.setdefault((channel, net), [])
+        taken = self.stops.setdefault((channel, net), [])
         near = [other for other in taken if abs(other - x) < 0.5]
         if near:
             kit.box(self.cell, "met1", min(x, near[0]) - 0.16, y - 0.16, max(x, near[0]) + 0.16, y + 0.16)
@@ -160,10 +153,10 @@ class Router:
         taken.append(x)
 
     def reach(self, channel, net, x):
-        self.taps.setdefault((channel, net), []).append(x)
+        self.stops.setdefault((channel, net), []).append(x)
 
-    def tracks(self):
-        for (channel, net), xs in self.taps.items():
+    def draw(self):
+        for (channel, net), xs in self.stops.items():
             y = track_y(channel, net)
             if net in RISERS:
                 xs = xs + [riser_x(net)]
@@ -171,7 +164,7 @@ class Router:
             kit.box(self.cell, "met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
 
 
-def draw_row(top, router, row, bottom, strip_channel, gate_channel, tap, tap_height):
+def draw_row(top, tracks, row, bottom, strip_channel, gate_channel, tap, tap_height):
     """Places a row left to right; returns each run of devices between taps as (x, device) lists."""
     layout = top.layout()
     x = LEFT
@@ -181,22 +174,24 @@ def draw_row(top, router, row, bottom, strip_channel, gate_channel, tap, tap_hei
             left = x - GAP + 0.725
             tap_net = "vss" if tap == "psdm" else "vdd"
             kit.tap_strip(top, left, bottom, left + 0.41, bottom + tap_height, tap)
-            router.drop(strip_channel, tap_net, left + 0.205, bottom + 0.1)
+            tracks.drop(strip_channel, tap_net, left + 0.205, bottom + 0.1)
             x = left + 0.41 + 0.725
             groups.append([])
             continue
         device, nets, gate = entry
         strips, pads = put(top, device, x, bottom)
+        if len(strips) != len(nets):
+            sys.exit(f"layout: {device} has {len(strips)} source and drain strips, the row names {len(nets)}")
         for strip, net in zip(strips, nets):
-            router.drop(strip_channel, net, strip.center().x, strip.bottom + 0.1)
+            tracks.drop(strip_channel, net, strip.center().x, strip.bottom + 0.1)
         bar = db.DBox(min(pad.left for pad in pads), pads[0].bottom, max(pad.right for pad in pads), pads[0].top)
         kit.box(top, "met1", bar.left, bar.bottom, bar.right, bar.top)
         if gate == "tie":
             kit.box(top, "met1", strips[0].left, strips[0].top - 0.2, strips[-1].right, bar.top)
         else:
-            router.drop(gate_channel, gate, bar.center().x, bar.top - 0.1)
+            tracks.drop(gate_channel, gate, bar.center().x, bar.top - 0.1)
         groups[-1].append((x, device))
-        x += width(layout, device) + GAP
+        x += anchor(layout, device).width() + GAP
     return [group for group in groups if group]
 
 
@@ -219,16 +214,16 @@ def anchor(layout, device, layer="diff"):
     return extent
 
 
-def ntap(top, router, left, bottom, top_y, channel, net):
+def ntap(top, tracks, left, bottom, top_y, channel, net):
     """A vertical n-tap strip 0.41 um wide, tied down to its net's track."""
     kit.tap_strip(top, left, bottom, left + 0.41, top_y, "nsdm")
-    router.drop(channel, net, left + 0.205, bottom + 0.1)
+    tracks.drop(channel, net, left + 0.205, bottom + 0.1)
 
 
 def main():
     layout = kit.generate(DEVICES, WORKDIR)
     top = layout.create_cell(CELL)
-    router = Router(top)
+    tracks = Tracks(top)
 
     # TRANSISTOR ROWS
     extents = {}
@@ -236,7 +231,7 @@ def main():
                                     ("p", PFET_ROW, "p_strips", "p_gates"),
                                     ("m", MIRROR_ROW, "m_strips", "m_gates")):
         tap, diffusion = ("psdm", "nsdm") if key == "n" else ("nsdm", "psdm")
-        groups = draw_row(top, router, row, ROW_BOTTOM[key], strips, gates, tap, TAP_HEIGHT[key])
+        groups = draw_row(top, tracks, row, ROW_BOTTOM[key], strips, gates, tap, TAP_HEIGHT[key])
         extents[key] = [implant(top, group, ROW_BOTTOM[key], diffusion) for group in groups]
 
     # WELLS
@@ -252,11 +247,11 @@ def main():
     strips, pads = put(top, "bias_mf2", MF2_X, bottom)
     nets = ["vss", "vrefp"] * 5 + ["vss"]
     for strip, net in zip(strips, nets):
-        router.drop("n_strips", net, strip.center().x, strip.bottom + 0.1)
+        tracks.drop("n_strips", net, strip.center().x, strip.bottom + 0.1)
     mf2 = anchor(layout, "bias_mf2").moved(db.DVector(MF2_X, bottom) - anchor(layout, "bias_mf2").p1)
     kit.box(top, "psdm", mf2.left - 0.125, mf2.bottom - 0.125, mf2.right + 0.125, mf2.top + 0.125)
     for left in (mf2.left - 1.135, mf2.right + 0.725):
-        ntap(top, router, left, mf2.bottom, mf2.top, "n_strips", "vrefp")
+        ntap(top, tracks, left, mf2.bottom, mf2.top, "n_strips", "vrefp")
     kit.box(top, "nwell", mf2.left - 1.435, mf2.bottom - 0.31, mf2.right + 1.435, mf2.top + 0.6)
 
     # MF2's gate runs left on met1 to the in riser, above the n-row gate tracks.
@@ -265,7 +260,7 @@ def main():
     gate_y = bar.center().y
     kit.via1(top, riser_x("in"), gate_y)
     kit.via2(top, riser_x("in"), gate_y)
-    router.reach("n_gates", "in", riser_x("in"))
+    tracks.reach("n_gates", "in", riser_x("in"))
 
     # RESISTORS
     # Snakes of four and ten segments with both ends at the bottom; their guard rings go to vss.
@@ -278,11 +273,11 @@ def main():
         for end, end_net in zip((ends[0], ends[-1]), (net, "vss")):
             kit.cuts(top, "mcon", 0.17, 0.19, end.bottom + 0.1, end.top - 0.1, end.center().x, False)
             kit.box(top, "met1", end.left, end.bottom + 0.05, end.right, end.top - 0.05)
-            router.drop("n_strips", end_net, end.center().x, end.bottom + 0.3)
+            tracks.drop("n_strips", end_net, end.center().x, end.bottom + 0.3)
         guard_x = (ends[0].center().x + ends[-1].center().x) / 2
         kit.cuts(top, "mcon", 0.17, 0.19, guard_x - 0.4, guard_x + 0.4, ring.bottom + 0.085, True)
         kit.box(top, "met1", guard_x - 0.4, ring.bottom - 0.06, guard_x + 0.4, ring.bottom + 0.23)
-        router.drop("n_strips", "vss", guard_x, ring.bottom)
+        tracks.drop("n_strips", "vss", guard_x, ring.bottom)
 
     # CAPACITOR
     # Top plate on vgd through met4 to the top of the vgd riser; bottom plate up to the ring.
@@ -298,13 +293,13 @@ def main():
         kit.via1(top, x, ring_top - 0.205)
 
     # TRACKS AND RISERS
-    router.reach("n_strips", "vss", RING[0] + 0.205)
+    tracks.reach("n_strips", "vss", RING[0] + 0.205)
     kit.via1(top, RING[0] + 0.205, track_y("n_strips", "vss"))
-    router.reach("p_gates", "vss", RING[0] + 0.205)
+    tracks.reach("p_gates", "vss", RING[0] + 0.205)
     kit.via1(top, RING[0] + 0.205, track_y("p_gates", "vss"))
-    router.tracks()
+    tracks.draw()
     ys = {}
-    for (channel, net) in router.taps:
+    for (channel, net) in tracks.stops:
         if net in RISERS:
             ys.setdefault(net, []).append(track_y(channel, net))
     ys["in"].append(gate_y)
@@ -325,7 +320,7 @@ def main():
         heights = ys[net]
         kit.label(top, "met3_label", net, riser_x(net), (min(heights) + max(heights)) / 2)
     for net, channel in (("vrefn", "n_strips"), ("isink", "m_strips"), ("rb", "n_strips")):
-        xs = router.taps[(channel, net)]
+        xs = tracks.stops[(channel, net)]
         kit.label(top, "met2_label", net, (min(xs) + max(xs)) / 2, track_y(channel, net))
     kit.label(top, "met1_label", "vss", left + 0.205, (bottom + ring_top) / 2)
 
