@@ -153,5 +153,5 @@ with the bias cell extracted. ``signoff sim signoff/kontia.toml startup`` gives 
 at ss_cold, 2.73 ms at ss_hot, 2.19 ms at ff_cold and 2.17 ms at ff_hot, against a 5 ms limit. The
 same run gives 1.84 ms or less for the specification's start-up rows at code 3 and a bias ratio of
 0.99995 to 1.0009. With 0.8 pF at ``vgd`` the sink's gate line comes within 1 mV of its level
-3.10 ms after the ramp's end at worst (ss_hot, 1 us ramp, code 20), and 1.93 to 3.10 ms over the
-corners and ramps that it moves in.
+1.93 to 3.10 ms after the end of the 1 us and 1 ms ramps at the five corners (ss_hot, 1 us ramp,
+at worst), and it has settled by the end of a 100 ms ramp.
