@@ -10,6 +10,10 @@ A later review of the plan added R2-1, whose crossing runs are recorded in ``doc
 The review of the first schematic landing added DR13 to DR16. DR16 was fixed before the core and
 boosters were drawn, and DR13 to DR15 with the sink repairs and the datasheet. Their runs use the
 extracted core and boosters.
+The review of the drawn core added DR17 to DR19, and the review of the plan for the modes and the
+drawn channel added DR20 to DR24. DR17 to DR23 were fixed on the schematics before the last four
+cells were drawn, and their runs use the channel with all seven leaves extracted. DR24 belongs to
+the power-down, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +163,75 @@ extracted core and boosters.
        ``doc/crossings.rst`` with the extracted core and boosters: 104 mV for ``gcn`` at fs and
        153 mV for ``gcp`` at sf. The project row ``booster_window`` in ``signoff/kontia.toml``
        at the five corners (181 mV at least).
+   * - DR17
+     - The clamp XMCL held ``pd`` only one junction above ``vdd``. With 10 uA against code 31
+       ``pd`` peaked at 2.52 V at tt and 2.80 V at ff_cold, and 2 uA at code 0 put it 207 mV above
+       1.8 V at tt, beyond the gates' rating.
+     - major
+     - Two p+ to n-well junctions in series from ``in`` to ``out`` in the feedback cell (XDC1,
+       XDC2, pfets with gate, source and drain on the anode, each in its own n-well). XMCL stays
+       as a backstop to ``vdd``.
+     - Project row ``overload_pd`` (``overload_pd`` bench, both cases, both ranges, five corners)
+       in ``signoff run signoff/kontia.toml``: 1.456 V at tt and 1.937 V at ss_cold (10 uA against
+       code 31, 1 Mohm), 0.995 V at most in the 100 kohm range. ``make overload`` in
+       ``doc/overload.rst``.
+   * - DR18
+     - The sink reference's Vgs/R loop had 21.7 to 39.6 deg of margin with 200 fF at ``vgd``, and
+       a 2 nA step into ``vgd`` rang at 9.5 MHz at ff_cold. No bench measured this loop or the
+       beta multiplier's.
+     - major
+     - XCC is 0.8 pF. The ``stability`` bench reads both loops in place, without a broken wire:
+       a current injected at ``vgd`` and at ``pbias``, with the margin of the second-order
+       equivalent of the closed-loop response (``doc/bias.rst``).
+     - Project rows ``sink_reference_phase_margin`` (80.0 deg at ff_cold at worst) and
+       ``beta_multiplier_phase_margin`` (81.4 deg at worst), at least 45 deg, and
+       ``startup_settle_full_code`` (code 20 against 2 uA after a 1 us ramp, 2.18 to 2.76 ms), all
+       in ``signoff run``. Double injection on a schematic copy gives 70.5 to 76.7 deg for the sink
+       reference (``doc/bias.rst``).
+   * - DR19
+     - Each bit's two switches shared their code pin, so a slow edge left both on and tied ``in``
+       to ``vdd``: 9.6 mV at ``out`` for code 3 to 4 with 1 us edges against 2.4 mV with 10 ns.
+     - minor
+     - See DR20.
+     - As DR20.
+   * - DR20
+     - A break-before-make gap from a local inverter pair follows the pin's slew, about 0.35 us
+       for 1 us edges, and bit 2 then draws about 0.1 pC from ``in`` on reconnection (about 12 mV
+       at ``out``).
+     - major
+     - A Schmitt trigger and an inverter in front of each bit's switches inside the sink, with
+       70 mV of hysteresis centred on vdd/2 at tt, so both switches see a 1 ns edge and overlap
+       only that long. No deliberate gap (``doc/failures/code_step_ramp.rst``,
+       ``doc/failures/sink_drain_track_charge.rst``).
+     - Project row ``code_step_glitch`` (``code_step`` bench, 1 us edges less 10 ns edges, at
+       most 1 mV at tt): 0.50 mV in ``signoff run``.
+   * - DR21
+     - A stack of diode-connected MOS devices from ``in`` to ``out`` cannot pass 5.2 uA below
+       1.9 V at ss_cold and leak under 1 nA at 0.45 V at ff_hot.
+     - major
+     - Junction diodes, as in DR17: 5.2 uA at 1.72 V across both at ss_cold and 0.5 nA at 0.45 V
+       at ff_hot by a DC sweep of the pair alone on the schematic, which is not kept.
+     - ``overload_pd`` as in DR17. The noise and output rows stay where they were: input noise
+       0.189 pA/rtHz at tt and 0.216 at ff_hot, output level 0.536 to 0.771 V over 30 samples.
+   * - DR22
+     - With the follower's body on ``out`` the loop margin at ff_cold falls from about 65 to about
+       55 deg by hand analysis, and the drawn deep n-well adds 100 to 200 fF at ``out``.
+     - major for the plan's figures
+     - The schematic already had the body on ``out``. The drawn follower sits in an isolated
+       p-well inside a deep n-well, and the extraction gives 60 fF on ``out``.
+     - The follower's locked row in ``signoff run signoff/kontia_follower.toml`` (63.4 deg at
+       ff_hot at worst) and ``phase_margin`` in ``signoff run signoff/kontia.toml`` with every
+       leaf extracted (62.9 deg at ff_hot).
+   * - DR23
+     - In the 100 kohm range the core's voltage noise grows as 1/R, 0.61 to 0.65 pA/rtHz by
+       estimate, 0.75 to 0.82 in all against a 0.8 row.
+     - major
+     - The row is set at 0.9 pA/rtHz from the corrected budget.
+     - Project row ``input_noise_100k`` in ``signoff run``: 0.487 pA/rtHz at tt and 0.569 at
+       ff_hot. The core's share at tt is 0.230 pA/rtHz, lower than the estimate.
+   * - DR24
+     - Pulling ``st`` to vss in power-down would fight the start-up pull-up.
+     - major
+     - The power-down now uses a supply header in its own leaf, which leaves no pulls inside the
+       cells, so the case no longer arises in the plan.
+     - Not run yet: the power-down is not built.
