@@ -4,16 +4,15 @@ kontia datasheet
 kontia is a 1 Mohm photodiode transimpedance channel for PPG on SKY130, built as a gm-boosted
 inverter-cascode TIA with an lvt follower, a res_high_po and cap_mim_m3_1 feedback network and a
 5-bit DC photocurrent sink. It takes a 5 pF photodiode at ``pd`` and drives a 500 fF ADC input from
-``out``, on 1.62 to 1.98 V from -40 to 85 C.
+``out``, on 1.62 to 1.98 V from -40 to 85 C. A second range of 100 kohm is selected by pin ``g``.
 
 Sources and runs
 ----------------
 
 Every figure below names its source and its run. The sources are:
 
-- **extracted**: the core and both boosters extracted from their layouts (``make layout``), with
-  the bias, sink, follower and feedback cells as schematic netlists (junction areas and
-  estimated wire loads). This is the netlist that sign-off simulates.
+- **extracted**: all seven leaf cells (core, both boosters, bias, sink, follower and feedback)
+  extracted from their layouts (``make layout``). This is the netlist that sign-off simulates.
 - **model**: the Python model (``kontia/model.py``, ``doc/model.rst``), with every parameter taken
   from block simulations of the extracted netlist at the same corner.
 
@@ -27,14 +26,16 @@ S           ``signoff run signoff/kontia.toml``, the sign-off run of the channel
 B           ``signoff sim signoff/kontia.toml bias --corner CORNER``, a settled 20 ms transient
 K           ``signoff sim signoff/kontia.toml sink --corner CORNER``
 N           ``signoff sim signoff/kontia.toml noise_full --corner CORNER --at code=0,3,10,20,31``
-C           ``signoff run signoff/kontia_core.toml`` (and ``kontia_boost_n``, ``kontia_boost_p``)
+C           ``signoff run signoff/CELL.toml`` for each of the seven drawn cells
 O           ``make overload`` (``doc/overload.rst``)
+X           ``make crossings`` (``doc/crossings.rst``)
 R           ``make ppg`` and ``make prbs31`` (``doc/records.rst``)
 P           ``make plots``, which runs the ``ac``, ``noise`` and ``sink`` benches at the five corners
             and the ``prbs`` and ``model`` benches at tt
 ==========  ======================================================================================
 
-Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3. "tt" is 1.8 V and
+Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3, and ``g`` is low
+(1 Mohm). "tt" is 1.8 V and
 27 C with nominal passives. The other four corners are ss at 1.62 V with high passives and ff at
 1.98 V with low passives, each at -40 C (cold) and 85 C (hot).
 
@@ -47,13 +48,16 @@ Pin       Kind               Function
 pd        analog in          photodiode anode, TIA input
 out       analog out         0.65 V nominal at DC, drives 500 fF
 d4..d0    static 1.8 V CMOS  DC cancellation code, 100 nA a step (code 3 is 0.3 uA)
+g         static 1.8 V CMOS  gain range, low for 1 Mohm, high for 100 kohm
 vdd, vss  supply             1.62 to 1.98 V
 ========  =================  ============================================================
 
 The photodiode cathode goes to a clean supply. Photocurrent flows into ``pd``, so light lowers
 ``out``. The code is meant to be chosen by a loop that reads ``out``, because the sink is not
 trimmed. The residual difference between the photocurrent and the sink shows at ``out`` as
-1 mV per nA.
+1 mV per nA in the 1 Mohm range and 0.1 mV per nA in the 100 kohm range. Each code pin drives a
+Schmitt trigger inside the sink, so it accepts slow edges. The ``g`` pin drives the gate of the
+range switch directly.
 
 Bias
 ----
@@ -64,24 +68,28 @@ extracted). Each block's ``vdd`` pin has its own ammeter.
 =============================================  =======  =======  =======  =======  =======
 Branch (uA)                                    tt       ss_cold  ss_hot   ff_cold  ff_hot
 =============================================  =======  =======  =======  =======  =======
-core, MN1 to MP1, self-biased                  23.54    0.58     12.79    40.43    98.93
-follower                                       10.48    7.66     10.73    10.07    13.83
-boost_n                                        0.99     0.72     1.01     0.94     1.30
-boost_p                                        1.00     0.70     0.97     1.01     1.34
-bias cell, all branches                        6.43     4.69     5.10     8.44     11.07
-sink cell, bits steered to ``vdd``             2.83     2.85     2.37     3.50     2.92
-total from ``vdd``                             45.26    17.20    32.97    64.40    129.39
+core, MN1 to MP1, self-biased                  23.54    0.58     12.79    40.44    98.94
+follower                                       10.28    7.37     10.41    10.02    13.75
+boost_n                                        0.69     0.45     0.74     0.60     0.95
+boost_p                                        0.99     0.68     0.95     1.01     1.34
+bias cell, all branches                        6.37     4.63     5.04     8.38     11.01
+sink cell, bits steered to ``vdd``             2.81     2.83     2.36     3.48     3.02
+total from ``vdd``                             44.67    16.55    32.28    63.92    129.00
 =============================================  =======  =======  =======  =======  =======
 
-Inside the bias cell, the beta multiplier carries 1.00 uA in its two branches at tt (0.73 to
-1.31 uA over the corners), the sink reference sends 1.60 uA to the sink's replica (1.35 to
-1.98 uA), and the MN1 and MP1 replicas that set ``vrefn`` and ``vrefp`` follow the core current
+Inside the bias cell, the beta multiplier carries 0.99 uA in its two branches at tt (0.72 to
+1.31 uA over the corners), the sink reference sends 1.59 uA to the sink's replica (1.34 to
+1.97 uA), and the MN1 and MP1 replicas that set ``vrefn`` and ``vrefp`` follow the core current
 (1.47 uA at tt, 0.05 uA at ss_cold, 5.59 uA at ff_hot). The sink's bits draw 3.1 uA at every code
 at tt, split between ``pd`` and ``vdd`` by the code.
 
+The boost_n tail runs at 0.69 uA at tt, against the 1 uA of its design. It mirrors MB4 of the bias
+cell, which is drawn as two W = 2 um units for the interleave, and those fall in another model bin
+than the W = 8 um tail. Every row holds with it, and both booster loops keep 84 deg or more.
+
 The core biases itself through the feedback, so its current follows the process, the temperature
 and the supply. It is the largest branch at every corner except ss_cold, where it falls to
-0.58 uA and the follower and the bias cell take most of the 17 uA.
+0.58 uA and the follower and the bias cell take most of the 16.5 uA.
 
 Performance
 -----------
@@ -89,39 +97,82 @@ Performance
 Run S, extracted. The limits are those of the specification. The worst value is over the five
 corners, and over 30 mismatch samples for the output level.
 
-===============================================  ====================  ==============  ===============  ===============
-Figure                                           Limit                 tt              Worst            At
-===============================================  ====================  ==============  ===============  ===============
-Transimpedance at 1 kHz                          117.5 to 122.5 dBohm  119.99          118.65, 121.10   ff_cold, ss_hot
--3 dB bandwidth                                  12 to 30 kHz          18.32           14.38, 24.14     ss_hot, ff_cold
-Phase margin, TIA loop                           at least 55 deg       73.1            63.4             ff_hot
-Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz  0.189           0.216            ff_hot
-Open-loop gain, boosted                          at least 75 dB        105.6           98.2             ff_hot
-Open-loop gain, unboosted                        reported              70.1            62.5             ff_hot
-Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V        0.649 to 0.660  0.539, 0.774     ss_hot, ff_cold
-Power                                            at most 170 uW at tt  81.5 uW
-1 kHz conversion in transient                    117.5 to 122.5 dBohm  119.99
-THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %           0.00002 %       0.0004 %         ss_cold
-PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %         100 %           100 %
-Phase margin, boost_n loop                       at least 45 deg       85.8            83.1             ss_cold
-Phase margin, boost_p loop                       at least 45 deg       87.1            84.9             ss_cold
-Start-up settling after the supply ramp          at most 5 ms          1.63 ms         1.83 ms          ss_cold, 1 us
-Reference current after start-up                 0.95 to 1.05          1.00            1.00
-Model against transistors at 1 kHz               at most 0.5 dB        0.000001 dB     0.00001 dB       ss_cold
-Model transimpedance at 1 kHz (own row)          117.5 to 122.5 dBohm  119.99          118.65, 121.10   ff_cold, ss_hot
-Headroom at ``x``, MP2 Vsd - Vsdsat - 0.1 V      at least 0 V          0.31 V          0.24 V           ss_hot
-Booster output windows, worst of 30 samples      at least 50 mV        350 mV          182 mV           ff_hot
-Sink current at code 31 (own row)                at least 2 uA         3.10 uA         2.60 uA          ss_hot
-Smallest sink step (own row)                     at least 1 nA         95.7 nA         80.5 nA          ss_hot
-``x`` headroom, code 20 against 2 uA (own row)   at least 0 V          0.31 V          0.024 V          ff_cold
-Sink headroom, code 20 against 2 uA (own row)    at least 0 V          0.28 V          0.17 V           ss_cold
-Input noise, code 20 against 2 uA                0.45 pA/rtHz (aim)    0.432           0.502            ff_hot
-===============================================  ====================  ==============  ===============  ===============
+===============================================  ======================  ================  =================  =================
+Figure                                           Limit                   tt                Worst              At
+===============================================  ======================  ================  =================  =================
+Transimpedance at 1 kHz                          117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
+-3 dB bandwidth                                  12 to 30 kHz            18.32             14.43, 24.04       ss_hot, ff_cold
+Phase margin, TIA loop                           at least 55 deg         72.5              62.9               ff_hot
+Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz    0.189             0.216              ff_hot
+Open-loop gain, boosted                          at least 75 dB          105.8             98.3               ff_hot
+Open-loop gain, unboosted                        reported                70.3              62.7               ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.645 to 0.657    0.536, 0.771       ss_hot, ff_cold
+Power                                            at most 170 uW at tt    80.4 uW
+1 kHz conversion in transient                    117.5 to 122.5 dBohm    119.99
+THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %             0.00002 %         0.005 %            ss_hot
+PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %           100 %             100 %
+Phase margin, boost_n loop                       at least 45 deg         86.3              84.3               ss_cold
+Phase margin, boost_p loop                       at least 45 deg         87.1              84.9               ss_cold
+Start-up settling after the supply ramp          at most 5 ms            1.64 ms           1.84 ms            ss_cold, 1 us
+Reference current after start-up                 0.95 to 1.05            1.000             0.998              ss_cold, 1 us
+Model against transistors at 1 kHz               at most 0.5 dB          3e-7 dB           0.0005 dB          ss_hot
+===============================================  ======================  ================  =================  =================
+
+The project adds its own rows, held as firmly as the specification's once met (run S, extracted):
+
+===============================================  ======================  ================  =================  =================
+Figure                                           Limit                   tt                Worst              At
+===============================================  ======================  ================  =================  =================
+Model transimpedance at 1 kHz                    117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
+Headroom at ``x``, MP2 Vsd - Vsdsat - 0.1 V      at least 0 V            0.31 V            0.24 V             ss_hot
+Booster output windows, worst of 30 samples      at least 50 mV          335 mV            167 mV             ff_hot
+Sink current at code 31                          at least 2 uA           3.08 uA           2.58 uA            ss_hot
+Smallest sink step                               at least 1 nA           99.2 nA           83.0 nA            ss_hot
+``x`` headroom, code 20 against 2 uA             at least 0 V            0.32 V            0.035 V            ff_cold
+Sink headroom, code 20 against 2 uA              at least 0 V            0.28 V            0.17 V             ss_cold
+Input noise, code 20 against 2 uA (stretch)      0.45 pA/rtHz (aim)      0.431             0.500              ff_hot
+Highest ``v(pd)`` in overload, both ranges       at most 1.98 V          1.456 V           1.937 V            ss_cold, 1 Mohm
+Code step 3 to 4, 1 us less 10 ns edges          at most 1 mV at tt      0.50 mV
+Phase margin, sink reference loop                at least 45 deg         82.0              80.0               ff_cold
+Phase margin, beta multiplier loop               at least 45 deg         81.5              81.4               ss_hot
+Start-up settling, code 20 against 2 uA          at most 5 ms            2.48 ms           2.76 ms            ss_cold, 1 us
+Range change, ``g`` stepped both ways            at most 0.2 ms          0 ms              0.018 ms           ss_hot
+===============================================  ======================  ================  =================  =================
 
 The transimpedance stays inside the 1.5 dB stretch band at the five corners. The booster output
 windows are the distances of ``gcn`` and ``gcp`` from the ends of their boosters' output ranges,
 and ``doc/crossings.rst`` gives them at the crossing and skew corners too. The noise aim at code 20
-is a project stretch row and is missed at ff_hot (see Noise).
+is a project stretch row and is missed at ff_hot (see Noise). The overload row holds 10 uA against
+code 31 and 2 uA at code 0 for 2 ms, and binds at ss_cold in the 1 Mohm range with 43 mV to spare.
+The bias loop margins are read in place, closed, as ``doc/bias.rst`` describes.
+
+100 kohm range
+--------------
+
+With ``g`` high a second resistor of 111 kohm is switched in parallel with Rf at its ``out`` end,
+and Cf stays, so the range is 100 kohm with a corner near 190 kHz. The rows are the project's own
+and run the specification's benches with ``g`` driven high (run S, extracted).
+
+===============================================  ======================  ================  =================  =================
+Figure                                           Limit                   tt                Worst              At
+===============================================  ======================  ================  =================  =================
+Transimpedance at 1 kHz                          97.5 to 102.5 dBohm     100.06            98.72, 101.19      ff_cold, ss_hot
+-3 dB bandwidth                                  100 to 300 kHz          188.1             128.8, 245.4       ss_cold, ff_cold
+Phase margin, TIA loop                           at least 55 deg         70.8              61.9               ff_hot
+Input noise, rms over 0.5 to 10 kHz              at most 0.9 pA/rtHz     0.487             0.569              ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.652 to 0.654    0.551, 0.761       ss_cold, ff_hot
+Model against transistors at 1 kHz               at most 0.5 dB          4e-6 dB           0.0002 dB          ss_hot
+THD, 1 uA peak at 1 kHz (stretch)                at most 1 %             0.005 %           0.015 %            ss_hot
+Highest ``v(pd)`` in overload                    at most 1.98 V          0.732 V           0.995 V            ss_cold
+===============================================  ======================  ================  =================  =================
+
+The noise is higher than in the 1 Mohm range because both the thermal noise of 100 kohm and the
+core's voltage noise across the lower feedback impedance grow, 0.405 and 0.230 pA/rtHz of the
+0.487 pA/rtHz at tt. The output level moves less with the sink's error, which the lower resistor
+divides by ten. When ``g`` steps, ``out`` moves by 4 to 13 mV at tt, ss_cold and ff_hot. At ss_hot
+and ff_cold the two ranges settle 51 and 52 mV apart because of the sink's gain error, so ``out``
+moves by up to 59 mV there, and it is within 10 mV of its new level after 18 us at most (run S,
+``range_change`` bench).
 
 Power and supply
 ----------------
@@ -132,11 +183,11 @@ is limited by the specification.
 ==========  =======  =======  =======  =======  =======
             tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========  =======  =======  =======  =======  =======
-Power (uW)  81.5     27.9     53.4     127.5    256.2
+Power (uW)  80.4     26.8     52.3     126.6    255.4
 ==========  =======  =======  =======  =======  =======
 
 The core's current rises with the supply and falls with the threshold voltage, because the core is
-self-biased. At ff_hot the channel draws 256 uW, 1.5 times the typical limit. A system that needs a
+self-biased. At ff_hot the channel draws 255 uW, 1.5 times the typical limit. A system that needs a
 bound on power at every corner must take it from the supply or from a core current set by the
 reference, which is later work.
 
@@ -167,35 +218,37 @@ each code's nominal value. The gain error is the end-point slope, (I(31) - I(0))
 Corner   Code 1    Code 3    Code 10    Code 20    Code 31    Min step   Max step   Gain error
          (nA)      (nA)      (nA)       (nA)       (nA)       (nA)       (nA)       (%)
 =======  ========  ========  =========  =========  =========  =========  =========  ==========
-tt       100.3     300.7     1001       1998       3100       95.7       100.3      -0.01
-ss_cold  100.8     302.4     1007       2009       3117       96.0       100.9      +0.53
-ss_hot   84.1      252.3     840        1677       2601       80.5       84.2       -16.1
-ff_cold  123.7     371.2     1235       2466       3825       117.9      123.7      +23.4
-ff_hot   103.2     309.6     1031       2058       3192       98.7       103.2      +2.95
+tt       99.3      297.8     993        1985       3077       99.2       99.4       -0.74
+ss_cold  99.9      299.8     999        1998       3097       99.5       100.3      -0.08
+ss_hot   83.3      249.8     833        1665       2581       83.0       83.5       -16.7
+ff_cold  122.6     367.7     1226       2451       3799       122.4      122.7      +22.6
+ff_hot   102.1     306.2     1021       2041       3163       102.0      102.1      +2.05
 =======  ========  ========  =========  =========  =========  =========  =========  ==========
 
-The current at code 0 is below 1 fA. Every step is positive, and the smallest is always the step
-from code 15 to 16. With 2 uA of photocurrent a control loop settles at code 24 at ss_hot and at
-code 16 at ff_cold. At code 20 against 2 uA, the case the headroom rows hold, ``out`` sits at
-0.23 V at ss_hot and 1.11 V at ff_cold, where MP2 keeps 24 mV of headroom beyond its 0.1 V
-swing allowance. ``doc/sink.rst`` gives the design of the sink and its reference.
+At code 0 the ammeter at the sink's ``in`` port reads 1.7 to 3.2 pA, the leakage of the off
+switches and of the clamp. Every step is positive. With 2 uA of photocurrent a control loop
+settles at code 24 at ss_hot and at code 16 at ff_cold. At code 20 against 2 uA, the case the
+headroom rows hold, ``out`` sits at 0.22 V at ss_hot and 1.09 V at ff_cold, where MP2 keeps 35 mV
+of headroom beyond its 0.1 V swing allowance. The drawn sink keeps its bit ratios through equal
+resistor snakes and a common-centroid unit column, and its smallest step is within 0.2 % of its
+largest at every corner. ``doc/sink.rst`` gives the design of the sink and its reference.
 
 Noise
 -----
 
 At code 3 the input noise is dominated by the thermal noise of Rf and of the three active sink
 bits. The ``noise`` bench of run S gives these shares at tt of the 0.189 pA/rtHz (rms over the
-band, added in quadrature):
+band, added in quadrature). The extracted sink's devices carry no schematic names, so its share is
+given whole. The bias cell's share is split by the nets its devices touch.
 
 ==================================  ============
 Group                               pA/rtHz
 ==================================  ============
-sink bits and their resistors       0.131
+sink cell                           0.134
 feedback resistor                   0.129
-sink reference in the bias cell     0.022
-sink gate line and replica          0.027
 core                                0.026
-rest of the bias cell               0.006
+sink reference in the bias cell     0.022
+rest of the bias cell               0.005
 boosters, follower, other           under 0.005
 ==================================  ============
 
@@ -205,38 +258,45 @@ nominal value, in pA/rtHz over 0.5 to 10 kHz:
 =======  ======  ======  =======  =======  =======
 Corner   Code 0  Code 3  Code 10  Code 20  Code 31
 =======  ======  ======  =======  =======  =======
-tt       0.131   0.189   0.297    0.432    0.572
-ss_cold  0.116   0.164   0.256    0.370    0.488
-ss_hot   0.134   0.191   0.296    0.423    0.554
-ff_cold  0.126   0.184   0.296    0.439    0.591
-ff_hot   0.151   0.216   0.342    0.502    0.669
+tt       0.131   0.189   0.297    0.431    0.570
+ss_cold  0.116   0.164   0.255    0.369    0.486
+ss_hot   0.134   0.191   0.295    0.422    0.552
+ff_cold  0.126   0.183   0.295    0.438    0.588
+ff_hot   0.151   0.216   0.341    0.500    0.666
 =======  ======  ======  =======  =======  =======
 
-At code 20 the bits' own thermal noise and Rf set a floor of 0.364 pA/rtHz at tt and 0.414 at
-ff_hot. The shot noise of 2 uA of photocurrent is 0.80 pA/rtHz, so the channel adds 29 % of the
-noise power at tt and 39 % at ff_hot. The aim of 0.45 pA/rtHz is missed at ff_hot, and
-``doc/sink.rst`` records what was tried.
+The shot noise of 2 uA of photocurrent is 0.80 pA/rtHz, so at code 20 the channel adds 29 % of
+the noise power at tt and 39 % at ff_hot. The aim of 0.45 pA/rtHz is missed at ff_hot, and
+``doc/sink.rst`` records what was tried and the floor that the bits and Rf set.
 
 Model
 -----
 
 The model of ``doc/model.rst`` is built at every corner of run S from block simulations (the
-``model`` bench) and compared with the channel's own transimpedance at 1 kHz in the same run.
+``model`` bench) and compared with the channel's own transimpedance at 1 kHz in the same run, in
+both ranges. For the 100 kohm range it takes the feedback network's values with ``g`` high and
+keeps every other block's figures.
 
-======================================  =======  =======  =======  =======  =======
-Figure (model unless stated)            tt       ss_cold  ss_hot   ff_cold  ff_hot
-======================================  =======  =======  =======  =======  =======
-Transimpedance at 1 kHz (dBohm)         119.99   120.57   121.10   118.65   119.19
-Channel on transistors (dBohm)          119.99   120.57   121.10   118.65   119.19
-Difference (dB)                         7e-7     1.1e-5   1.8e-6   4.9e-6   4.5e-7
--3 dB bandwidth (kHz)                   18.32    15.95    14.38    24.15    22.70
-Input noise, 0.5 to 10 kHz (pA/rtHz)    0.189    0.164    0.191    0.184    0.216
-Output level, code 3, 0.3 uA (V)        0.654    0.555    0.545    0.768    0.768
-Rf (Mohm)                               1.000    1.070    1.138    0.857    0.912
-Open-loop gain A0 (dB)                  105.7    110.5    106.2    102.6    98.3
-Dominant pole (Hz)                      26.4     0.63     12.5     69.9     141.7
-Second pole (MHz)                       9.7      4.1      7.8      12.2     12.1
-======================================  =======  =======  =======  =======  =======
+========================================  =======  =======  =======  =======  =======
+Figure (model unless stated)              tt       ss_cold  ss_hot   ff_cold  ff_hot
+========================================  =======  =======  =======  =======  =======
+Transimpedance at 1 kHz (dBohm)           119.99   120.57   121.10   118.65   119.19
+Channel on transistors (dBohm)            119.99   120.57   121.10   118.65   119.19
+Difference (dB)                           3e-07    1e-05    0.0005   4e-06    4e-05
+-3 dB bandwidth (kHz)                     18.33    16.01    14.43    24.04    22.61
+Input noise, 0.5 to 10 kHz (pA/rtHz)      0.189    0.164    0.191    0.183    0.216
+Output level, code 3, 0.3 uA (V)          0.651    0.552    0.542    0.765    0.765
+Rf (Mohm)                                 1.000    1.070    1.138    0.857    0.912
+Cf (pF)                                   8.70     9.73     9.73     7.73     7.73
+Open-loop gain A0 (dB)                    105.8    110.6    106.3    102.9    98.4
+Dominant pole (Hz)                        25.9     0.622    12.4     67.5     139.5
+Second pole (MHz)                         9.3      3.9      7.4      11.9     11.8
+100 kohm range: transimpedance (dBohm)    100.06   100.65   101.19   98.72    99.26
+100 kohm range: difference (dB)           4e-06    1e-05    0.0002   4e-05    4e-06
+100 kohm range: bandwidth (kHz)           187.2    126.8    148.6    244.6    228.5
+100 kohm range: noise (pA/rtHz)           0.487    0.477    0.491    0.482    0.569
+Rf in parallel with Rf2 (kohm)            100.7    107.7    114.6    86.3     91.8
+========================================  =======  =======  =======  =======  =======
 
 Long records
 ------------
@@ -263,40 +323,37 @@ SNR of small pulses is set by the sink's flicker and not by the channel's specif
 Overload and code steps
 -----------------------
 
-Run O, extracted, without mismatch. With 2 uA at code 0 at ss_hot, ``pd`` rises 478 mV above
-``vdd`` before the clamp holds it, and ``out`` recovers to within 10 mV in 0.078 ms after the code
-steps to 20. At tt a code step of one LSB with the photocurrent following it moves ``out`` by at
-most 7.4 mV for about 8 us.
+Run O, extracted, without mismatch. With 2 uA at code 0 at ss_hot in the 1 Mohm range, ``pd``
+rises to 1.045 V before the junction clamp from ``in`` to ``out`` holds it, 575 mV below ``vdd``,
+and ``out`` recovers to within 10 mV in 0.053 ms after the code steps to 20. In the 100 kohm range
+the same case stays linear. At tt a code step of one LSB with the photocurrent following it moves
+``out`` by at most 12 mV for about 20 us with 10 ns pin edges (``doc/overload.rst``). The
+``code_step`` row of run S holds the extra disturbance of 1 us pin edges at 0.50 mV.
 
 Area
 ----
 
-The drawn cells' areas are the ``CELL.area_um2`` figures of each cell's own configuration (run C for
-the core and the boosters). The cells that stay schematic are estimated from their summed device
-areas (gate, MIM and res_high_po body at 0.35 um width), as read from their netlists.
+Each cell's area is the ``CELL.area_um2`` figure of run C, on the cell's own configuration.
 
-=================  ==========  ==================================================================
+=================  ==========  ============================================================
 Cell               um2         Source
-=================  ==========  ==================================================================
-kontia_core        13,415      drawn, run C (124.9 x 107.5 um)
-kontia_boost_n     648         drawn, run C (44.2 x 14.7 um)
-kontia_boost_p     859         drawn, run C (59.1 x 14.6 um)
-kontia_sink        20,700      summed device area (17,400 gate, 3,300 resistor body)
-kontia_feedback    7,320       drawn, signoff run on kontia_feedback.toml (117.3 x 62.4 um)
-kontia_bias        2,470       summed device area
-kontia_follower    663         drawn, signoff run on kontia_follower.toml (30.2 x 22.0 um)
-=================  ==========  ==================================================================
+=================  ==========  ============================================================
+kontia_core        13,415      ``kontia_core.area_um2``, run C (124.9 x 107.5 um)
+kontia_boost_n     648         ``kontia_boost_n.area_um2``, run C (44.2 x 14.7 um)
+kontia_boost_p     859         ``kontia_boost_p.area_um2``, run C (59.1 x 14.6 um)
+kontia_bias        10,377      ``kontia_bias.area_um2``, run C (181.2 x 57.2 um)
+kontia_sink        43,484      ``kontia_sink.area_um2``, run C (191 x 227 um)
+kontia_follower    663         ``kontia_follower.area_um2``, run C
+kontia_feedback    7,320       ``kontia_feedback.area_um2``, run C (117.3 x 62.4 um)
+sum of the seven   76,765
+=================  ==========  ============================================================
 
-The drawn core is 1.4 times its summed device area, the small boosters 3.7 and 4.9 times, the
-feedback network 1.6 times (4,500 um2 of MIM and resistor body) and the follower 3.0 times (220
-um2). At 1.4 to 2 times their summed device areas, the sink and the bias cell, which stay schematic,
-would take 32,000 to 46,000 um2, so the whole channel would be of the order of 0.055 to 0.07 mm2.
-Most of it is the sink's gate-line capacitors (16,000 um2 of nfet gate) and the 18.4 pF Cc in the
-core. The extraction adds 1,004 fF of wiring capacitance to the core, 867 fF of it between ``x`` and
-``vss`` from the MIM plates and straps, and 45 fF and 53 fF to the boosters. In the feedback network
-it adds 374 fF between ``in`` and ``out`` at the MIM plate edges and straps, for which the Cf units
-are made smaller, and 86 fF from ``out`` to ``vss``. In the follower it adds 60 fF at ``out``, 36 fF
-of it to ``vdd`` through the isolated p-well.
+The channel's leaves take 0.077 mm2 before they are placed together. The sink is the
+largest, mostly its eight gate-line capacitors (16,000 um2 of nfet gate) and its resistor bank,
+followed by the core with its 18.4 pF Cc and the bias cell, whose MIM and resistor snakes sit
+beside three rows of transistors. The extraction adds 1,004 fF of wiring capacitance to the core
+and 808 fF to the bias cell, and the feedback network's plate edges and straps add 374 fF between
+``in`` and ``out``, which the Cf units allow for.
 
 Curves
 ------
@@ -317,3 +374,11 @@ GDS that ``make layout`` builds.
 .. image:: layout_kontia_boost_n.png
 
 .. image:: layout_kontia_boost_p.png
+
+.. image:: layout_kontia_bias.png
+
+.. image:: layout_kontia_sink.png
+
+.. image:: layout_kontia_follower.png
+
+.. image:: layout_kontia_feedback.png

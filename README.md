@@ -2,7 +2,8 @@
 
 kontia is the photodiode transimpedance channel of a wearable PPG chip on SKY130. It converts the
 photocurrent of a 5 pF photodiode into a voltage for a 500 fF ADC input with 1 Mohm (120 dBohm) of
-transimpedance and an 18 kHz bandwidth, on 1.62 to 1.98 V from -40 to 85 C.
+transimpedance and an 18 kHz bandwidth, on 1.62 to 1.98 V from -40 to 85 C. A second range of
+100 kohm, selected by pin `g`, serves bright light and large PPG signals.
 
 The amplifier is an inverter cascode that biases itself through its feedback. Two five-transistor
 boosters drive its cascode gates (gm-boosting), which multiplies the output resistance of both
@@ -10,12 +11,15 @@ cascodes and holds the open-loop gain near 100 dB at every corner. A low-thresho
 buffers the high-impedance node and drives the output and the feedback network, res_high_po in
 parallel with cap_mim_m3_1. A binary-weighted nfet sink, set by a 5-bit code, removes the DC
 photocurrent at the input, and a beta-multiplier reference biases the boosters, the follower and the
-sink.
+sink. In the 100 kohm range a switch closes a second resistor across Rf. Two junctions in series
+from the input to the output clamp the input when the photocurrent exceeds what the sink and the
+range can carry.
 
 ```
             vpd
              |
-        photodiode                 +------ Rf 1 Mohm || Cf 8.7 pF ------+
+        photodiode                 +-- Rf 1 Mohm || Cf 8.7 pF || clamp -+
+             |                     +-- Rf2 111 kohm -- switch <- g -----+
              |                     |                                    |
   pd  -------+---------------------+-- in --[core]-- x --[follower]-----+---- out (500 fF ADC)
              |                          |   |    ^            ^
@@ -28,61 +32,81 @@ sink.
 
 ## Results
 
-Figures from `signoff run signoff/kontia.toml`, with the core and both boosters extracted from
-their layouts (`make layout`) and the bias, sink, follower and feedback cells as schematics
-(junction areas and estimated wire loads), at the five corners of the specification, with 0.3 uA
-of photocurrent cancelled by code 3. The output level includes 30 mismatch samples at each corner.
-The feedback network and the follower have been drawn since. With them extracted too, `make tt`
-moves the TIA phase margin at tt from 73.02 to 72.72 deg and the power from 81.47 to 81.31 uW, and
-every other row at tt by less than 0.1 %, apart from two figures near zero (THD near 0.00002 %
-and the model's agreement near 0.000001 dB).
+Figures from `signoff run signoff/kontia.toml` with all seven leaf cells extracted from their
+layouts (`make layout`), at the five corners of the specification, with 0.3 uA of photocurrent
+cancelled by code 3 and `g` low. The output level includes 30 mismatch samples at each corner.
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
 | transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
-| -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.38 | ss_hot |
-| phase margin of the TIA loop | at least 55 deg | 73.1 | 63.4 | ff_hot |
+| -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.43 | ss_hot |
+| phase margin of the TIA loop | at least 55 deg | 72.5 | 62.9 | ff_hot |
 | input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.189 | 0.216 | ff_hot |
-| open-loop gain, boosted | at least 75 dB | 105.6 | 98.2 | ff_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.649 to 0.660 | 0.539, 0.774 | ss_hot, ff_cold |
-| power | at most 170 uW (tt) | 81.5 | | |
+| open-loop gain, boosted | at least 75 dB | 105.8 | 98.3 | ff_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.645 to 0.657 | 0.536, 0.771 | ss_hot, ff_cold |
+| power | at most 170 uW (tt) | 80.4 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
-| boost_n loop phase margin | at least 45 deg | 85.8 | 83.1 | ss_cold |
+| boost_n loop phase margin | at least 45 deg | 86.3 | 84.3 | ss_cold |
 | boost_p loop phase margin | at least 45 deg | 87.1 | 84.9 | ss_cold |
-| start-up settling | at most 5 ms | 1.63 | 1.83 | ss_cold, 1 us ramp |
-| reference after start-up | 0.95 to 1.05 | 1.00 | 1.00 | |
-| model against transistors, 1 kHz | at most 0.5 dB | 0.000001 | 0.00001 | ss_cold |
-| model transimpedance (own row) | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
-| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V (own row) | at least 0 V | 0.307 | 0.241 | ss_hot |
-| booster output windows, worst of 30 samples (own row) | at least 50 mV | 350 mV | 182 mV | ff_hot |
-| sink current at code 31 (own row) | at least 2 uA | 3.10 | 2.60 | ss_hot |
-| smallest sink step (own row) | at least 1 nA | 95.7 | 80.5 | ss_hot |
-| `x` headroom at code 20 against 2 uA (own row) | at least 0 V | 0.310 | 0.024 | ff_cold |
-| sink headroom at code 20 against 2 uA (own row) | at least 0 V | 0.283 | 0.170 | ss_cold |
-| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.0004 | ss_cold |
-| input noise at code 20 against 2 uA (own stretch row) | at most 0.45 pA/rtHz | 0.432 | 0.502 (missed) | ff_hot |
-| open-loop gain, unboosted (reported) | | 70.1 | 62.5 | ff_hot |
+| start-up settling | at most 5 ms | 1.64 | 1.84 | ss_cold, 1 us ramp |
+| reference after start-up | 0.95 to 1.05 | 1.00 | 0.998 | ss_cold |
+| model against transistors, 1 kHz | at most 0.5 dB | 0.0000003 | 0.0005 | ss_hot |
+| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.005 | ss_hot |
+| open-loop gain, unboosted (reported) | | 70.3 | 62.7 | ff_hot |
 | supply rejection at 1 kHz (reported) | | 6.8 | 6.4 | ff_hot |
-| power at every corner (reported) | | 81.5 | 256.2 | ff_hot |
+
+The project's own rows, from the same run:
+
+| figure | limit | tt | worst | at |
+|---|---|---|---|---|
+| model transimpedance | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
+| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V | at least 0 V | 0.308 | 0.242 | ss_hot |
+| booster output windows, worst of 30 samples | at least 50 mV | 335 mV | 167 mV | ff_hot |
+| sink current at code 31 | at least 2 uA | 3.08 | 2.58 | ss_hot |
+| smallest sink step | at least 1 nA | 99.2 | 83.0 | ss_hot |
+| `x` headroom at code 20 against 2 uA | at least 0 V | 0.321 | 0.035 | ff_cold |
+| sink headroom at code 20 against 2 uA | at least 0 V | 0.284 | 0.171 | ss_cold |
+| highest `v(pd)`, 10 uA against code 31 and 2 uA at code 0, both ranges | at most 1.98 V | 1.456 | 1.937 | ss_cold |
+| code step 3 to 4, 1 us less 10 ns pin edges | at most 1 mV (tt) | 0.50 | | |
+| sink reference loop phase margin | at least 45 deg | 82.0 | 80.0 | ff_cold |
+| beta multiplier loop phase margin | at least 45 deg | 81.5 | 81.4 | ss_hot |
+| start-up settling, code 20 against 2 uA | at most 5 ms | 2.48 | 2.76 | ss_cold |
+| range change, `out` within 10 mV | at most 0.2 ms | 0 | 0.018 | ss_hot |
+| input noise at code 20 against 2 uA (stretch) | at most 0.45 pA/rtHz | 0.431 | 0.500 (missed) | ff_hot |
+| power at every corner (reported) | | 80.4 | 255.4 | ff_hot |
+
+The 100 kohm range, `g` high, from the same run:
+
+| figure | limit | tt | worst | at |
+|---|---|---|---|---|
+| transimpedance at 1 kHz | 97.5 to 102.5 dBohm | 100.06 | 98.72, 101.19 | ff_cold, ss_hot |
+| -3 dB bandwidth | 100 to 300 kHz | 188.1 | 128.8, 245.4 | ss_cold, ff_cold |
+| phase margin of the TIA loop | at least 55 deg | 70.8 | 61.9 | ff_hot |
+| input noise, 0.5 to 10 kHz | at most 0.9 pA/rtHz | 0.487 | 0.569 | ff_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.652 to 0.654 | 0.551, 0.761 | ss_cold, ff_hot |
+| model against transistors, 1 kHz | at most 0.5 dB | 0.000004 | 0.0002 | ss_hot |
+| THD, 1 uA peak at 1 kHz (stretch) | at most 1 % | 0.005 | 0.015 | ss_hot |
 
 The Python model (`kontia/model.py`) takes its parameters from block simulations in the same run
-and agrees with the transistors to within 0.00002 dB at 1 kHz, because the loop gain there is
-46 dB or more at every corner and the model reads Rf and Cf from the feedback cell itself. It runs
-the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
-`doc/records.rst`). Over the five corners the PPG records give an SNR of 50.3 to
-56.9 dB for a 2 % pulse and 23.7 to 30.7 dB for a 0.1 % pulse in 0.5 to 5 Hz, where the sink's
-flicker noise dominates, and the PRBS31 segment opens its eye to 99.33 % or more.
+and agrees with the transistors to within 0.0006 dB at 1 kHz in both ranges, because the loop gain
+there is 46 dB or more at every corner and the model reads Rf, Rf2 and Cf from the feedback cell
+itself. It runs the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
+`doc/records.rst`).
 
-Each drawn cell also has its own configuration (`signoff/kontia_core.toml`,
-`signoff/kontia_boost_n.toml`, `signoff/kontia_boost_p.toml`, `signoff/kontia_feedback.toml`,
-`signoff/kontia_follower.toml`), which runs DRC, LVS and extraction and holds that cell's row at the
-five corners with the cell extracted and the rest as schematics: the transimpedance for the feedback
-network and a loop's phase margin for the others. `signoff/pending` lists every figure not yet met
-and every part not yet built. It holds two items: the planted start-up fault, which is missed
-because the beta multiplier starts without its start-up device in ngspice, and the project's own aim
-for the noise at code 20 against 2 uA, which is missed at ff_hot. The datasheet is
-`doc/datasheet.rst`.
+Each drawn cell also has its own configuration (`signoff/CELL.toml` for the seven leaves), which
+runs DRC, LVS and extraction and holds one row at the five corners with the cell extracted and the
+rest as schematics: loop stability for the core, the boosters and the follower, the transimpedance
+for the feedback network, the output level for the sink and the reference after start-up for the
+bias cell. Every one ends SIGNOFF PASS. Their areas add up to 76,765 um2 (the sink 43,484, the core
+13,415, the bias cell 10,377, the feedback network 7,320, the boost_p 859, the follower 663 and the
+boost_n 648 um2).
+
+`signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met and every
+part not yet built: the planted start-up fault, which is missed because the beta multiplier starts
+without its start-up device in ngspice, the project's own aim for the noise at code 20 against
+2 uA, which is missed at ff_hot, and the power-down leaf and the whole channel as one drawn cell,
+which are not built yet. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -91,6 +115,7 @@ for the noise at code 20 against 2 uA, which is missed at ff_hot. The datasheet 
 | `pd` | analog in | photodiode anode, TIA input |
 | `out` | analog out | 0.65 V nominal at DC, drives 500 fF |
 | `d4..d0` | static 1.8 V CMOS | DC cancellation code, 100 nA per step (code 3 is 0.3 uA) |
+| `g` | static 1.8 V CMOS | gain range, low for 1 Mohm, high for 100 kohm |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Set-up
@@ -100,13 +125,13 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make layout` draws the core, both boosters, the feedback network and the follower into
-`build/gds/`. `make` alone draws them and runs every bench at tt and prints its rows. `make test`
-regenerates the gm/ID tables and the PRBS stimulus and compares them with the committed files, runs
-the unit tests, draws the layouts, runs `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. `make overload` and `make crossings` are design runs outside CI that write
-`doc/overload.rst` and `doc/crossings.rst`. `make ppg` and `make prbs31` run the long records
-through the model and write `doc/records.rst`. `make plots` redraws the datasheet curves.
+`make layout` draws the seven leaf cells into `build/gds/`. `make` alone draws them and runs every
+bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS stimulus and
+compares them with the committed files, runs the unit tests, draws the layouts, runs `signoff run`
+on each configuration in `signoff/`, and prints `signoff/pending`. `make overload` and
+`make crossings` are design runs outside CI that write `doc/overload.rst` and `doc/crossings.rst`.
+`make ppg` and `make prbs31` run the long records through the model and write `doc/records.rst`.
+`make plots` redraws the datasheet curves.
 
 ## Tools
 
