@@ -37,8 +37,8 @@ Parameters
 
 Every parameter comes from a transistor simulation at the corner in hand. The decks are
 in ``benches/model/``, and the bench includes the corner's header and the netlist that
-signoff gives it, so the core and both boosters are simulated as extracted from their
-layouts and the other blocks as schematics.
+signoff gives it, so in ``signoff/kontia.toml`` every leaf cell is simulated as extracted
+from its layout.
 
 ==================  ==========================================  ==========================================
 Parameter           Block simulation                            Taken as
@@ -72,8 +72,9 @@ Results
 -------
 
 The figures below are those of the ``model`` bench in ``signoff run signoff/kontia.toml``,
-which runs it at the five corners. Model parameters are from block simulations with the core
-and boosters extracted, the rest schematic.
+which runs it at the five corners, from the landing in which the core and boosters were
+extracted and the rest schematic. The datasheet gives the same figures with every leaf
+extracted, in both ranges, and they differ from these by less than 0.5 % apart from the poles.
 
 ===============================  =======  =======  =======  =======  =======
 Figure                           tt       ss_cold  ss_hot   ff_cold  ff_hot
@@ -138,3 +139,17 @@ The fault ``feedback_resistor_half_length`` draws the feedback resistor at half 
 length. The model and the channel move together, so ``model_agreement`` still holds,
 and ``model_transimpedance`` fails at all five corners (112.6 to 115.1 dBohm in
 ``signoff run signoff/kontia.toml --only faults -j 2``).
+
+100 kohm range
+--------------
+
+With ``g`` high only the feedback network changes, so the bench simulates the feedback block
+a second time with ``g`` driven high and builds a second channel from it, with the same
+amplifier, input and sink figures. Its ``rf`` is Rf in parallel with Rf2 and the closed
+switch, and its ``cf`` holds the network's capacitance with the switch's share. The bench
+then simulates the whole channel with ``g`` high as the ``ac`` testbench does, and prints the
+100 kohm figures with the suffix ``_100k``. The row ``model_agreement_100k`` holds the
+difference at 1 kHz at 0.5 dB; with every leaf extracted it is 0.0002 dB at most over the five
+corners (``signoff run signoff/kontia.toml``). The model's bandwidth in this range falls 0.5 to
+1.5 % short of the transistors', since the follower's pole and the second pole matter more at
+190 kHz than at 18 kHz.
