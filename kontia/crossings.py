@@ -40,10 +40,13 @@ def run(corner, benches=BENCHES, at=None):
         sys.exit("crossings: signoff is not on the PATH, so nothing was simulated")
     lines = (result.stdout + result.stderr).splitlines()
     figures = [line for line in lines if line.split(" ", 1)[0] in benches]
-    rows = [line for line in lines if line.startswith("row ") and range_row(line) == bool(at)]
+    every_row = [line for line in lines if line.startswith("row ")]
+    rows = [line for line in every_row if range_row(line) == bool(at)]
 
+    # signoff sim exits 1 when a row is missed, and the rows of the other range always are here.
     problems = []
-    if result.returncode != 0:
+    missed = any(" missed" in line for line in every_row)
+    if result.returncode not in (0, 1) or (result.returncode == 1 and not missed):
         problems.append(f"signoff sim exited {result.returncode} at {corner}")
     if not rows:
         problems.append(f"signoff sim printed no row at {corner}")
