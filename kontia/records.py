@@ -548,8 +548,8 @@ NOTE_HEAD = """Long records through the channel model
 The Python model of kontia (``kontia/model.py``) gives the transimpedance Zt(s) of the
 channel from the feedback network, the input capacitance and conductance, and the two-pole
 open-loop gain, and the input-referred noise density from the amplifier's voltage noise,
-Rf and the sink. Its parameters come from block simulations at each corner, with the core
-and both boosters extracted from their layouts and the other blocks as schematics. Two record
+Rf and the sink. Its parameters come from block simulations at each corner, with every leaf
+cell extracted from its layout. Two record
 types run through it outside CI, because they are far too long for ngspice.
 
 Every record is driven through the zero-order-hold equivalent of Zt(s), run in chunks that
@@ -732,8 +732,7 @@ so the comparison drives the noise-free model with the bench's own stimulus, the
 the model's time points over the 127 bits. The DC offset is the mean of the model less the
 transistors, which is removed before the rms and the largest difference are taken. Both eye
 openings come from the measurement module with the first 8 bits left out. The transistor
-bench simulates the core and both boosters extracted from their layouts and the bias, sink,
-follower and feedback blocks as schematics. Its run time is given for each corner.
+bench simulates every leaf cell extracted from its layout. Its run time is given for each corner.
 
 {rst_table(COMPARE_HEADER, compare_rows)}
 """
@@ -754,11 +753,11 @@ def _how_made(result):
         for corner in result["corners"]:
             commands.append(f"- ``{shlex.join(sim_command('prbs', corner))}``")
     text += "\n".join(commands) + "\n\n"
-    source = ("Every figure comes from the model, with parameters from block simulations with the core "
-              "and boosters extracted")
+    source = ("Every figure comes from the model, with parameters from block simulations with every "
+              "leaf cell extracted")
     if result["kind"] == "prbs31":
-        source += (", except the transistor eye and waveform, which come from the extracted core and boosters "
-                   "with the other blocks as schematics")
+        source += (", except the transistor eye and waveform, which come from the channel with every leaf "
+                   "cell extracted")
     text += (f"{source}. The seed is {result['seed']}, and the whole run took "
              f"{_seconds(result['seconds_total'])} s of wall clock on one core.\n")
     figures = [f"- {corner}: ``{line}``" for corner, line in result.get("model_figures", {}).items() if line]
