@@ -13,7 +13,7 @@ from kontia.measure import MeasureError, read_columns
 
 CONFIG = "signoff/kontia.toml"
 CORNERS = records.CORNERS
-SOURCE = "extracted core and boosters, other blocks schematic"
+SOURCE = "every leaf cell extracted"
 FOOTER = SOURCE + ", {corners},\nfrom signoff sim {bench}; drawn by kontia/plots.py (make plots)"
 DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p", "kontia_bias", "kontia_sink", "kontia_follower",
          "kontia_feedback"]
