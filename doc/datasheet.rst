@@ -302,21 +302,22 @@ Long records
 ------------
 
 Run R, model, outside CI, with the model built at each corner from the block simulations of the
-extracted netlist. ``doc/records.rst`` gives every record with its length, seed and run time.
+netlist with every leaf extracted. ``doc/records.rst`` gives every record with its length, seed
+and run time.
 
 - ``make ppg`` runs 30 s PPG records at each corner: 0.3 uA and 2 uA of DC photocurrent with the
   code that cancels it, pulses of 0.1 % and 2 % at 40 and 180 beats a minute, and 1 % lamp flicker
-  at 100 Hz and at 120 Hz. The SNR of the pulse in 0.5 to 5 Hz is 23.7 to 30.7 dB for the 0.1 %
-  pulses and 50.3 to 56.9 dB for the 2 % pulses over the five corners, and 42.1 to 44.0 dB for
+  at 100 Hz and at 120 Hz. The SNR of the pulse in 0.5 to 5 Hz is 24.0 to 31.1 dB for the 0.1 %
+  pulses and 50.5 to 57.2 dB for the 2 % pulses over the five corners, and 42.5 to 44.2 dB for
   0.5 % on 1 uA at 60 a minute.
 - ``make prbs31`` runs the first 2^20 bits of the 2^31-1 PRBS at 3 kbit/s (0.3 to 0.4 uA, code 3)
-  with noise. The eye opens 99.33 to 99.47 % and the SNR at the sampling point is 62.4 to
+  with noise. The eye opens 99.33 to 99.47 % and the SNR at the sampling point is 62.5 to
   64.5 dB. Driven by the stimulus of the transistor ``prbs`` bench, the noise-free model follows
-  the transistor waveform to 0.13 to 0.14 mV rms and 1.97 mV at most, after a 0.1 mV offset.
+  the transistor waveform to 0.13 to 0.14 mV rms and 1.96 mV at most, after a 0.1 mV offset.
 
-In the PPG band the input noise of the records is 1.6 to 2.1 pA/rtHz at code 3 and 8.0 to
-10.5 pA/rtHz at code 20, of which the photocurrent's own shot noise is only 0.31 and 0.80 pA/rtHz. The model puts 80
-to 99 % of it in the sink, whose flicker noise rises far above its 0.5 to 10 kHz figure at a few
+In the PPG band the input noise of the records is 1.6 to 2.1 pA/rtHz at code 3 and 7.6 to
+10.7 pA/rtHz at code 20, of which the photocurrent's own shot noise is only 0.31 and
+0.80 pA/rtHz. The model puts 80 to 99 % of it in the sink, whose flicker noise rises far above its 0.5 to 10 kHz figure at a few
 hertz. The specification's noise row averages over 0.5 to 10 kHz and does not see it, so the PPG
 SNR of small pulses is set by the sink's flicker and not by the channel's specified noise.
 

@@ -4,8 +4,8 @@ Long records through the channel model
 The Python model of kontia (``kontia/model.py``) gives the transimpedance Zt(s) of the
 channel from the feedback network, the input capacitance and conductance, and the two-pole
 open-loop gain, and the input-referred noise density from the amplifier's voltage noise,
-Rf and the sink. Its parameters come from block simulations at each corner, with the core
-and both boosters extracted from their layouts and the other blocks as schematics. Two record
+Rf and the sink. Its parameters come from block simulations at each corner, with every leaf
+cell extracted from its layout. Two record
 types run through it outside CI, because they are far too long for ngspice.
 
 Every record is driven through the zero-order-hold equivalent of Zt(s), run in chunks that
@@ -37,15 +37,15 @@ periods. It is sampled at 192 kHz with a noise kernel of 2097152 taps (0.09 Hz a
 ===============================  =======  ============  ===========  ============  ===========
 DC, pulse, heart rate            tt (dB)  ss_cold (dB)  ss_hot (dB)  ff_cold (dB)  ff_hot (dB)
 ===============================  =======  ============  ===========  ============  ===========
-0.3 uA (code 3), 0.1 %, 40/min   27.2     28.1          27.2         26.7          26.1
-0.3 uA (code 3), 0.1 %, 180/min  25.0     26.1          26.1         24.3          23.7
-0.3 uA (code 3), 2 %, 40/min     53.5     53.2          54.2         52.6          52.3
-0.3 uA (code 3), 2 %, 180/min    50.6     51.6          51.2         50.4          50.3
-2 uA (code 20), 0.1 %, 40/min    29.9     30.3          30.7         28.4          28.8
-2 uA (code 20), 0.1 %, 180/min   28.1     28.9          28.3         27.3          26.7
-2 uA (code 20), 2 %, 40/min      56.3     56.3          56.9         55.2          55.2
-2 uA (code 20), 2 %, 180/min     54.6     55.2          54.2         53.5          52.0
-1 uA (code 10), 0.5 %, 60/min    43.5     44.0          42.8         42.3          42.1
+0.3 uA (code 3), 0.1 %, 40/min   27.4     28.3          27.4         26.9          26.3
+0.3 uA (code 3), 0.1 %, 180/min  25.3     26.3          26.4         24.5          24.0
+0.3 uA (code 3), 2 %, 40/min     53.8     53.3          54.4         52.9          52.6
+0.3 uA (code 3), 2 %, 180/min    50.9     51.7          51.4         50.6          50.5
+2 uA (code 20), 0.1 %, 40/min    30.2     30.5          31.1         28.7          29.3
+2 uA (code 20), 0.1 %, 180/min   28.5     29.2          28.6         27.7          27.2
+2 uA (code 20), 2 %, 40/min      56.6     56.5          57.2         55.5          55.6
+2 uA (code 20), 2 %, 180/min     55.0     55.4          54.6         53.9          52.4
+1 uA (code 10), 0.5 %, 60/min    43.8     44.2          43.1         42.6          42.5
 ===============================  =======  ============  ===========  ============  ===========
 
 At 180 per minute only the fundamental lies in the band, which puts the SNR 1.9 dB below that at
@@ -63,11 +63,11 @@ clipping.
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 Corner   0.3 uA, record / model  2 uA, record / model  Sink share (%)  Sink at code 20 (uA)  out (V)         Model bench (s)  Records (s)
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
-tt       1.81 / 1.76             8.88 / 8.93           84 / 99         1.999                 0.600 to 0.720  6                29
-ss_cold  1.63 / 1.66             8.44 / 8.28           80 / 98         2.009                 0.507 to 0.635  7                29
-ss_hot   1.81 / 1.65             8.04 / 8.38           83 / 99         1.677                 0.173 to 0.557  6                27
-ff_cold  1.91 / 1.93             10.52 / 9.75          85 / 99         2.466                 0.761 to 1.165  6                27
-ff_hot   2.06 / 2.03             10.00 / 10.17         82 / 99         2.058                 0.761 to 0.874  6                27
+tt       1.76 / 1.71             8.53 / 8.58           83 / 99         1.985                 0.587 to 0.707  15               30
+ss_cold  1.60 / 1.63             8.22 / 8.07           80 / 98         1.998                 0.495 to 0.623  16               31
+ss_hot   1.77 / 1.61             7.73 / 8.04           82 / 98         1.665                 0.160 to 0.554  16               31
+ff_cold  1.87 / 1.89             10.13 / 9.39          84 / 99         2.451                 0.758 to 1.152  14               28
+ff_hot   2.00 / 1.97             9.52 / 9.69           80 / 99         2.041                 0.750 to 0.859  18               32
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -80,16 +80,16 @@ the records:
 - ``signoff sim signoff/kontia.toml model --corner ff_cold -j 1 --out build/records/model_ff_cold``
 - ``signoff sim signoff/kontia.toml model --corner ff_hot -j 1 --out build/records/model_ff_hot``
 
-Every figure comes from the model, with parameters from block simulations with the core and
-boosters extracted. The seed is 31, and the whole run took 169 s of wall clock on one core.
+Every figure comes from the model, with parameters from block simulations with every leaf cell
+extracted. The seed is 31, and the whole run took 230 s of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=7.3446e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.18896, model_out_v=0.6542, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5368, gin_ns=3.6654, a0_db=105.66, fp1_hz=26.366, fp2_khz=9728.2, trip_v=0.65345``
-- ss_cold: ``model ss_cold: transimpedance_error_db=1.1182e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.945, channel_bandwidth_khz=15.949, model_noise_pa=0.16427, model_out_v=0.55479, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3118, gin_ns=4.399, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141, trip_v=0.5522``
-- ss_hot: ``model ss_hot: transimpedance_error_db=1.8102e-06, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.1911, model_out_v=0.54484, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4357, gin_ns=3.2944, a0_db=106.19, fp1_hz=12.524, fp2_khz=7783.9, trip_v=0.59911``
-- ff_cold: ``model ff_cold: transimpedance_error_db=4.8595e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.141, model_noise_pa=0.18366, model_out_v=0.76823, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5856, gin_ns=4.4555, a0_db=102.63, fp1_hz=69.904, fp2_khz=12236, trip_v=0.7072``
-- ff_hot: ``model ff_hot: transimpedance_error_db=4.51e-07, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.21623, model_out_v=0.76816, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4104, gin_ns=3.5301, a0_db=98.304, fp1_hz=141.73, fp2_khz=12126, trip_v=0.75938``
+- tt: ``model tt: transimpedance_error_db=3.1539e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.324, model_noise_pa=0.18862, model_out_v=0.65128, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6379, gin_ns=3.6392, a0_db=105.81, fp1_hz=25.918, fp2_khz=9313.4, trip_v=0.65347, transimpedance_error_100k_db=4.1737e-06, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.24, channel_bandwidth_100k_khz=188.1, model_noise_100k_pa=0.48655, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
+- ss_cold: ``model ss_cold: transimpedance_error_db=1.2445e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.015, channel_bandwidth_khz=16.018, model_noise_pa=0.16399, model_out_v=0.55196, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4213, gin_ns=4.3571, a0_db=110.57, fp1_hz=0.6221, fp2_khz=3891.1, trip_v=0.5522, transimpedance_error_100k_db=1.4862e-05, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.85, channel_bandwidth_100k_khz=128.76, model_noise_100k_pa=0.47731, rf_100k_kohm=107.75, cf_100k_pf=9.721``
+- ss_hot: ``model ss_hot: transimpedance_error_db=0.00053794, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.427, model_noise_pa=0.19078, model_out_v=0.542, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5403, gin_ns=3.2668, a0_db=106.28, fp1_hz=12.381, fp2_khz=7375.5, trip_v=0.59912, transimpedance_error_100k_db=0.00022247, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.19, model_bandwidth_100k_khz=148.6, channel_bandwidth_100k_khz=149.62, model_noise_100k_pa=0.49101, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
+- ff_cold: ``model ff_cold: transimpedance_error_db=3.6285e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.043, channel_bandwidth_khz=24.039, model_noise_pa=0.18329, model_out_v=0.76523, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6826, gin_ns=4.4259, a0_db=102.92, fp1_hz=67.51, fp2_khz=11853, trip_v=0.70722, transimpedance_error_100k_db=3.5109e-05, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.719, model_bandwidth_100k_khz=244.55, channel_bandwidth_100k_khz=245.41, model_noise_100k_pa=0.48202, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
+- ff_hot: ``model ff_hot: transimpedance_error_db=3.762e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.611, channel_bandwidth_khz=22.607, model_noise_pa=0.21583, model_out_v=0.76502, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.506, gin_ns=3.5057, a0_db=98.431, fp1_hz=139.53, fp2_khz=11777, trip_v=0.7594, transimpedance_error_100k_db=4.1153e-06, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.255, model_bandwidth_100k_khz=228.5, channel_bandwidth_100k_khz=229.05, model_noise_100k_pa=0.56872, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
 
 PRBS31 segment
 --------------
@@ -111,15 +111,15 @@ those of the model bench and of the record at each corner.
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 Corner   Eye (%)  Noise-free eye (%)  1 less 0 (mV)  Noise (uV rms)  Expected (uV rms)  Whole grid (uV rms)  SNR (dB)  Phase (bit)  Model bench (s)  Record (s)
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
-tt       99.42    100.000             100.0          66              65                 68                   63.6      0.34         6                59
-ss_cold  99.43    100.000             107.0          71              78                 95                   63.6      0.45         7                56
-ss_hot   99.47    100.000             113.8          68              67                 75                   64.5      0.95         5                61
-ff_cold  99.35    100.000             85.7           64              63                 65                   62.6      0.55         6                58
-ff_hot   99.33    100.000             91.2           69              68                 70                   62.4      0.99         5                56
+tt       99.42    100.000             100.0          66              65                 68                   63.6      0.34         14               64
+ss_cold  99.43    100.000             107.0          71              78                 93                   63.5      0.45         14               60
+ss_hot   99.47    100.000             113.8          68              67                 75                   64.5      0.95         14               57
+ff_cold  99.36    100.000             85.7           64              63                 64                   62.6      0.55         14               65
+ff_hot   99.33    100.000             91.2           69              68                 70                   62.5      0.99         14               62
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 
-The sample rate leaves out most at ss_cold, where the whole grid gives 1.34 times the noise of
-the record. If the eye closed in proportion, it would open to about 99.24 % there.
+The sample rate leaves out most at ss_cold, where the whole grid gives 1.31 times the noise of
+the record. If the eye closed in proportion, it would open to about 99.25 % there.
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -129,18 +129,17 @@ the comparison drives the noise-free model with the bench's own stimulus, the PW
 ``benches/prbs7.inc``, at 3.072 MHz. The bench's ``eye.dat`` is interpolated onto the model's
 time points over the 127 bits. The DC offset is the mean of the model less the transistors,
 which is removed before the rms and the largest difference are taken. Both eye openings come
-from the measurement module with the first 8 bits left out. The transistor bench simulates the
-core and both boosters extracted from their layouts and the bias, sink, follower and feedback
-blocks as schematics. Its run time is given for each corner.
+from the measurement module with the first 8 bits left out. The transistor bench simulates every
+leaf cell extracted from its layout. Its run time is given for each corner.
 
 =======  ===================  =============  ===========  ===================  =======================  =========
 Corner   Transistors eye (%)  Model eye (%)  Offset (mV)  Rms difference (mV)  Largest difference (mV)  Bench (s)
 =======  ===================  =============  ===========  ===================  =======================  =========
-tt       100.000              100.000        +0.1         0.14                 1.78                     10
-ss_cold  100.000              100.000        +0.1         0.13                 1.44                     10
-ss_hot   100.000              100.000        +0.1         0.14                 1.60                     10
-ff_cold  100.000              100.000        +0.1         0.14                 1.95                     10
-ff_hot   100.000              100.000        +0.1         0.14                 1.97                     10
+tt       100.000              100.000        +0.1         0.14                 1.78                     26
+ss_cold  100.000              100.000        +0.1         0.13                 1.48                     23
+ss_hot   100.000              100.000        +0.1         0.14                 1.62                     24
+ff_cold  100.000              100.000        +0.1         0.14                 1.94                     25
+ff_hot   100.000              100.000        +0.1         0.14                 1.96                     26
 =======  ===================  =============  ===========  ===================  =======================  =========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -158,15 +157,14 @@ the records:
 - ``signoff sim signoff/kontia.toml prbs --corner ff_cold -j 1 --out build/records/prbs_ff_cold``
 - ``signoff sim signoff/kontia.toml prbs --corner ff_hot -j 1 --out build/records/prbs_ff_hot``
 
-Every figure comes from the model, with parameters from block simulations with the core and
-boosters extracted, except the transistor eye and waveform, which come from the extracted core
-and boosters with the other blocks as schematics. The seed is 31, and the whole run took 369 s
-of wall clock on one core.
+Every figure comes from the model, with parameters from block simulations with every leaf cell
+extracted, except the transistor eye and waveform, which come from the channel with every leaf
+cell extracted. The seed is 31, and the whole run took 501 s of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=7.3446e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.325, channel_bandwidth_khz=18.322, model_noise_pa=0.18896, model_out_v=0.6542, rf_mohm=0.99999, cf_pf=8.7014, cin_pf=7.5368, gin_ns=3.6654, a0_db=105.66, fp1_hz=26.366, fp2_khz=9728.2, trip_v=0.65345``
-- ss_cold: ``model ss_cold: transimpedance_error_db=1.1182e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=15.945, channel_bandwidth_khz=15.949, model_noise_pa=0.16427, model_out_v=0.55479, rf_mohm=1.0699, cf_pf=9.7581, cin_pf=7.3118, gin_ns=4.399, a0_db=110.52, fp1_hz=0.62552, fp2_khz=4141, trip_v=0.5522``
-- ss_hot: ``model ss_hot: transimpedance_error_db=1.8102e-06, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.378, channel_bandwidth_khz=14.376, model_noise_pa=0.1911, model_out_v=0.54484, rf_mohm=1.1382, cf_pf=9.7581, cin_pf=7.4357, gin_ns=3.2944, a0_db=106.19, fp1_hz=12.524, fp2_khz=7783.9, trip_v=0.59911``
-- ff_cold: ``model ff_cold: transimpedance_error_db=4.8595e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.146, channel_bandwidth_khz=24.141, model_noise_pa=0.18366, model_out_v=0.76823, rf_mohm=0.85692, cf_pf=7.6997, cin_pf=7.5856, gin_ns=4.4555, a0_db=102.63, fp1_hz=69.904, fp2_khz=12236, trip_v=0.7072``
-- ff_hot: ``model ff_hot: transimpedance_error_db=4.51e-07, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.7, channel_bandwidth_khz=22.696, model_noise_pa=0.21623, model_out_v=0.76816, rf_mohm=0.91162, cf_pf=7.6997, cin_pf=7.4104, gin_ns=3.5301, a0_db=98.304, fp1_hz=141.73, fp2_khz=12126, trip_v=0.75938``
+- tt: ``model tt: transimpedance_error_db=3.1539e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.324, model_noise_pa=0.18862, model_out_v=0.65128, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6379, gin_ns=3.6392, a0_db=105.81, fp1_hz=25.918, fp2_khz=9313.4, trip_v=0.65347, transimpedance_error_100k_db=4.1737e-06, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.24, channel_bandwidth_100k_khz=188.1, model_noise_100k_pa=0.48655, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
+- ss_cold: ``model ss_cold: transimpedance_error_db=1.2445e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.015, channel_bandwidth_khz=16.018, model_noise_pa=0.16399, model_out_v=0.55196, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4213, gin_ns=4.3571, a0_db=110.57, fp1_hz=0.6221, fp2_khz=3891.1, trip_v=0.5522, transimpedance_error_100k_db=1.4862e-05, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.85, channel_bandwidth_100k_khz=128.76, model_noise_100k_pa=0.47731, rf_100k_kohm=107.75, cf_100k_pf=9.721``
+- ss_hot: ``model ss_hot: transimpedance_error_db=0.00053794, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.427, model_noise_pa=0.19078, model_out_v=0.542, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5403, gin_ns=3.2668, a0_db=106.28, fp1_hz=12.381, fp2_khz=7375.5, trip_v=0.59912, transimpedance_error_100k_db=0.00022247, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.19, model_bandwidth_100k_khz=148.6, channel_bandwidth_100k_khz=149.62, model_noise_100k_pa=0.49101, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
+- ff_cold: ``model ff_cold: transimpedance_error_db=3.6285e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.043, channel_bandwidth_khz=24.039, model_noise_pa=0.18329, model_out_v=0.76523, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6826, gin_ns=4.4259, a0_db=102.92, fp1_hz=67.51, fp2_khz=11853, trip_v=0.70722, transimpedance_error_100k_db=3.5109e-05, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.719, model_bandwidth_100k_khz=244.55, channel_bandwidth_100k_khz=245.41, model_noise_100k_pa=0.48202, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
+- ff_hot: ``model ff_hot: transimpedance_error_db=3.762e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.611, channel_bandwidth_khz=22.607, model_noise_pa=0.21583, model_out_v=0.76502, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.506, gin_ns=3.5057, a0_db=98.431, fp1_hz=139.53, fp2_khz=11777, trip_v=0.7594, transimpedance_error_100k_db=4.1153e-06, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.255, model_bandwidth_100k_khz=228.5, channel_bandwidth_100k_khz=229.05, model_noise_100k_pa=0.56872, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
