@@ -155,3 +155,11 @@ def shapes(layout, device, name):
         boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
         iterator.next()
     return boxes
+
+
+def stack(cell, x, y, top="met4"):
+    """Vias from met1 up to met3 or met4 at one point."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    if top == "met4":
+        via3(cell, x, y)

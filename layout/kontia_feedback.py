@@ -43,13 +43,6 @@ def placed(layout, device, name):
                   key=lambda box: (box.left, box.bottom))
 
 
-def stack(cell, x, y):
-    """Vias from met1 up to met4 at one point."""
-    kit.via1(cell, x, y)
-    kit.via2(cell, x, y)
-    kit.via3(cell, x, y)
-
-
 def contact(cell, x, bottom, top):
     """A column of mcon on an li terminal, covered on met1."""
     kit.cuts(cell, "mcon", 0.17, 0.19, bottom, top, x, horizontal=False)
@@ -105,11 +98,11 @@ def main():
     x = in_head.center().x
     contact(top, x, in_head.bottom, in_head.top)
     kit.box(top, "met1", x - 0.16, in_head.top, x + 0.16, in_y + 0.16)
-    stack(top, x, in_y)
+    kit.stack(top, x, in_y)
     x = out_head.center().x
     contact(top, x, out_head.bottom, out_head.top)
     kit.box(top, "met1", x - 0.16, out_y - 0.16, x + 0.16, out_head.bottom)
-    stack(top, x, out_y)
+    kit.stack(top, x, out_y)
 
     # 100 KOHM RANGE
     # Rf2 from in at its upper head to rs at its lower head, then the switch's middle strip.
@@ -117,7 +110,7 @@ def main():
     x = in_head.center().x
     contact(top, x, in_head.bottom, in_head.top)
     kit.box(top, "met1", x - 0.16, in_head.top, x + 0.16, in_y + 0.16)
-    stack(top, x, in_y)
+    kit.stack(top, x, in_y)
     contact(top, rs_head.center().x, rs_head.bottom, rs_head.top)
 
     metal = placed(layout, "mg", "met1")
@@ -172,7 +165,7 @@ def main():
     anode1 = placed(layout, "dc1", "diff")[0].center()
     anode2 = placed(layout, "dc2", "diff")[0].center()
 
-    stack(top, anode1.x, anode1.y)
+    kit.stack(top, anode1.x, anode1.y)
     kit.box(top, "met4", anode1.x - 0.25, anode1.y, anode1.x + 0.25, IN_STRAP[0])
 
     well1 = ring_contacts(top, placed(layout, "dc1", "tap"), "bottom")
@@ -182,7 +175,7 @@ def main():
 
     well2 = ring_contacts(top, placed(layout, "dc2", "tap"), "bottom")
     kit.box(top, "met1", anode2.x - 0.16, out_y - 0.16, anode2.x + 0.16, well2.center().y)
-    stack(top, anode2.x, out_y)
+    kit.stack(top, anode2.x, out_y)
 
     # PORTS
     kit.label(top, "met4_label", "in", 50.0, in_y)

@@ -128,11 +128,6 @@ def strips_and_pads(found):
     return sorted(strips, key=lambda box: box.left), pads
 
 
-def via12(cell, x, y):
-    kit.via1(cell, x, y)
-    kit.via2(cell, x, y)
-
-
 def mcon(cell, x, y):
     kit.square(cell, "mcon", x, y, 0.17)
     kit.box(cell, "met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
@@ -193,7 +188,7 @@ def unit_array(top, wires):
         wires.setdefault(drain, []).append(middle)
         x = SOURCE_X[source]
         kit.box(top, "met1", strips[-1].left, middle - 0.15, x, middle + 0.15)
-        via12(top, x, middle)
+        kit.stack(top, x, middle, top="met3")
         wires.setdefault(source, []).append(middle)
 
         gate = UNIT_X + (IREF_LINE if group == "r" else GL_LINE)
@@ -377,8 +372,8 @@ def logic_slice(top, bit, wires):
     kit.tap_strip(top, RING, y0, x0 + SLICE_WIDTH - 0.3, y0 + 0.41, "psdm")
     abut(top, RING, y0 + 0.205)
     kit.tap_strip(top, VDD_X - 0.3, y0 + NTAP[0], x0 + SLICE_WIDTH - 0.3, y0 + NTAP[1], "nsdm")
-    via12(top, VSS_X, y0 + 0.205)
-    via12(top, VDD_X, y0 + sum(NTAP) / 2)
+    kit.stack(top, VSS_X, y0 + 0.205, top="met3")
+    kit.stack(top, VDD_X, y0 + sum(NTAP) / 2, top="met3")
 
 
 def clamp(top):
@@ -397,7 +392,7 @@ def clamp(top):
     kit.box(top, "psdm", LOGIC_X + 11.0 - 0.125, y0 + 0.875, LOGIC_X + 12.205, y0 + 5.125)
     kit.tap_strip(top, VDD_X - 0.3, y0 + 6.0, LOGIC_X + 13.2, y0 + 6.41, "nsdm")
     kit.box(top, "nwell", VDD_X - 0.7, y0 + 0.4, LOGIC_X + 13.5, y0 + 6.8)
-    via12(top, VDD_X, y0 + 6.205)
+    kit.stack(top, VDD_X, y0 + 6.205, top="met3")
     return y0 + 6.8
 
 
@@ -414,7 +409,7 @@ def filter_and_bypass(top):
         if net == "iref":
             kit.via1(top, x, line)
         else:
-            via12(top, x, line)
+            kit.stack(top, x, line, top="met3")
     kit.box(top, "li", FILTER_X, RING / 2, FILTER_X + 0.17, FILTER_Y + 0.2)
 
     # BYPASS PAIR
@@ -438,7 +433,7 @@ def filter_and_bypass(top):
 
     # gl rises from the middle pair on met3, iref from beyond the pair on met2
     gl_x = (strips_a[-1].right + strips_b[0].left) / 2
-    via12(top, gl_x, gl_low)
+    kit.stack(top, gl_x, gl_low, top="met3")
     kit.box(top, "met3", gl_x - 0.25, gl_low - 0.25, gl_x + 0.25, GL_Y + 0.25)
     iref_x = strips_b[-1].right + 0.8
     kit.box(top, "met1", strips_b[-1].left, iref_low - 0.15, iref_x + 0.16, iref_low + 0.15)
