@@ -1,3 +1,4 @@
+import re
 import shlex
 import subprocess
 import sys
@@ -99,7 +100,7 @@ def stretch_rows():
 def write_note(results, problems):
     stretch = stretch_rows()
     missed = [(corner, line) for corner, (_, rows, _) in results.items()
-              for line in rows if " missed " in line]
+              for line in rows if re.search(r" missed[: ]", line)]
     binding = [(corner, line) for corner, line in missed if line.split()[1].rstrip(",") not in stretch]
     loose = [(corner, line) for corner, line in missed if line.split()[1].rstrip(",") in stretch]
     text = f"""Crossing corners
