@@ -160,9 +160,9 @@ the power-down, which is not built yet.
      - MN2 is nfet_01v8_lvt, MP2 is pfet_01v8_lvt 160 um / 0.35 um and the boost_p pair is
        1 um / 4 um (``doc/failures/booster_window_skew.rst``).
      - ``make crossings`` with 30 samples of ``openloop`` at the skew corners, recorded in
-       ``doc/crossings.rst`` with the extracted core and boosters: 104 mV for ``gcn`` at fs and
-       153 mV for ``gcp`` at sf. The project row ``booster_window`` in ``signoff/kontia.toml``
-       at the five corners (181 mV at least).
+       ``doc/crossings.rst`` with every leaf extracted: 89 mV for ``gcn`` at fs and 154 mV for
+       ``gcp`` at sf. The project row ``booster_window`` in ``signoff/kontia.toml`` at the five
+       corners (167 mV at least).
    * - DR17
      - The clamp XMCL held ``pd`` only one junction above ``vdd``. With 10 uA against code 31
        ``pd`` peaked at 2.52 V at tt and 2.80 V at ff_cold, and 2 uA at code 0 put it 207 mV above
