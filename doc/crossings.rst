@@ -31,6 +31,10 @@ Summary
 
 signoff reports every binding row as met at every crossing corner.
 
+These stretch rows, which gate nothing, are missed:
+
+- ss_cold_low_rc: ``row transimpedance_tight, missed: 118.067 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc``
+
 Booster output windows
 ----------------------
 
