@@ -1,34 +1,15 @@
 * kontia start-up from a supply ramp
 .include ../netlist/kontia.sp
 .include photodiode.sp
+.include fixture.sp
 
+* The photocurrent follows the fixture's code, 0.3 uA at code 3, and the pins follow the ramp.
 .param ramp=1m
-vss vss 0 0
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vlogic vlogic 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vpd vpd 0 {vdd}
 iph vpd junction dc {code * 100n}
 xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
-.param grange=0
-egsel gsel 0 vlogic 0 {grange}
-rg g gsel 1k
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
-xpd pd vpd junction photodiode
-
-* CODE
-* Code 3 (0.3 uA) unless the run sets code, each bit driven from the ramped logic supply through
-* 1 kohm as in the fixture. Bit b of the code is floor(code / 2^b) mod 2.
-.param code=3
-ed0 dsrc0 0 vlogic 0 {floor(code) - 2 * floor(code / 2)}
-ed1 dsrc1 0 vlogic 0 {floor(code / 2) - 2 * floor(code / 4)}
-ed2 dsrc2 0 vlogic 0 {floor(code / 4) - 2 * floor(code / 8)}
-ed3 dsrc3 0 vlogic 0 {floor(code / 8) - 2 * floor(code / 16)}
-ed4 dsrc4 0 vlogic 0 {floor(code / 16) - 2 * floor(code / 32)}
-rd0 dsrc0 d0 1k
-rd1 dsrc1 d1 1k
-rd2 dsrc2 d2 1k
-rd3 dsrc3 d3 1k
-rd4 dsrc4 d4 1k
 
 * DESIGN REFERENCE CURRENT
 * n Ut ln 8 / Rb, with n = 1.306 fitted at tt and Rb read from a copy of the bias resistor
