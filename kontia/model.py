@@ -457,17 +457,22 @@ def response(channel):
         raise ModelError(f"model response: {error}") from None
 
 
-def figures(channel, measured):
+def comparison(channel, measured, suffix=""):
+    """The model against the channel on transistors; suffix names the range in each figure."""
     model_db, bandwidth = response(channel)
     channel_db, channel_bandwidth = measured
-
     return [
-        ("transimpedance_error_db", abs(model_db - channel_db)),
-        ("model_transimpedance_db", model_db),
-        ("channel_transimpedance_db", channel_db),
-        ("model_bandwidth_khz", bandwidth / 1e3),
-        ("channel_bandwidth_khz", channel_bandwidth / 1e3),
-        ("model_noise_pa", band_input_noise(channel) * 1e12),
+        (f"transimpedance_error{suffix}_db", abs(model_db - channel_db)),
+        (f"model_transimpedance{suffix}_db", model_db),
+        (f"channel_transimpedance{suffix}_db", channel_db),
+        (f"model_bandwidth{suffix}_khz", bandwidth / 1e3),
+        (f"channel_bandwidth{suffix}_khz", channel_bandwidth / 1e3),
+        (f"model_noise{suffix}_pa", band_input_noise(channel) * 1e12),
+    ]
+
+
+def figures(channel, measured):
+    return comparison(channel, measured) + [
         ("model_out_v", output_level(channel, PHOTOCURRENT, CODE)),
         ("rf_mohm", channel.rf / 1e6),
         ("cf_pf", channel.cf * 1e12),
@@ -481,15 +486,7 @@ def figures(channel, measured):
 
 
 def figures_100k(channel, measured):
-    model_db, bandwidth = response(channel)
-    channel_db, channel_bandwidth = measured
-    return [
-        ("transimpedance_error_100k_db", abs(model_db - channel_db)),
-        ("model_transimpedance_100k_db", model_db),
-        ("channel_transimpedance_100k_db", channel_db),
-        ("model_bandwidth_100k_khz", bandwidth / 1e3),
-        ("channel_bandwidth_100k_khz", channel_bandwidth / 1e3),
-        ("model_noise_100k_pa", band_input_noise(channel) * 1e12),
+    return comparison(channel, measured, "_100k") + [
         ("rf_100k_kohm", channel.rf / 1e3),
         ("cf_100k_pf", channel.cf * 1e12),
     ]
