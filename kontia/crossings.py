@@ -26,8 +26,16 @@ def command(corner, benches=BENCHES, at=None):
     return ["signoff", "sim", CONFIG, *benches, "--corner", corner, *extra, "-j", str(JOBS), "--out", out]
 
 
+def row_name(line):
+    return line.split()[1].rstrip(",")
+
+
+def is_missed(line):
+    return re.search(r" missed[: ]", line) is not None
+
+
 def range_row(line):
-    return line.split()[1].rstrip(",").endswith("_100k")
+    return row_name(line).endswith("_100k")
 
 
 def run(corner, benches=BENCHES, at=None):
@@ -46,7 +54,7 @@ def run(corner, benches=BENCHES, at=None):
 
     # signoff sim exits 1 when a row is missed, and the rows of the other range always are here.
     problems = []
-    missed = any(" missed" in line for line in every_row)
+    missed = any(is_missed(line) for line in every_row)
     if result.returncode not in (0, 1) or (result.returncode == 1 and not missed):
         problems.append(f"signoff sim exited {result.returncode} at {corner}")
     if not rows:
@@ -100,9 +108,9 @@ def stretch_rows():
 def write_note(results, problems):
     stretch = stretch_rows()
     missed = [(corner, line) for corner, (_, rows, _) in results.items()
-              for line in rows if re.search(r" missed[: ]", line)]
-    binding = [(corner, line) for corner, line in missed if line.split()[1].rstrip(",") not in stretch]
-    loose = [(corner, line) for corner, line in missed if line.split()[1].rstrip(",") in stretch]
+              for line in rows if is_missed(line)]
+    binding = [(corner, line) for corner, line in missed if row_name(line) not in stretch]
+    loose = [(corner, line) for corner, line in missed if row_name(line) in stretch]
     text = f"""Crossing corners
 ================
 
