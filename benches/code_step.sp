@@ -10,8 +10,9 @@ vpd vpd 0 {vdd}
 * CHANNEL WITH ITS FIXTURE
 .subckt channel out c0 c1 c2 vpd junction vdd vss
 xpd pd vpd junction photodiode
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 rg g vss 1k
+ren en vdd 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 rd0 d0 c0 1k
 rd1 d1 c1 1k

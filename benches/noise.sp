@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 vpd vpd 0 {vdd}
 iph vpd junction dc 0.3u ac 1
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 
 .control
 set wr_singlescale

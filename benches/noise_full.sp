@@ -7,8 +7,9 @@ vss vss 0 0
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 iph vpd junction dc {code * 100n} ac 1
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 rg g vss 1k
+ren en vdd 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 xpd pd vpd junction photodiode
 

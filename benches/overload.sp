@@ -8,9 +8,10 @@ vss vss 0 0
 vpd vpd 0 {vdd}
 iph vpd junction pwl(0 0.3u {overload_start} 0.3u {overload_start + 1u} 2u)
 xpd pd vpd junction photodiode
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 egsel gsel 0 vdd 0 {grange}
 rg g gsel 1k
+ren en vdd 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 
 * CODE DRIVE

@@ -11,8 +11,9 @@ egsel gsel 0 vdd 0 {grange}
 * CHANNEL WITH ITS FIXTURE
 .subckt channel pd out code vpd junction gsel vdd vss
 xpd pd vpd junction photodiode
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 rg g gsel 1k
+ren en vdd 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 rd0 d0 code 1k
 rd1 d1 code 1k

@@ -8,7 +8,7 @@ vlogic vlogic 0 {vdd}
 vpd vpd 0 {vdd}
 * 0.3 uA to 0.4 uA with 1 us edges from 2 ms on
 .include prbs7.inc
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ vpd vpd 0 {vdd}
 * the same peak from the run's parameters
 .param peak=0.1u
 iph vpd junction dc 0.3u sin(0.3u {peak} 1k 2m)
-xdut pd out d4 d3 d2 d1 d0 g vdd vss kontia
+xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
 
 .control
 set wr_singlescale

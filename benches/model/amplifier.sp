@@ -4,11 +4,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpd vpd 0 {vdd}
 
-xcore in x gcn gcp sn sp vdd vss kontia_core
-xboostn sn vrefn gcn pbias vdd vss kontia_boost_n
-xboostp sp vrefp gcp nbias vdd vss kontia_boost_p
-xbias in pbias nbias vrefn vrefp isink vdd vss kontia_bias
-xfollower x out nbias vdd vss kontia_follower
+xenable en in vdd vdda vss kontia_enable
+xcore in x gcn gcp sn sp vdda vss kontia_core
+xboostn sn vrefn gcn pbias vdda vss kontia_boost_n
+xboostp sp vrefp gcp nbias vdda vss kontia_boost_p
+xbias in pbias nbias vrefn vrefp isink vdda vss kontia_bias
+xfollower x out nbias vdda vss kontia_follower
 
 * The sink reference output ends on a source near the level of the sink replica's gate.
 visink isink vss 0.9
@@ -18,6 +19,7 @@ visink isink vss 0.9
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 xfeedback out fb g vss kontia_feedback
 rg g vss 1k
+ren en vdd 1k
 xpd fb vpd fbj photodiode
 
 * LOOP BREAK

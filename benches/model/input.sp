@@ -10,12 +10,13 @@ vlogic vlogic 0 {vdd}
 vin in 0 dc {trip_v} ac 1
 vx x 0 dc {x_v}
 
-xcore in x gcn gcp sn sp vdd vss kontia_core
-xboostn sn vrefn gcn pbias vdd vss kontia_boost_n
-xboostp sp vrefp gcp nbias vdd vss kontia_boost_p
-xbias in pbias nbias vrefn vrefp isink vdd vss kontia_bias
-xsink in isink d0 d1 d2 d3 d4 vdd vss kontia_sink
-xfollower x out nbias vdd vss kontia_follower
+xenable en in vdd vdda vss kontia_enable
+xcore in x gcn gcp sn sp vdda vss kontia_core
+xboostn sn vrefn gcn pbias vdda vss kontia_boost_n
+xboostp sp vrefp gcp nbias vdda vss kontia_boost_p
+xbias in pbias nbias vrefn vrefp isink vdda vss kontia_bias
+xsink in isink d0 d1 d2 d3 d4 vdda vss kontia_sink
+xfollower x out nbias vdda vss kontia_follower
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 
 * CODE 3 AND PHOTODIODE
@@ -24,6 +25,7 @@ rd1 d1 vlogic 1k
 rd2 d2 vss 1k
 rd3 d3 vss 1k
 rd4 d4 vss 1k
+ren en vlogic 1k
 xpd in vpd junction photodiode
 iph vpd junction dc 0.3u
 

@@ -7,8 +7,9 @@ vss vss 0 0
 vin in 0 dc {trip_v} ac 1
 hsense sense 0 vin 1
 
-xbias in pbias nbias vrefn vrefp isink vdd vss kontia_bias
-xsink in isink d0 d1 d2 d3 d4 vdd vss kontia_sink
+xenable en in vdd vdda vss kontia_enable
+xbias in pbias nbias vrefn vrefp isink vdda vss kontia_bias
+xsink in isink d0 d1 d2 d3 d4 vdda vss kontia_sink
 
 * CODE
 * Each bit has 1 kohm to vdd and to vss, and the side that is off is raised to 1 Tohm.
@@ -22,6 +23,7 @@ rh3 d3 vdd 1k
 rl3 d3 vss 1k
 rh4 d4 vdd 1k
 rl4 d4 vss 1k
+ren en vdd 1k
 
 .control
 set num_threads=1
