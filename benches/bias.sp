@@ -8,13 +8,14 @@ vpd vpd 0 {vdd}
 iph vpd junction dc 0.3u
 
 * SUPPLY AMMETERS
-vam_core vdd vdd_core 0
-vam_boostn vdd vdd_boostn 0
-vam_boostp vdd vdd_boostp 0
-vam_bias vdd vdd_bias 0
-vam_sink vdd vdd_sink 0
-vam_follower vdd vdd_follower 0
+vam_core vdda vdd_core 0
+vam_boostn vdda vdd_boostn 0
+vam_boostp vdda vdd_boostp 0
+vam_bias vdda vdd_bias 0
+vam_sink vdda vdd_sink 0
+vam_follower vdda vdd_follower 0
 
+xenable en pd vdd vdda vss kontia_enable
 xcore pd x gcn gcp sn sp vdd_core vss kontia_core
 xboostn sn vrefn gcn pbias vdd_boostn vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdd_boostp vss kontia_boost_p
@@ -27,9 +28,9 @@ xfeedback out pd g vss kontia_feedback
 * BENCH COPIES
 * Extraction renumbers the bias cell's devices, so the branches inside it are read from copies whose
 * terminals follow the drawn ones through unity-gain sources, with ammeters in series. RB's copy
-* follows rb, so it carries MB2's current. The pfet copy runs from its own copy of vdd to keep its
+* follows rb, so it carries MB2's current. The pfet copy runs from its own copy of vdda to keep its
 * current out of i(vdd).
-ecopy vdd_copy 0 vdd 0 1
+ecopy vdd_copy 0 vdda 0 1
 emb1 mb1_g 0 nbias 0 1
 vmb1 mb1_g mb1_d 0
 xmb1 mb1_d mb1_g vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -24,13 +24,15 @@ chold_p gcp vss 1e-18
 * VDSAT REPLICAS
 * Extraction renumbers the drawn devices, so their Vdsat cannot be probed. Each margin takes it
 * from a bench copy of the device whose terminals follow the drawn one's through unity-gain
-* sources. The copy draws its own mismatch, which moves Vdsat by a few tenths of a millivolt.
+* sources. The copy draws its own mismatch, which moves Vdsat by a few tenths of a millivolt. The
+* pfet copies run from a copy of vdda, so their current stays out of the header.
+ecopy vdda_copy 0 vdda 0 1
 emn1_d rmn1_d 0 sn 0 1
 emn1_g rmn1_g 0 pd 0 1
 xrmn1 rmn1_d rmn1_g vss vss sky130_fd_pr__nfet_01v8 W=52 L=4 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 emp1_d rmp1_d 0 sp 0 1
 emp1_g rmp1_g 0 pd 0 1
-xrmp1 rmp1_d rmp1_g vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1.6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrmp1 rmp1_d rmp1_g vdda_copy vdda_copy sky130_fd_pr__pfet_01v8 W=60 L=1.6 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 emn2_d rmn2_d 0 x 0 1
 emn2_g rmn2_g 0 gcn 0 1
 emn2_s rmn2_s 0 sn 0 1
@@ -38,7 +40,7 @@ xrmn2 rmn2_d rmn2_g rmn2_s vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6
 emp2_d rmp2_d 0 x 0 1
 emp2_g rmp2_g 0 gcp 0 1
 emp2_s rmp2_s 0 sp 0 1
-xrmp2 rmp2_d rmp2_g rmp2_s vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xrmp2 rmp2_d rmp2_g rmp2_s vdda_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 ebn_d rbn_d 0 gcn 0 1
 ebn_g rbn_g 0 sn 0 1
 ebn_s rbn_s 0 xboostn.tail 0 1
@@ -50,7 +52,7 @@ ebp_g rbp_g 0 sp 0 1
 ebp_s rbp_s 0 xboostp.tail 0 1
 xrbp rbp_d rbp_g rbp_s vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ebpl_g rbpl_g 0 xboostp.dref 0 1
-xrbpl rbp_d rbpl_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbpl rbp_d rbpl_g vdda_copy vdda_copy sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 op
@@ -69,15 +71,15 @@ let in_margin_low = v(pd) - 0.45
 let in_margin_high = 0.85 - v(pd)
 let mn1_vds_margin = v(sn) - vdsat_mn1
 let mn2_vds_margin = v(x) - v(sn) - vdsat_mn2
-let mp1_vsd_margin = v(vdd) - v(sp) - vdsat_mp1
+let mp1_vsd_margin = v(vdda) - v(sp) - vdsat_mp1
 let mp2_vsd_margin = v(sp) - v(x) - vdsat_mp2
 let x_margin = mp2_vsd_margin - 0.1
 let gcn_margin = v(xboostn.tail) - v(gcn) - vdsat_bn
 let gcn_floor_margin = v(gcn) - vdsat_bnl
 let gcp_margin = v(gcp) - v(xboostp.tail) - vdsat_bp
-let gcp_ceiling_margin = v(vdd) - v(gcp) - vdsat_bpl
+let gcp_ceiling_margin = v(vdda) - v(gcp) - vdsat_bpl
 let booster_margin = min(min(gcn_margin, gcn_floor_margin), min(gcp_margin, gcp_ceiling_margin))
-let boost_n_tail_margin = v(vdd) - v(xboostn.tail) - 0.2
+let boost_n_tail_margin = v(vdda) - v(xboostn.tail) - 0.2
 let boost_p_tail_margin = v(xboostp.tail) - 0.2
 print in_v in_margin_low in_margin_high
 print mn1_vds_margin mn2_vds_margin mp1_vsd_margin mp2_vsd_margin x_margin

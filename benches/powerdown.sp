@@ -42,27 +42,29 @@ let on_at = v(onat)
 let off_at = v(offat)
 let design_error_pct = 100 * (iref_on / iref_design - 1)
 print iref_on iref_design design_error_pct out_on
-if abs(design_error_pct) > 10
+let stop = on_at + 4m
+tran 5u $&stop
+
+* ON STATE BEFORE THE POWER-DOWN
+let before = (time ge 20u) * (time le op1.off_at)
+let header_drop_mv = 1e3 * vecmax(before * (v(vdd) - v(xdut.vdda)))
+
+* POWER-DOWN
+* The last millisecond before en rises is settled, with 0.3 uA present.
+let settled_from = op1.on_at - 1m
+let settled_to = op1.on_at
+meas tran off_current avg i(vdd) from=$&settled_from to=$&settled_to
+let off_current_ua = -1e6 * off_current
+let off = (time ge op1.off_at + 500u) * (time le op1.on_at)
+let pd_off_v = vecmax(off * v(pd))
+let vdda_off_v = vecmax(off * v(xdut.vdda))
+print header_drop_mv off_current_ua pd_off_v vdda_off_v
+
+* WAKE-UP
+* Settling is judged against the operating point, so it is read only where that point is the intended one.
+if abs(op1.design_error_pct) > 10
   echo "powerdown: the nodeset operating point is not the intended state, its reference current is outside 10 % of the design value"
 else
-  let stop = on_at + 4m
-  tran 5u $&stop
-
-  * ON STATE BEFORE THE POWER-DOWN
-  let before = (time ge 20u) * (time le op1.off_at)
-  let header_drop_mv = 1e3 * vecmax(before * (v(vdd) - v(xdut.vdda)))
-
-  * POWER-DOWN
-  * The last millisecond before en rises is settled, with 0.3 uA present.
-  let settled_from = op1.on_at - 1m
-  let settled_to = op1.on_at
-  meas tran off_current avg i(vdd) from=$&settled_from to=$&settled_to
-  let off_current_ua = -1e6 * off_current
-  let off = (time ge op1.off_at + 500u) * (time le op1.on_at)
-  let pd_off_v = vecmax(off * v(pd))
-  let vdda_off_v = vecmax(off * v(xdut.vdda))
-
-  * WAKE-UP
   let late = time ge op1.on_at
   let outside = (abs(v(out) - op1.out_on) gt 0.01) * late
   let wake_ms = 1e3 * (vecmax(outside * time) - op1.on_at) * (vecmax(outside * time) gt op1.on_at) + 0
@@ -70,7 +72,7 @@ else
   let wake_inrush_ua = -1e6 * vecmin(waking * i(vdd))
   let iref = i(vmb1)
   let wake_bias = iref[length(iref) - 1] / op1.iref_on
-  print header_drop_mv off_current_ua pd_off_v vdda_off_v wake_ms wake_inrush_ua wake_bias
+  print wake_ms wake_inrush_ua wake_bias
 end
 .endc
 .end

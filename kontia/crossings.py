@@ -13,7 +13,7 @@ JOBS = 6
 CORNERS = ["ss_cold_low_rc", "ff_hot_1v62", "ff_cold_1v62", "ss_hot_1v98_low_rc", "tt_1v62", "tt_1v98",
            "fs_hot_1v98_low_rc", "sf_hot_1v98_low_rc"]
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-BENCHES = ["openloop", "stability", "outdc", "ac"]
+BENCHES = ["openloop", "stability", "outdc", "ac", "powerdown"]
 RANGE_BENCHES = ["stability", "outdc", "ac"]
 RANGE = "grange=1"  # the 100 kohm range, judged by the rows named *_100k
 WINDOW = [("gcn_margin", "gcn below the boost_n ceiling"), ("gcn_floor_margin", "gcn above the boost_n floor"),

@@ -13,8 +13,9 @@ XCM hg vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * HEADER
 * pfet_01v8 rather than lvt, since its leakage is the off current. L = 0.25 um cuts that leakage at
 * ff_hot from 0.8 uA (L = 0.15 um) to under 0.1 nA. 120 um keeps the drop near 5 mV at the ff_hot
-* current of about 140 uA, half the 10 mV budget.
-XMH vdda hg vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* current of about 140 uA, half the 10 mV budget. Drawn as twelve fingers of 10 um, with the
+* junction areas of that drawing.
+XMH vdda hg vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=1 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * INPUT PULL-DOWN
 * Takes the whole photocurrent while the sink is off. W/L = 0.71 keeps pd under 0.1 V at 10 uA at
