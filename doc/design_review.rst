@@ -12,8 +12,9 @@ boosters were drawn, and DR13 to DR15 with the sink repairs and the datasheet. T
 extracted core and boosters.
 The review of the drawn core added DR17 to DR19, and the review of the plan for the modes and the
 drawn channel added DR20 to DR24. DR17 to DR23 were fixed on the schematics before the last four
-cells were drawn, and their runs use the channel with all seven leaves extracted. DR24 belongs to
-the power-down, which is not built yet.
+cells were drawn, and their runs use the channel with all seven leaves extracted. The review of the
+power-down revision added DR25 to DR27. The power-down is built as that revision describes, and the
+runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powerdown.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +233,32 @@ the power-down, which is not built yet.
    * - DR24
      - Pulling ``st`` to vss in power-down would fight the start-up pull-up.
      - major
-     - The power-down now uses a supply header in its own leaf, which leaves no pulls inside the
-       cells, so the case no longer arises in the plan.
-     - Not run yet: the power-down is not built.
+     - The power-down uses a supply header in its own leaf, which leaves no pulls inside the
+       cells, so the case no longer arises. The start-up pull-up loses its supply with ``vdda``.
+     - Project rows ``off_current_tt`` (at most 0.1 uA) and ``off_current`` (at most 1 uA) in
+       ``signoff run``: 24.6 pA at tt and 70.0 pA at ff_hot at most.
+   * - DR25
+     - With the sink off in power-down the whole photocurrent goes into the ``pd`` pull-down. A
+       long minimum device saturates near 6 uA at ss_cold, so 10 uA would lift ``pd`` until the
+       clamp and the follower's p-well forward-bias into ``vdda``.
+     - major
+     - XMPD is 1 um by 1.4 um (W/L 0.71). With it removed, a schematic copy put ``pd`` at 1.13 V
+       and ``vdda`` at 0.37 V at tt.
+     - Project row ``pd_off`` (highest ``v(pd)`` with ``en`` low, 0.3 uA and 10 uA, at most
+       1.98 V): 0.036 to 0.091 V, with ``vdda`` at 0.090 V at most.
+   * - DR26
+     - A 40 um header would drop 5.5 mV at the ff_hot current of about 137 uA, over a 5 mV budget.
+     - minor
+     - Budget 10 mV. The header is 120 um at L = 0.25 um, which also cuts its leakage at ff_hot
+       from 0.59 uA (40 um at L = 0.15 um, schematic) to 70 pA.
+     - Project row ``header_drop`` (at most 10 mV): 0.90 to 4.75 mV, the largest at ff_hot.
+   * - DR27
+     - A header driven hard would lift ``vdda`` in about 1 ns and draw some 150 times the running
+       current.
+     - minor
+     - A weak pull-down of two L = 20 um nfets discharges the header's gate against 1 pF to
+       ``vdda``, so ``vdda`` rises from 10 to 90 % in about 1 us at tt. Without the capacitor and
+       with one L = 20 um pull-down it rose in under 0.3 us on the schematic.
+     - Project rows ``wake`` (at most 3 ms, 1.42 to 1.81 ms) and ``wake_bias`` (0.95 to 1.05,
+       0.993 to 1.003), and the reported peak ``wake_inrush`` (32 to 152 uA against 17 to
+       129 uA of running current).
