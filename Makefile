@@ -24,6 +24,7 @@ build:
 # Each script runs every time: they take about a second, and a planted fault edits a script in place.
 layout:
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py || exit 1; done
+	@$(PYTHON) layout/kontia.py && $(PYTHON) layout/abstract.py kontia
 
 # GENERATED FILES
 gmid:

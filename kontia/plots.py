@@ -16,7 +16,7 @@ CORNERS = records.CORNERS
 SOURCE = "every leaf cell extracted"
 FOOTER = SOURCE + ", {corners},\nfrom signoff sim {bench}; drawn by kontia/plots.py (make plots)"
 DRAWN = ["kontia_core", "kontia_boost_n", "kontia_boost_p", "kontia_bias", "kontia_sink", "kontia_follower",
-         "kontia_feedback"]
+         "kontia_feedback", "kontia_enable", "kontia"]
 LAYOUT_LAYERS = [  # GDS layer, datatype, colour, drawn from the bottom up
     ((64, 20), "#c8e6c9"), ((65, 20), "#66bb6a"), ((65, 44), "#2e7d32"), ((66, 20), "#e53935"),
     ((67, 20), "#8d6e63"), ((68, 20), "#42a5f5"), ((69, 20), "#ab47bc"), ((70, 20), "#26c6da"),
