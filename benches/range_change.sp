@@ -19,6 +19,7 @@ rd3 d3 vss 1k
 rd4 d4 vss 1k
 vgsel gsel 0 pwl(0 0 {up} 0 {up + 10n} {vdd} {down} {vdd} {down + 10n} 0)
 rg g gsel 1k
+ren en vlogic 1k
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 xpd pd vpd junction photodiode
 
