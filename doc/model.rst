@@ -115,6 +115,13 @@ The model's ``a0`` agrees with ``gain_db`` of the ``openloop`` testbench in the 
 run (105.6 dB at tt, 110.3 dB at ss_cold). At ss_cold that testbench reads its gain at
 0.1 Hz, only a factor of 6 below the 0.6 Hz pole, so it reads about 0.1 dB low.
 
+Since the enable cell was added, both the model's open-loop block and the ``openloop`` testbench
+run from the supply header, whose resistance carries the follower's output current and moves the
+core's trip point with ``vdda``. In the sign-off run with every leaf extracted this lowers ``a0``
+to 87.4 to 89.2 dB and ``gain_db`` to 84.1 to 85.5 dB, and moves the dominant pole up to keep the
+same gain-bandwidth product (178 Hz at tt). We have not traced the 3 to 4 dB between the two
+figures. The transimpedance and its agreement with the channel are unchanged.
+
 The bench takes about 6 s a corner on one core.
 
 Limits of the model

@@ -68,6 +68,19 @@ from zero, and ``out`` settles with it, as in the ``startup`` rows. The project'
 (row ``wake_fast``) is therefore missed at every corner. Holding the gate line through the
 power-down is the planned cure.
 
+Effect on the open-loop gain
+----------------------------
+
+The header's on-resistance, about 40 ohm at tt, sits in the return path of the follower's output
+current, and the core's trip point follows ``vdda`` at about 0.45 V/V. The ``openloop`` bench reads
+the gain from ``in`` to ``out`` at 0.1 Hz inside the closed loop, so it sees that path: the boosted
+gain fell from 105.8 dB at tt to 85.2 dB (84.1 dB at ss_hot), against the specification's 75 dB.
+In copies of the tt run the gain was 105.8 dB again with the header shorted, and 105.9 dB with
+only the follower's drain moved to the always-on ``vdd``, so the follower's current is the path.
+The gain-bandwidth product does not change, and neither do the transimpedance, the bandwidth or
+the phase margin. A separate header for the follower's drain would restore the gain, at the cost
+of a second switched rail. We have not built it, because every row holds with margin.
+
 Rows that can fail
 ------------------
 

@@ -127,6 +127,8 @@ The case we watch most is slow and cold at 1.62 V with low resistors. The sink t
 than 0.3 uA, so ``out`` sits above ``in``, the follower's Vgs grows and node ``x`` rises towards
 the pfet cascode MP2. The row ``x_headroom`` holds Vsd - Vsdsat of MP2, less 0.1 V kept for
 swing, at zero or more. The other headroom rows hold each condition of the headroom table.
+The ``powerdown`` bench runs at each crossing in the 1 Mohm range, and its rows hold the off
+current, the header drop, ``pd`` while powered down, the wake-up and the reference after it.
 
 {heading("Summary")}
 

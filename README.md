@@ -3,17 +3,18 @@
 kontia is the photodiode transimpedance channel of a wearable PPG chip on SKY130. It converts the
 photocurrent of a 5 pF photodiode into a voltage for a 500 fF ADC input with 1 Mohm (120 dBohm) of
 transimpedance and an 18 kHz bandwidth, on 1.62 to 1.98 V from -40 to 85 C. A second range of
-100 kohm, selected by pin `g`, serves bright light and large PPG signals.
+100 kohm, selected by pin `g`, serves bright light and large PPG signals, and pin `en` powers the
+channel down to a few tens of pA between LED pulses.
 
 The amplifier is an inverter cascode that biases itself through its feedback. Two five-transistor
 boosters drive its cascode gates (gm-boosting), which multiplies the output resistance of both
-cascodes and holds the open-loop gain near 100 dB at every corner. A low-threshold nfet follower
-buffers the high-impedance node and drives the output and the feedback network, res_high_po in
-parallel with cap_mim_m3_1. A binary-weighted nfet sink, set by a 5-bit code, removes the DC
-photocurrent at the input, and a beta-multiplier reference biases the boosters, the follower and the
-sink. In the 100 kohm range a switch closes a second resistor across Rf. Two junctions in series
-from the input to the output clamp the input when the photocurrent exceeds what the sink and the
-range can carry.
+cascodes. A low-threshold nfet follower buffers the high-impedance node and drives the output and
+the feedback network, res_high_po in parallel with cap_mim_m3_1. A binary-weighted nfet sink, set
+by a 5-bit code, removes the DC photocurrent at the input, and a beta-multiplier reference biases
+the boosters, the follower and the sink. In the 100 kohm range a switch closes a second resistor
+across Rf. Two junctions in series from the input to the output clamp the input when the
+photocurrent exceeds what the sink and the range can carry. The enable cell feeds every other block
+from `vdda` through a pfet header, and holds the input at vss while the channel is off.
 
 ```
             vpd
@@ -28,33 +29,43 @@ range can carry.
              | isink               [boost_n] [boost_p]        |
              |                          ^  vrefn, vrefp       |
              +---------------------[bias: beta multiplier, start-up, references]
+             |
+          [enable: in pull-down] <- en
+  vdd ----[enable: header]---- vdda, the supply of every block above
 ```
 
 ## Results
 
-Figures from `signoff run signoff/kontia.toml` with all seven leaf cells extracted from their
+Figures from `signoff run signoff/kontia.toml` with all eight leaf cells extracted from their
 layouts (`make layout`), at the five corners of the specification, with 0.3 uA of photocurrent
-cancelled by code 3 and `g` low. The output level includes 30 mismatch samples at each corner.
+cancelled by code 3, `g` low and `en` high. The output level includes 30 mismatch samples at each
+corner.
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
 | transimpedance at 1 kHz | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
 | -3 dB bandwidth | 12 to 30 kHz | 18.32 | 14.43 | ss_hot |
-| phase margin of the TIA loop | at least 55 deg | 72.5 | 62.9 | ff_hot |
+| phase margin of the TIA loop | at least 55 deg | 72.8 | 63.4 | ff_hot |
 | input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.189 | 0.216 | ff_hot |
-| open-loop gain, boosted | at least 75 dB | 105.8 | 98.3 | ff_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.645 to 0.657 | 0.536, 0.771 | ss_hot, ff_cold |
-| power | at most 170 uW (tt) | 80.4 | | |
+| open-loop gain, boosted | at least 75 dB | 85.2 | 84.1 | ss_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.645 to 0.656 | 0.535, 0.770 | ss_hot, ff_cold |
+| power | at most 170 uW (tt) | 79.8 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
 | boost_n loop phase margin | at least 45 deg | 86.3 | 84.3 | ss_cold |
 | boost_p loop phase margin | at least 45 deg | 87.1 | 84.9 | ss_cold |
 | start-up settling | at most 5 ms | 1.64 | 1.84 | ss_cold, 1 us ramp |
-| reference after start-up | 0.95 to 1.05 | 1.00 | 0.998 | ss_cold |
-| model against transistors, 1 kHz | at most 0.5 dB | 0.0000003 | 0.0005 | ss_hot |
-| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00002 | 0.005 | ss_hot |
-| open-loop gain, unboosted (reported) | | 70.3 | 62.7 | ff_hot |
-| supply rejection at 1 kHz (reported) | | 6.8 | 6.4 | ff_hot |
+| reference after start-up | 0.95 to 1.05 | 1.00 | 1.002 | ss_cold |
+| model against transistors, 1 kHz | at most 0.5 dB | 0.0002 | 0.0007 | ss_hot |
+| THD, 0.1 uA peak at 1 kHz (stretch) | at most 1 % | 0.00003 | 0.005 | ss_hot |
+| open-loop gain, unboosted (reported) | | 69.3 | 62.4 | ff_hot |
+| supply rejection at 1 kHz (reported) | | 6.9 | 6.5 | ff_hot |
+
+The boosted gain is 20 dB lower than before the power-down was added (105.8 dB at tt). The
+follower's output current returns through the header's 40 ohm or so, and the core's trip point
+follows `vdda`, so the gain measured from `in` to `out` at DC includes that path. With the header
+shorted in a copy of the tt run the gain is 105.8 dB again. The transimpedance does not move, since
+the loop gain at 1 kHz stays above 46 dB (`doc/powerdown.rst`).
 
 The project's own rows, from the same run:
 
@@ -62,51 +73,72 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | model transimpedance | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
 | `x` headroom, MP2 Vsd - Vsdsat - 0.1 V | at least 0 V | 0.308 | 0.242 | ss_hot |
-| booster output windows, worst of 30 samples | at least 50 mV | 335 mV | 167 mV | ff_hot |
+| booster output windows, worst of 30 samples | at least 50 mV | 334 mV | 167 mV | ff_hot |
 | sink current at code 31 | at least 2 uA | 3.08 | 2.58 | ss_hot |
-| smallest sink step | at least 1 nA | 99.2 | 83.0 | ss_hot |
+| smallest sink step | at least 1 nA | 99.0 | 83.0 | ss_hot |
 | `x` headroom at code 20 against 2 uA | at least 0 V | 0.321 | 0.035 | ff_cold |
-| sink headroom at code 20 against 2 uA | at least 0 V | 0.284 | 0.171 | ss_cold |
-| highest `v(pd)`, 10 uA against code 31 and 2 uA at code 0, both ranges | at most 1.98 V | 1.456 | 1.937 | ss_cold |
-| code step 3 to 4, 1 us less 10 ns pin edges | at most 1 mV (tt) | 0.50 | | |
+| sink headroom at code 20 against 2 uA | at least 0 V | 0.283 | 0.171 | ss_cold |
+| highest `v(pd)`, 10 uA against code 31 and 2 uA at code 0, both ranges | at most 1.98 V | 1.456 | 1.939 | ss_cold |
+| code step 3 to 4, 1 us less 10 ns pin edges | at most 1 mV (tt) | 0.56 | | |
 | sink reference loop phase margin | at least 45 deg | 82.0 | 80.0 | ff_cold |
-| beta multiplier loop phase margin | at least 45 deg | 81.5 | 81.4 | ss_hot |
+| beta multiplier loop phase margin | at least 45 deg | 81.5 | 81.5 | ff_hot |
 | start-up settling, code 20 against 2 uA | at most 5 ms | 2.48 | 2.76 | ss_cold |
 | range change, `out` within 10 mV | at most 0.2 ms | 0 | 0.018 | ss_hot |
 | input noise at code 20 against 2 uA (stretch) | at most 0.45 pA/rtHz | 0.431 | 0.500 (missed) | ff_hot |
-| power at every corner (reported) | | 80.4 | 255.4 | ff_hot |
+| power at every corner (reported) | | 79.8 | 252.3 | ff_hot |
 
 The 100 kohm range, `g` high, from the same run:
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
-| transimpedance at 1 kHz | 97.5 to 102.5 dBohm | 100.06 | 98.72, 101.19 | ff_cold, ss_hot |
-| -3 dB bandwidth | 100 to 300 kHz | 188.1 | 128.8, 245.4 | ss_cold, ff_cold |
-| phase margin of the TIA loop | at least 55 deg | 70.8 | 61.9 | ff_hot |
-| input noise, 0.5 to 10 kHz | at most 0.9 pA/rtHz | 0.487 | 0.569 | ff_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.652 to 0.654 | 0.551, 0.761 | ss_cold, ff_hot |
-| model against transistors, 1 kHz | at most 0.5 dB | 0.000004 | 0.0002 | ss_hot |
+| transimpedance at 1 kHz | 97.5 to 102.5 dBohm | 100.06 | 98.72, 101.18 | ff_cold, ss_hot |
+| -3 dB bandwidth | 100 to 300 kHz | 188.2 | 128.2, 245.5 | ss_cold, ff_cold |
+| phase margin of the TIA loop | at least 55 deg | 71.1 | 62.4 | ff_hot |
+| input noise, 0.5 to 10 kHz | at most 0.9 pA/rtHz | 0.487 | 0.570 | ff_hot |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.651 to 0.653 | 0.551, 0.759 | ss_cold, ff_hot |
+| model against transistors, 1 kHz | at most 0.5 dB | 0.0017 | 0.0021 | ss_hot |
 | THD, 1 uA peak at 1 kHz (stretch) | at most 1 % | 0.005 | 0.015 | ss_hot |
 
+Power-down, `en` low for 10 ms with code 3, from the same run:
+
+| figure | limit | tt | worst | at |
+|---|---|---|---|---|
+| current from `vdd` with `en` low | at most 0.1 uA (tt), 1 uA | 24.6 pA | 70.0 pA | ff_hot |
+| header drop, running | at most 10 mV | 1.90 | 4.75 | ff_hot |
+| highest `v(pd)` with `en` low, 0.3 uA and 10 uA | at most 1.98 V | 0.059 | 0.091 | ss_hot |
+| wake-up, `out` within 10 mV | at most 3 ms | 1.63 | 1.81 | ss_cold |
+| reference after wake-up | 0.95 to 1.05 | 0.993 | 0.993, 1.003 | tt, ss_cold |
+| peak current from `vdd` on wake-up (reported) | | 81.7 uA | 152.2 uA | ff_cold |
+| wake-up aim (stretch) | at most 0.5 ms | 1.63 | 1.81 (missed) | ss_cold |
+
 The Python model (`kontia/model.py`) takes its parameters from block simulations in the same run
-and agrees with the transistors to within 0.0006 dB at 1 kHz in both ranges, because the loop gain
+and agrees with the transistors to within 0.003 dB at 1 kHz in both ranges, because the loop gain
 there is 46 dB or more at every corner and the model reads Rf, Rf2 and Cf from the feedback cell
 itself. It runs the long PPG records and a PRBS31 segment outside CI (`make ppg`, `make prbs31`,
 `doc/records.rst`).
 
-Each drawn cell also has its own configuration (`signoff/CELL.toml` for the seven leaves), which
-runs DRC, LVS and extraction and holds one row at the five corners with the cell extracted and the
-rest as schematics: loop stability for the core, the boosters and the follower, the transimpedance
-for the feedback network, the output level for the sink and the reference after start-up for the
-bias cell. Every one ends SIGNOFF PASS. Their areas add up to 76,765 um2 (the sink 43,484, the core
-13,415, the bias cell 10,377, the feedback network 7,320, the boost_p 859, the follower 663 and the
-boost_n 648 um2).
+## Drawn cells
 
-`signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met and every
-part not yet built: the planted start-up fault, which is missed because the beta multiplier starts
-without its start-up device in ngspice, the project's own aim for the noise at code 20 against
-2 uA, which is missed at ff_hot, and the power-down leaf and the whole channel as one drawn cell,
-which are not built yet. The datasheet is `doc/datasheet.rst`.
+Each leaf has its own configuration (`signoff/CELL.toml` for the eight leaves), which runs DRC, LVS
+and extraction and holds one row at the five corners with the cell extracted and the rest as
+schematics: loop stability for the core, the boosters and the follower, the transimpedance for the
+feedback network, the output level for the sink, and the start-up for the bias cell and the enable
+cell. Their areas add up to 77,801 um2 (the sink 43,484, the core 13,415, the bias cell 10,377, the
+feedback network 7,320, the enable cell 1,036, the boost_p 859, the follower 663 and the boost_n
+648 um2).
+
+`layout/kontia.py` places the eight leaves into one cell `kontia` of 445.9 x 251.5 um
+(`kontia.area_um2` 112,150 um2) and wires its pins, with the `in` net kept short between grounded
+shields. `layout/abstract.py` writes its LEF abstract, `build/lef/kontia.lef`.
+`signoff/kontia_channel.toml` runs DRC, LVS, extraction and the LEF check on it, and the bandwidth
+row on the whole channel extracted flat (14.42 to 24.03 kHz). Every one of the nine configurations
+ends SIGNOFF PASS except `signoff/kontia.toml`.
+
+`signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met: the
+planted start-up fault, which is missed because the beta multiplier starts without its start-up
+device in ngspice, the project's own aim for the noise at code 20 against 2 uA, which is missed at
+ff_hot, and the aim for a wake-up within 0.5 ms, which the power-down as built misses at every
+corner. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -116,6 +148,7 @@ which are not built yet. The datasheet is `doc/datasheet.rst`.
 | `out` | analog out | 0.65 V nominal at DC, drives 500 fF |
 | `d4..d0` | static 1.8 V CMOS | DC cancellation code, 100 nA per step (code 3 is 0.3 uA) |
 | `g` | static 1.8 V CMOS | gain range, low for 1 Mohm, high for 100 kohm |
+| `en` | static 1.8 V CMOS | high runs the channel, low powers it down |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Set-up
@@ -125,7 +158,8 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make layout` draws the seven leaf cells into `build/gds/`. `make` alone draws them and runs every
+`make layout` draws the eight leaf cells and the whole channel into `build/gds/` and writes the
+channel's LEF into `build/lef/`. `make` alone draws them and runs every
 bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS stimulus and
 compares them with the committed files, runs the unit tests, draws the layouts, runs `signoff run`
 on each configuration in `signoff/`, and prints `signoff/pending`. `make overload` and
