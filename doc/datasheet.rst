@@ -4,15 +4,18 @@ kontia datasheet
 kontia is a 1 Mohm photodiode transimpedance channel for PPG on SKY130, built as a gm-boosted
 inverter-cascode TIA with an lvt follower, a res_high_po and cap_mim_m3_1 feedback network and a
 5-bit DC photocurrent sink. It takes a 5 pF photodiode at ``pd`` and drives a 500 fF ADC input from
-``out``, on 1.62 to 1.98 V from -40 to 85 C. A second range of 100 kohm is selected by pin ``g``.
+``out``, on 1.62 to 1.98 V from -40 to 85 C. A second range of 100 kohm is selected by pin ``g``,
+and pin ``en`` powers the channel down to a few tens of pA through a supply header.
 
 Sources and runs
 ----------------
 
 Every figure below names its source and its run. The sources are:
 
-- **extracted**: all seven leaf cells (core, both boosters, bias, sink, follower and feedback)
-  extracted from their layouts (``make layout``). This is the netlist that sign-off simulates.
+- **extracted**: all eight leaf cells (core, both boosters, bias, sink, follower, feedback and
+  enable) extracted from their layouts (``make layout``). This is the netlist that sign-off
+  simulates.
+- **extracted channel**: the whole channel drawn as one cell and extracted flat (run T).
 - **model**: the Python model (``kontia/model.py``, ``doc/model.rst``), with every parameter taken
   from block simulations of the extracted netlist at the same corner.
 
@@ -25,8 +28,10 @@ S           ``signoff run signoff/kontia.toml``, the sign-off run of the channel
             30 mismatch samples where a row asks for them)
 B           ``signoff sim signoff/kontia.toml bias --corner CORNER``, a settled 20 ms transient
 K           ``signoff sim signoff/kontia.toml sink --corner CORNER``
-N           ``signoff sim signoff/kontia.toml noise_full --corner CORNER --at code=0,3,10,20,31``
-C           ``signoff run signoff/CELL.toml`` for each of the seven drawn cells
+N           ``signoff sim signoff/kontia.toml noise_full --corner CORNER --at code=0,3,10,20,31``,
+            and ``signoff sim signoff/kontia.toml noise --corner tt`` for the shares
+C           ``signoff run signoff/CELL.toml`` for each of the eight drawn leaf cells
+T           ``signoff run signoff/kontia_channel.toml``, the whole channel as one drawn cell
 O           ``make overload`` (``doc/overload.rst``)
 X           ``make crossings`` (``doc/crossings.rst``)
 R           ``make ppg`` and ``make prbs31`` (``doc/records.rst``)
@@ -34,8 +39,8 @@ P           ``make plots``, which runs the ``ac``, ``noise`` and ``sink`` benche
             and the ``prbs`` and ``model`` benches at tt
 ==========  ======================================================================================
 
-Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3, and ``g`` is low
-(1 Mohm). "tt" is 1.8 V and
+Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3, ``g`` is low
+(1 Mohm) and ``en`` is high. "tt" is 1.8 V and
 27 C with nominal passives. The other four corners are ss at 1.62 V with high passives and ff at
 1.98 V with low passives, each at -40 C (cold) and 85 C (hot).
 
@@ -49,6 +54,7 @@ pd        analog in          photodiode anode, TIA input
 out       analog out         0.65 V nominal at DC, drives 500 fF
 d4..d0    static 1.8 V CMOS  DC cancellation code, 100 nA a step (code 3 is 0.3 uA)
 g         static 1.8 V CMOS  gain range, low for 1 Mohm, high for 100 kohm
+en        static 1.8 V CMOS  high runs the channel, low powers it down
 vdd, vss  supply             1.62 to 1.98 V
 ========  =================  ============================================================
 
@@ -57,31 +63,34 @@ The photodiode cathode goes to a clean supply. Photocurrent flows into ``pd``, s
 trimmed. The residual difference between the photocurrent and the sink shows at ``out`` as
 1 mV per nA in the 1 Mohm range and 0.1 mV per nA in the 100 kohm range. Each code pin drives a
 Schmitt trigger inside the sink, so it accepts slow edges. The ``g`` pin drives the gate of the
-range switch directly.
+range switch directly. The ``en`` pin drives the enable cell's driver, which runs from the
+always-on ``vdd``, and every other cell runs from the header's output ``vdda``.
 
 Bias
 ----
 
 Branch currents from the supply, averaged over the last 2 ms of a 20 ms transient (run B,
-extracted). Each block's ``vdd`` pin has its own ammeter.
+extracted). Each block's supply pin has its own ammeter, fed from ``vdda`` downstream of the
+header. The total is the current from the always-on ``vdd``.
 
 =============================================  =======  =======  =======  =======  =======
 Branch (uA)                                    tt       ss_cold  ss_hot   ff_cold  ff_hot
 =============================================  =======  =======  =======  =======  =======
-core, MN1 to MP1, self-biased                  23.54    0.58     12.79    40.44    98.94
-follower                                       10.28    7.37     10.41    10.02    13.75
+core, MN1 to MP1, self-biased                  23.24    0.57     12.63    39.88    97.39
+follower                                       10.28    7.37     10.40    10.01    13.74
 boost_n                                        0.69     0.45     0.74     0.60     0.95
 boost_p                                        0.99     0.68     0.95     1.01     1.34
-bias cell, all branches                        6.37     4.63     5.04     8.38     11.01
-sink cell, bits steered to ``vdd``             2.81     2.83     2.36     3.48     3.02
-total from ``vdd``                             44.67    16.55    32.28    63.92    129.00
+bias cell, all branches                        6.35     4.63     5.03     8.34     10.92
+sink cell, bits steered to ``vdda``            2.81     2.83     2.36     3.48     3.02
+total from ``vdd``                             44.35    16.54    32.12    63.33    127.41
 =============================================  =======  =======  =======  =======  =======
 
 Inside the bias cell, the beta multiplier carries 0.99 uA in its two branches at tt (0.72 to
 1.31 uA over the corners), the sink reference sends 1.59 uA to the sink's replica (1.34 to
 1.97 uA), and the MN1 and MP1 replicas that set ``vrefn`` and ``vrefp`` follow the core current
-(1.47 uA at tt, 0.05 uA at ss_cold, 5.59 uA at ff_hot). The sink's bits draw 3.1 uA at every code
-at tt, split between ``pd`` and ``vdd`` by the code.
+(1.45 uA at tt, 0.05 uA at ss_cold, 5.51 uA at ff_hot). The sink's bits draw 3.1 uA at every code
+at tt, split between ``pd`` and ``vdda`` by the code. The rest of the total is the enable cell's
+own draw while the channel runs, under 1 nA at four corners and 0.05 uA at ff_hot.
 
 The boost_n tail runs at 0.69 uA at tt, against the 1 uA of its design. It mirrors MB4 of the bias
 cell, which is drawn as two W = 2 um units for the interleave, and those fall in another model bin
@@ -89,7 +98,7 @@ than the W = 8 um tail. Every row holds with it, and both booster loops keep 84 
 
 The core biases itself through the feedback, so its current follows the process, the temperature
 and the supply. It is the largest branch at every corner except ss_cold, where it falls to
-0.58 uA and the follower and the bias cell take most of the 16.5 uA.
+0.57 uA and the follower and the bias cell take most of the 16.5 uA.
 
 Performance
 -----------
@@ -102,21 +111,28 @@ Figure                                           Limit                   tt     
 ===============================================  ======================  ================  =================  =================
 Transimpedance at 1 kHz                          117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
 -3 dB bandwidth                                  12 to 30 kHz            18.32             14.43, 24.04       ss_hot, ff_cold
-Phase margin, TIA loop                           at least 55 deg         72.5              62.9               ff_hot
+Phase margin, TIA loop                           at least 55 deg         72.8              63.4               ff_hot
 Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz    0.189             0.216              ff_hot
-Open-loop gain, boosted                          at least 75 dB          105.8             98.3               ff_hot
-Open-loop gain, unboosted                        reported                70.3              62.7               ff_hot
-Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.645 to 0.657    0.536, 0.771       ss_hot, ff_cold
-Power                                            at most 170 uW at tt    80.4 uW
+Open-loop gain, boosted                          at least 75 dB          85.2              84.1               ss_hot
+Open-loop gain, unboosted                        reported                69.3              62.4               ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.645 to 0.656    0.535, 0.770       ss_hot, ff_cold
+Power                                            at most 170 uW at tt    79.8 uW
 1 kHz conversion in transient                    117.5 to 122.5 dBohm    119.99
-THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %             0.00002 %         0.005 %            ss_hot
+THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %             0.00003 %         0.005 %            ss_hot
 PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %           100 %             100 %
 Phase margin, boost_n loop                       at least 45 deg         86.3              84.3               ss_cold
 Phase margin, boost_p loop                       at least 45 deg         87.1              84.9               ss_cold
 Start-up settling after the supply ramp          at most 5 ms            1.64 ms           1.84 ms            ss_cold, 1 us
-Reference current after start-up                 0.95 to 1.05            1.000             0.998              ss_cold, 1 us
-Model against transistors at 1 kHz               at most 0.5 dB          3e-7 dB           0.0005 dB          ss_hot
+Reference current after start-up                 0.95 to 1.05            1.000             1.002              ss_cold, 1 us
+Model against transistors at 1 kHz               at most 0.5 dB          0.0002 dB         0.0007 dB          ss_hot
 ===============================================  ======================  ================  =================  =================
+
+The boosted gain is read from ``in`` to ``out`` at 0.1 Hz inside the closed loop, and it includes
+the supply header. The follower's output current returns through the header's 40 ohm or so, and
+the core's trip point follows ``vdda`` at about 0.45 V/V, so the DC gain falls from 105.8 dB (tt,
+before the enable cell was added, and again with the header shorted in a copy of this run) to
+84.1 to 85.5 dB. The gain-bandwidth product does not change, so neither does the loop gain at
+1 kHz nor the transimpedance.
 
 The project adds its own rows, held as firmly as the specification's once met (run S, extracted):
 
@@ -125,16 +141,16 @@ Figure                                           Limit                   tt     
 ===============================================  ======================  ================  =================  =================
 Model transimpedance at 1 kHz                    117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
 Headroom at ``x``, MP2 Vsd - Vsdsat - 0.1 V      at least 0 V            0.31 V            0.24 V             ss_hot
-Booster output windows, worst of 30 samples      at least 50 mV          335 mV            167 mV             ff_hot
+Booster output windows, worst of 30 samples      at least 50 mV          334 mV            167 mV             ff_hot
 Sink current at code 31                          at least 2 uA           3.08 uA           2.58 uA            ss_hot
-Smallest sink step                               at least 1 nA           99.2 nA           83.0 nA            ss_hot
+Smallest sink step                               at least 1 nA           99.0 nA           83.0 nA            ss_hot
 ``x`` headroom, code 20 against 2 uA             at least 0 V            0.32 V            0.035 V            ff_cold
 Sink headroom, code 20 against 2 uA              at least 0 V            0.28 V            0.17 V             ss_cold
 Input noise, code 20 against 2 uA (stretch)      0.45 pA/rtHz (aim)      0.431             0.500              ff_hot
-Highest ``v(pd)`` in overload, both ranges       at most 1.98 V          1.456 V           1.937 V            ss_cold, 1 Mohm
-Code step 3 to 4, 1 us less 10 ns edges          at most 1 mV at tt      0.50 mV
+Highest ``v(pd)`` in overload, both ranges       at most 1.98 V          1.456 V           1.939 V            ss_cold, 1 Mohm
+Code step 3 to 4, 1 us less 10 ns edges          at most 1 mV at tt      0.56 mV
 Phase margin, sink reference loop                at least 45 deg         82.0              80.0               ff_cold
-Phase margin, beta multiplier loop               at least 45 deg         81.5              81.4               ss_hot
+Phase margin, beta multiplier loop               at least 45 deg         81.5              81.5               ff_hot
 Start-up settling, code 20 against 2 uA          at most 5 ms            2.48 ms           2.76 ms            ss_cold, 1 us
 Range change, ``g`` stepped both ways            at most 0.2 ms          0 ms              0.018 ms           ss_hot
 ===============================================  ======================  ================  =================  =================
@@ -143,7 +159,7 @@ The transimpedance stays inside the 1.5 dB stretch band at the five corners. The
 windows are the distances of ``gcn`` and ``gcp`` from the ends of their boosters' output ranges,
 and ``doc/crossings.rst`` gives them at the crossing and skew corners too. The noise aim at code 20
 is a project stretch row and is missed at ff_hot (see Noise). The overload row holds 10 uA against
-code 31 and 2 uA at code 0 for 2 ms, and binds at ss_cold in the 1 Mohm range with 43 mV to spare.
+code 31 and 2 uA at code 0 for 2 ms, and binds at ss_cold in the 1 Mohm range with 41 mV to spare.
 The bias loop margins are read in place, closed, as ``doc/bias.rst`` describes.
 
 100 kohm range
@@ -156,12 +172,12 @@ and run the specification's benches with ``g`` driven high (run S, extracted).
 ===============================================  ======================  ================  =================  =================
 Figure                                           Limit                   tt                Worst              At
 ===============================================  ======================  ================  =================  =================
-Transimpedance at 1 kHz                          97.5 to 102.5 dBohm     100.06            98.72, 101.19      ff_cold, ss_hot
--3 dB bandwidth                                  100 to 300 kHz          188.1             128.8, 245.4       ss_cold, ff_cold
-Phase margin, TIA loop                           at least 55 deg         70.8              61.9               ff_hot
-Input noise, rms over 0.5 to 10 kHz              at most 0.9 pA/rtHz     0.487             0.569              ff_hot
-Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.652 to 0.654    0.551, 0.761       ss_cold, ff_hot
-Model against transistors at 1 kHz               at most 0.5 dB          4e-6 dB           0.0002 dB          ss_hot
+Transimpedance at 1 kHz                          97.5 to 102.5 dBohm     100.06            98.72, 101.18      ff_cold, ss_hot
+-3 dB bandwidth                                  100 to 300 kHz          188.2             128.2, 245.5       ss_cold, ff_cold
+Phase margin, TIA loop                           at least 55 deg         71.1              62.4               ff_hot
+Input noise, rms over 0.5 to 10 kHz              at most 0.9 pA/rtHz     0.487             0.570              ff_hot
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.651 to 0.653    0.551, 0.759       ss_cold, ff_hot
+Model against transistors at 1 kHz               at most 0.5 dB          0.0017 dB         0.0021 dB          ss_hot
 THD, 1 uA peak at 1 kHz (stretch)                at most 1 %             0.005 %           0.015 %            ss_hot
 Highest ``v(pd)`` in overload                    at most 1.98 V          0.732 V           0.995 V            ss_cold
 ===============================================  ======================  ================  =================  =================
@@ -183,11 +199,11 @@ is limited by the specification.
 ==========  =======  =======  =======  =======  =======
             tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========  =======  =======  =======  =======  =======
-Power (uW)  80.4     26.8     52.3     126.6    255.4
+Power (uW)  79.8     26.8     52.0     125.4    252.3
 ==========  =======  =======  =======  =======  =======
 
 The core's current rises with the supply and falls with the threshold voltage, because the core is
-self-biased. At ff_hot the channel draws 255 uW, 1.5 times the typical limit. A system that needs a
+self-biased. At ff_hot the channel draws 252 uW, 1.5 times the typical limit. A system that needs a
 bound on power at every corner must take it from the supply or from a core current set by the
 reference, which is later work.
 
@@ -197,14 +213,46 @@ rejection at 1 kHz, referred to ``out`` (row ``supply_rejection`` of run S, extr
 =======================================  =======  =======  =======  =======  =======
                                          tt       ss_cold  ss_hot   ff_cold  ff_hot
 =======================================  =======  =======  =======  =======  =======
-Supply rejection (dB)                    6.8      7.4      6.9      6.8      6.4
-``out`` per mV of ripple (mV)            0.455    0.426    0.453    0.457    0.477
-Largest in-band ripple on ``vdd`` (uV)   66       70       66       66       63
+Supply rejection (dB)                    6.9      7.4      6.9      6.9      6.5
+``out`` per mV of ripple (mV)            0.453    0.426    0.451    0.453    0.471
+Largest in-band ripple on ``vdd`` (uV)   66       70       66       66       64
 =======================================  =======  =======  =======  =======  =======
 
 A 1 % pulse on 0.3 uA gives 3 mV at ``out``. The last line is the ``vdd`` ripple that stays below
 1 % of such a pulse (30 uV at ``out``), so the supply must keep in-band ripple under about 60 uV.
-1 mV of ripple looks like 0.46 nA of photocurrent at tt.
+1 mV of ripple looks like 0.45 nA of photocurrent at tt. The ripple reaches the channel through the
+supply header, which passes it almost unchanged.
+
+Power-down
+----------
+
+With ``en`` low a pfet header in the enable cell cuts ``vdda``, the supply of every other cell, and
+a pull-down holds ``pd`` at vss, so the photocurrent has a path while the sink is off. The
+``powerdown`` bench of run S (extracted) starts from the running state with code 3 and 0.3 uA,
+holds ``en`` low for 10 ms with 10 uA of photocurrent for 4 ms of it, and raises ``en`` again.
+
+===============================================  =================  =======  =======  =======  =======  =======
+Figure                                           Limit              tt       ss_cold  ss_hot   ff_cold  ff_hot
+===============================================  =================  =======  =======  =======  =======  =======
+Current from ``vdd`` with ``en`` low (pA)        0.1 uA at tt,      24.6     21.3     28.0     30.6     70.0
+                                                 1 uA elsewhere
+Header drop, running (mV)                        at most 10         1.90     0.90     1.75     2.14     4.75
+Highest ``v(pd)`` with ``en`` low (V)            at most 1.98       0.059    0.052    0.091    0.036    0.062
+Highest ``vdda`` with ``en`` low (V)             reported           0.059    0.052    0.090    0.057    0.061
+Wake-up, ``out`` within 10 mV (ms)               at most 3          1.63     1.81     1.79     1.46     1.42
+Reference current after wake-up                  0.95 to 1.05       0.993    1.003    1.003    0.995    0.996
+Peak current from ``vdd`` on wake-up (uA)        reported           81.7     32.1     45.5     152.2    128.1
+Wake-up aim (stretch)                            at most 0.5 ms     missed   missed   missed   missed   missed
+===============================================  =================  =======  =======  =======  =======  =======
+
+The off current is carried by the header alone, since nothing else touches ``vdd``. About 20 pA at
+every corner flows from the header's n-well into its drain, and at ff_hot its channel adds about
+38 pA (schematic copies with ammeters, ``doc/powerdown.rst``). The wake-up is a start-up from a
+supply ramp of about 1 us, and nearly all of it is the sink's filtered gate line recharging, so the
+0.5 ms aim is missed. ``vdda`` rises in about 1 us, slewed by the header's driver, and the peak
+current from ``vdd`` is under twice the running current except at ff_cold. The enable cell's own
+configuration holds the specification's start-up row with the cell extracted (run C, 1.84 ms at
+ss_cold at worst).
 
 Sink
 ----
@@ -218,11 +266,11 @@ each code's nominal value. The gain error is the end-point slope, (I(31) - I(0))
 Corner   Code 1    Code 3    Code 10    Code 20    Code 31    Min step   Max step   Gain error
          (nA)      (nA)      (nA)       (nA)       (nA)       (nA)       (nA)       (%)
 =======  ========  ========  =========  =========  =========  =========  =========  ==========
-tt       99.3      297.8     993        1985       3077       99.2       99.4       -0.74
-ss_cold  99.9      299.8     999        1998       3097       99.5       100.3      -0.08
+tt       99.3      297.8     993        1985       3077       99.0       99.5       -0.74
+ss_cold  99.9      299.7     999        1998       3097       99.7       100.1      -0.09
 ss_hot   83.3      249.8     833        1665       2581       83.0       83.5       -16.7
-ff_cold  122.6     367.7     1226       2451       3799       122.4      122.7      +22.6
-ff_hot   102.1     306.2     1021       2041       3163       102.0      102.1      +2.05
+ff_cold  122.6     367.7     1225       2451       3799       122.4      122.7      +22.6
+ff_hot   102.0     306.1     1020       2041       3163       102.0      102.1      +2.04
 =======  ========  ========  =========  =========  =========  =========  =========  ==========
 
 At code 0 the ammeter at the sink's ``in`` port reads 1.7 to 3.2 pA, the leakage of the off
@@ -230,16 +278,16 @@ switches and of the clamp. Every step is positive. With 2 uA of photocurrent a c
 settles at code 24 at ss_hot and at code 16 at ff_cold. At code 20 against 2 uA, the case the
 headroom rows hold, ``out`` sits at 0.22 V at ss_hot and 1.09 V at ff_cold, where MP2 keeps 35 mV
 of headroom beyond its 0.1 V swing allowance. The drawn sink keeps its bit ratios through equal
-resistor snakes and a common-centroid unit column, and its smallest step is within 0.2 % of its
+resistor snakes and a common-centroid unit column, and its smallest step is within 0.7 % of its
 largest at every corner. ``doc/sink.rst`` gives the design of the sink and its reference.
 
 Noise
 -----
 
 At code 3 the input noise is dominated by the thermal noise of Rf and of the three active sink
-bits. The ``noise`` bench of run S gives these shares at tt of the 0.189 pA/rtHz (rms over the
-band, added in quadrature). The extracted sink's devices carry no schematic names, so its share is
-given whole. The bias cell's share is split by the nets its devices touch.
+bits. The ``noise`` bench at tt (run N, extracted) gives these shares of the 0.189 pA/rtHz (rms
+over the band, added in quadrature). The extracted sink's devices carry no schematic names, so its
+share is given whole. The bias cell's share is split by the nets its devices touch.
 
 ==================================  ============
 Group                               pA/rtHz
@@ -249,7 +297,7 @@ feedback resistor                   0.129
 core                                0.026
 sink reference in the bias cell     0.022
 rest of the bias cell               0.005
-boosters, follower, other           under 0.005
+boosters, follower, enable, other   under 0.005
 ==================================  ============
 
 The sink's noise grows with the code. Run N, extracted, with the photocurrent at each code's
@@ -275,26 +323,27 @@ Model
 The model of ``doc/model.rst`` is built at every corner of run S from block simulations (the
 ``model`` bench) and compared with the channel's own transimpedance at 1 kHz in the same run, in
 both ranges. For the 100 kohm range it takes the feedback network's values with ``g`` high and
-keeps every other block's figures.
+keeps every other block's figures. The open-loop block runs from the supply header as the channel
+does, so A0 carries the header's effect on the gain (see Performance).
 
 ========================================  =======  =======  =======  =======  =======
 Figure (model unless stated)              tt       ss_cold  ss_hot   ff_cold  ff_hot
 ========================================  =======  =======  =======  =======  =======
 Transimpedance at 1 kHz (dBohm)           119.99   120.57   121.10   118.65   119.19
 Channel on transistors (dBohm)            119.99   120.57   121.10   118.65   119.19
-Difference (dB)                           3e-07    1e-05    0.0005   4e-06    4e-05
--3 dB bandwidth (kHz)                     18.33    16.01    14.43    24.04    22.61
+Difference (dB)                           0.0002   0.0002   0.0007   0.0002   0.0001
+-3 dB bandwidth (kHz)                     18.33    16.02    14.43    24.04    22.61
 Input noise, 0.5 to 10 kHz (pA/rtHz)      0.189    0.164    0.191    0.183    0.216
-Output level, code 3, 0.3 uA (V)          0.651    0.552    0.542    0.765    0.765
+Output level, code 3, 0.3 uA (V)          0.650    0.552    0.541    0.764    0.763
 Rf (Mohm)                                 1.000    1.070    1.138    0.857    0.912
 Cf (pF)                                   8.70     9.73     9.73     7.73     7.73
-Open-loop gain A0 (dB)                    105.8    110.6    106.3    102.9    98.4
-Dominant pole (Hz)                        25.9     0.622    12.4     67.5     139.5
+Open-loop gain A0 (dB)                    88.9     88.7     87.8     89.2     87.4
+Dominant pole (Hz)                        178      7.6      102      322      486
 Second pole (MHz)                         9.3      3.9      7.4      11.9     11.8
 100 kohm range: transimpedance (dBohm)    100.06   100.65   101.19   98.72    99.26
-100 kohm range: difference (dB)           4e-06    1e-05    0.0002   4e-05    4e-06
-100 kohm range: bandwidth (kHz)           187.2    126.8    148.6    244.6    228.5
-100 kohm range: noise (pA/rtHz)           0.487    0.477    0.491    0.482    0.569
+100 kohm range: difference (dB)           0.0017   0.0018   0.0021   0.0015   0.0016
+100 kohm range: bandwidth (kHz)           187.3    126.3    148.7    244.7    228.6
+100 kohm range: noise (pA/rtHz)           0.487    0.478    0.492    0.483    0.570
 Rf in parallel with Rf2 (kohm)            100.7    107.7    114.6    86.3     91.8
 ========================================  =======  =======  =======  =======  =======
 
@@ -313,28 +362,30 @@ and run time.
 - ``make prbs31`` runs the first 2^20 bits of the 2^31-1 PRBS at 3 kbit/s (0.3 to 0.4 uA, code 3)
   with noise. The eye opens 99.33 to 99.47 % and the SNR at the sampling point is 62.5 to
   64.5 dB. Driven by the stimulus of the transistor ``prbs`` bench, the noise-free model follows
-  the transistor waveform to 0.13 to 0.14 mV rms and 1.96 mV at most, after a 0.1 mV offset.
+  the transistor waveform to 0.13 to 0.14 mV rms and 1.96 mV at most, after a 0.2 mV offset.
 
-In the PPG band the input noise of the records is 1.6 to 2.1 pA/rtHz at code 3 and 7.6 to
-10.7 pA/rtHz at code 20, of which the photocurrent's own shot noise is only 0.31 and
-0.80 pA/rtHz. The model puts 80 to 99 % of it in the sink, whose flicker noise rises far above its 0.5 to 10 kHz figure at a few
-hertz. The specification's noise row averages over 0.5 to 10 kHz and does not see it, so the PPG
-SNR of small pulses is set by the sink's flicker and not by the channel's specified noise.
+In the PPG band the input noise of the records is 1.6 to 2.0 pA/rtHz at code 3 and 7.7 to
+10.1 pA/rtHz at code 20, of which the photocurrent's own shot noise is only 0.31 and
+0.80 pA/rtHz. The model puts 79 to 99 % of it in the sink, whose flicker noise rises far above
+its 0.5 to 10 kHz figure at a few hertz. The specification's noise row averages over 0.5 to
+10 kHz and does not see it, so the PPG SNR of small pulses is set by the sink's flicker and not by
+the channel's specified noise.
 
 Overload and code steps
 -----------------------
 
 Run O, extracted, without mismatch. With 2 uA at code 0 at ss_hot in the 1 Mohm range, ``pd``
 rises to 1.045 V before the junction clamp from ``in`` to ``out`` holds it, 575 mV below ``vdd``,
-and ``out`` recovers to within 10 mV in 0.053 ms after the code steps to 20. In the 100 kohm range
+and ``out`` recovers to within 10 mV in 0.052 ms after the code steps to 20. In the 100 kohm range
 the same case stays linear. At tt a code step of one LSB with the photocurrent following it moves
 ``out`` by at most 12 mV for about 20 us with 10 ns pin edges (``doc/overload.rst``). The
-``code_step`` row of run S holds the extra disturbance of 1 us pin edges at 0.50 mV.
+``code_step`` row of run S holds the extra disturbance of 1 us pin edges at 0.56 mV.
 
 Area
 ----
 
-Each cell's area is the ``CELL.area_um2`` figure of run C, on the cell's own configuration.
+Each leaf's area is the ``CELL.area_um2`` figure of run C, on the cell's own configuration, and the
+whole channel's is ``kontia.area_um2`` of run T.
 
 =================  ==========  ============================================================
 Cell               um2         Source
@@ -346,15 +397,45 @@ kontia_bias        10,377      ``kontia_bias.area_um2``, run C (181.2 x 57.2 um)
 kontia_sink        43,484      ``kontia_sink.area_um2``, run C (191 x 227 um)
 kontia_follower    663         ``kontia_follower.area_um2``, run C
 kontia_feedback    7,320       ``kontia_feedback.area_um2``, run C (117.3 x 62.4 um)
-sum of the seven   76,765
+kontia_enable      1,036       ``kontia_enable.area_um2``, run C (35.0 x 29.6 um)
+sum of the eight   77,801
+kontia             112,150     ``kontia.area_um2``, run T (445.9 x 251.5 um), the whole channel
 =================  ==========  ============================================================
 
-The channel's leaves take 0.077 mm2 before they are placed together. The sink is the
+The channel's leaves take 0.078 mm2, and the whole channel 0.112 mm2 once they are placed and
+wired with the ``in`` shields and the supply rails. The sink is the
 largest, mostly its eight gate-line capacitors (16,000 um2 of nfet gate) and its resistor bank,
 followed by the core with its 18.4 pF Cc and the bias cell, whose MIM and resistor snakes sit
 beside three rows of transistors. The extraction adds 1,004 fF of wiring capacitance to the core
 and 808 fF to the bias cell, and the feedback network's plate edges and straps add 374 fF between
 ``in`` and ``out``, which the Cf units allow for.
+
+Views
+-----
+
+A chip team that places kontia gets these views, all built from the committed sources:
+
+==============================  ==============================================================
+View                            Where
+==============================  ==============================================================
+Schematic netlists              ``netlist/kontia.sp`` (top level) and one file a leaf cell
+Layout, GDS                     ``build/gds/kontia.gds``, drawn by ``make layout``
+                                (``layout/kontia.py`` over the eight leaf scripts)
+LEF abstract                    ``build/lef/kontia.lef``, written by ``make layout``
+                                (``layout/abstract.py``): CLASS BLOCK, a pin on each port's
+                                metal, every other metal as obstruction
+Extracted netlists              written by ``signoff run``: the whole channel as
+                                ``build/signoff/kontia_channel/netlists/kontia.spice``, each
+                                leaf as ``build/signoff/CELL/netlists/CELL.spice``
+Behavioural model               ``kontia/model.py`` (``doc/model.rst``)
+==============================  ==============================================================
+
+In the LEF every pin but ``pd`` lies on an edge: ``vss``, ``vdd``, ``en``, ``g`` and ``out`` on the
+bottom edge and ``d0`` to ``d4`` on the top edge. ``pd`` is a met4 pin inside the cell, on the short
+link that joins the sink, the feedback network and the enable cell, so the photodiode is wired to
+it from above. The TIA input is the most sensitive node of the channel, and the top-level script
+keeps it short and shields it with grounded metal from the sink's drain tracks, the bias cell's
+risers and the code lines.
 
 Curves
 ------
@@ -383,3 +464,7 @@ GDS that ``make layout`` builds.
 .. image:: layout_kontia_follower.png
 
 .. image:: layout_kontia_feedback.png
+
+.. image:: layout_kontia_enable.png
+
+.. image:: layout_kontia.png

@@ -261,4 +261,4 @@ runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powe
        with one L = 20 um pull-down it rose in under 0.3 us on the schematic.
      - Project rows ``wake`` (at most 3 ms, 1.42 to 1.81 ms) and ``wake_bias`` (0.95 to 1.05,
        0.993 to 1.003), and the reported peak ``wake_inrush`` (32 to 152 uA against 17 to
-       129 uA of running current).
+       127 uA of running current).

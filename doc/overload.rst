@@ -29,9 +29,9 @@ Figure                                        1 Mohm     100 kohm
 ============================================  =========  ==========
 Highest v(pd) during the overload             1.045 V    0.607 V
 Highest v(pd) above v(vdd)                    -575 mV    -1013 mV
-Output before the overload (code 3, 0.3 uA)   0.542 V    0.593 V
-Output at the end of the run (code 20, 2 uA)  0.219 V    0.561 V
-Recovery from the code step to within 10 mV   0.0526 ms  0.00288 ms
+Output before the overload (code 3, 0.3 uA)   0.541 V    0.593 V
+Output at the end of the run (code 20, 2 uA)  0.218 V    0.560 V
+Recovery from the code step to within 10 mV   0.0524 ms  0.00288 ms
 ============================================  =========  ==========
 
 The recovery is measured from the code step until ``out`` stays within 10 mV of the
@@ -49,10 +49,10 @@ within 1 mV of its final level.
 ========  =============  =========  ==========  =============
 Code      Photocurrent   Peak (mV)  Shift (mV)  Settling (us)
 ========  =============  =========  ==========  =============
-15 to 16  1.5 to 1.6 uA  12.0       -0.8        20
+15 to 16  1.5 to 1.6 uA  11.9       -0.8        20
 3 to 4    0.3 to 0.4 uA  3.1        -0.7        6
 15 to 16  1.5 uA held    99.2       +99.2       41
-3 to 4    0.3 uA held    99.3       +99.3       40
+3 to 4    0.3 uA held    99.3       +99.2       39
 ========  =============  =========  ==========  =============
 
 The shift of a tracking step is the difference between the sink's own step and the

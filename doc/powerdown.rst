@@ -53,7 +53,7 @@ Highest ``vdda``, ``en`` low (V)                 reported          0.059    0.05
 Wake-up to 10 mV at ``out`` (ms)                 at most 3         1.63     1.81     1.79     1.46     1.42
 Reference current after wake-up                  0.95 to 1.05      0.993    1.003    1.003    0.995    0.996
 Peak current from ``vdd`` on wake-up (uA)        reported          81.7     32.1     45.5     152.2    128.1
-Running current from ``vdd`` (uA)                                  44.7     16.6     32.3     63.9     129.0
+Running current from ``vdd`` (uA)                                  44.4     16.5     32.1     63.3     127.4
 ===============================================  ================  =======  =======  =======  =======  =======
 
 The off current is carried by the header. On schematic copies with ammeters in the header's source

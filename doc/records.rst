@@ -63,11 +63,11 @@ clipping.
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 Corner   0.3 uA, record / model  2 uA, record / model  Sink share (%)  Sink at code 20 (uA)  out (V)         Model bench (s)  Records (s)
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
-tt       1.76 / 1.71             8.53 / 8.58           83 / 99         1.985                 0.587 to 0.707  15               30
-ss_cold  1.60 / 1.63             8.22 / 8.07           80 / 98         1.998                 0.495 to 0.623  16               31
-ss_hot   1.77 / 1.61             7.73 / 8.04           82 / 98         1.665                 0.160 to 0.554  16               31
-ff_cold  1.87 / 1.89             10.13 / 9.39          84 / 99         2.451                 0.758 to 1.152  14               28
-ff_hot   2.00 / 1.97             9.52 / 9.69           80 / 99         2.041                 0.750 to 0.859  18               32
+tt       1.77 / 1.72             8.53 / 8.58           83 / 99         1.985                 0.586 to 0.706  21               33
+ss_cold  1.60 / 1.63             8.21 / 8.07           79 / 98         1.998                 0.495 to 0.623  20               31
+ss_hot   1.77 / 1.61             7.73 / 8.04           82 / 98         1.665                 0.159 to 0.553  15               32
+ff_cold  1.87 / 1.89             10.13 / 9.39          84 / 99         2.451                 0.758 to 1.151  17               31
+ff_hot   2.00 / 1.97             9.52 / 9.69           80 / 99         2.041                 0.748 to 0.857  18               35
 =======  ======================  ====================  ==============  ====================  ==============  ===============  ===========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -81,15 +81,15 @@ the records:
 - ``signoff sim signoff/kontia.toml model --corner ff_hot -j 1 --out build/records/model_ff_hot``
 
 Every figure comes from the model, with parameters from block simulations with every leaf cell
-extracted. The seed is 31, and the whole run took 230 s of wall clock on one core.
+extracted. The seed is 31, and the whole run took 255 s of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=3.1539e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.324, model_noise_pa=0.18862, model_out_v=0.65128, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6379, gin_ns=3.6392, a0_db=105.81, fp1_hz=25.918, fp2_khz=9313.4, trip_v=0.65347, transimpedance_error_100k_db=4.1737e-06, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.24, channel_bandwidth_100k_khz=188.1, model_noise_100k_pa=0.48655, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
-- ss_cold: ``model ss_cold: transimpedance_error_db=1.2445e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.015, channel_bandwidth_khz=16.018, model_noise_pa=0.16399, model_out_v=0.55196, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4213, gin_ns=4.3571, a0_db=110.57, fp1_hz=0.6221, fp2_khz=3891.1, trip_v=0.5522, transimpedance_error_100k_db=1.4862e-05, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.85, channel_bandwidth_100k_khz=128.76, model_noise_100k_pa=0.47731, rf_100k_kohm=107.75, cf_100k_pf=9.721``
-- ss_hot: ``model ss_hot: transimpedance_error_db=0.00053794, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.427, model_noise_pa=0.19078, model_out_v=0.542, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5403, gin_ns=3.2668, a0_db=106.28, fp1_hz=12.381, fp2_khz=7375.5, trip_v=0.59912, transimpedance_error_100k_db=0.00022247, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.19, model_bandwidth_100k_khz=148.6, channel_bandwidth_100k_khz=149.62, model_noise_100k_pa=0.49101, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
-- ff_cold: ``model ff_cold: transimpedance_error_db=3.6285e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.043, channel_bandwidth_khz=24.039, model_noise_pa=0.18329, model_out_v=0.76523, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6826, gin_ns=4.4259, a0_db=102.92, fp1_hz=67.51, fp2_khz=11853, trip_v=0.70722, transimpedance_error_100k_db=3.5109e-05, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.719, model_bandwidth_100k_khz=244.55, channel_bandwidth_100k_khz=245.41, model_noise_100k_pa=0.48202, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
-- ff_hot: ``model ff_hot: transimpedance_error_db=3.762e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.611, channel_bandwidth_khz=22.607, model_noise_pa=0.21583, model_out_v=0.76502, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.506, gin_ns=3.5057, a0_db=98.431, fp1_hz=139.53, fp2_khz=11777, trip_v=0.7594, transimpedance_error_100k_db=4.1153e-06, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.255, model_bandwidth_100k_khz=228.5, channel_bandwidth_100k_khz=229.05, model_noise_100k_pa=0.56872, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
+- tt: ``model tt: transimpedance_error_db=0.00016797, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.325, model_noise_pa=0.18864, model_out_v=0.65047, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6235, gin_ns=3.7073, a0_db=88.926, fp1_hz=178.05, fp2_khz=9337.8, trip_v=0.65266, transimpedance_error_100k_db=0.0016623, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.32, channel_bandwidth_100k_khz=188.18, model_noise_100k_pa=0.48724, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
+- ss_cold: ``model ss_cold: transimpedance_error_db=0.00017472, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.02, channel_bandwidth_khz=16.024, model_noise_pa=0.16403, model_out_v=0.55164, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4186, gin_ns=4.3708, a0_db=88.722, fp1_hz=7.6111, fp2_khz=3880.3, trip_v=0.55189, transimpedance_error_100k_db=0.0018395, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.34, channel_bandwidth_100k_khz=128.19, model_noise_100k_pa=0.47811, rf_100k_kohm=107.75, cf_100k_pf=9.721``
+- ss_hot: ``model ss_hot: transimpedance_error_db=0.00073301, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.428, model_noise_pa=0.19081, model_out_v=0.54127, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5303, gin_ns=3.3171, a0_db=87.84, fp1_hz=101.86, fp2_khz=7398.7, trip_v=0.59839, transimpedance_error_100k_db=0.0020695, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.18, model_bandwidth_100k_khz=148.67, channel_bandwidth_100k_khz=149.69, model_noise_100k_pa=0.49171, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
+- ff_cold: ``model ff_cold: transimpedance_error_db=0.0001566, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.044, channel_bandwidth_khz=24.04, model_noise_pa=0.18331, model_out_v=0.76431, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6629, gin_ns=4.529, a0_db=89.157, fp1_hz=322.44, fp2_khz=11885, trip_v=0.70631, transimpedance_error_100k_db=0.0014921, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.718, model_bandwidth_100k_khz=244.66, channel_bandwidth_100k_khz=245.5, model_noise_100k_pa=0.48283, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
+- ff_hot: ``model ff_hot: transimpedance_error_db=0.00012982, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.612, channel_bandwidth_khz=22.607, model_noise_pa=0.21585, model_out_v=0.76282, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.4821, gin_ns=3.611, a0_db=87.351, fp1_hz=485.88, fp2_khz=11817, trip_v=0.75721, transimpedance_error_100k_db=0.0016493, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.253, model_bandwidth_100k_khz=228.59, channel_bandwidth_100k_khz=229.12, model_noise_100k_pa=0.56961, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
 
 PRBS31 segment
 --------------
@@ -111,15 +111,15 @@ those of the model bench and of the record at each corner.
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 Corner   Eye (%)  Noise-free eye (%)  1 less 0 (mV)  Noise (uV rms)  Expected (uV rms)  Whole grid (uV rms)  SNR (dB)  Phase (bit)  Model bench (s)  Record (s)
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
-tt       99.42    100.000             100.0          66              65                 68                   63.6      0.34         14               64
-ss_cold  99.43    100.000             107.0          71              78                 93                   63.5      0.45         14               60
-ss_hot   99.47    100.000             113.8          68              67                 75                   64.5      0.95         14               57
-ff_cold  99.36    100.000             85.7           64              63                 64                   62.6      0.55         14               65
-ff_hot   99.33    100.000             91.2           69              68                 70                   62.5      0.99         14               62
+tt       99.42    100.000             100.0          66              65                 68                   63.6      0.34         16               69
+ss_cold  99.43    100.000             107.0          71              78                 93                   63.5      0.45         16               67
+ss_hot   99.47    100.000             113.8          68              67                 75                   64.5      0.95         17               71
+ff_cold  99.36    100.000             85.7           64              63                 64                   62.6      0.55         15               68
+ff_hot   99.33    100.000             91.1           69              68                 70                   62.5      0.99         16               77
 =======  =======  ==================  =============  ==============  =================  ===================  ========  ===========  ===============  ==========
 
 The sample rate leaves out most at ss_cold, where the whole grid gives 1.31 times the noise of
-the record. If the eye closed in proportion, it would open to about 99.25 % there.
+the record. If the eye closed in proportion, it would open to about 99.26 % there.
 
 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -135,11 +135,11 @@ leaf cell extracted from its layout. Its run time is given for each corner.
 =======  ===================  =============  ===========  ===================  =======================  =========
 Corner   Transistors eye (%)  Model eye (%)  Offset (mV)  Rms difference (mV)  Largest difference (mV)  Bench (s)
 =======  ===================  =============  ===========  ===================  =======================  =========
-tt       100.000              100.000        +0.1         0.14                 1.78                     26
-ss_cold  100.000              100.000        +0.1         0.13                 1.48                     23
-ss_hot   100.000              100.000        +0.1         0.14                 1.62                     24
-ff_cold  100.000              100.000        +0.1         0.14                 1.94                     25
-ff_hot   100.000              100.000        +0.1         0.14                 1.96                     26
+tt       100.000              100.000        +0.2         0.14                 1.77                     29
+ss_cold  100.000              100.000        +0.2         0.13                 1.47                     33
+ss_hot   100.000              100.000        +0.2         0.14                 1.62                     28
+ff_cold  100.000              100.000        +0.2         0.14                 1.94                     29
+ff_hot   100.000              100.000        +0.2         0.14                 1.96                     41
 =======  ===================  =============  ===========  ===================  =======================  =========
 
 The figures were made by the first command below, which ran the benches listed after it before
@@ -159,12 +159,12 @@ the records:
 
 Every figure comes from the model, with parameters from block simulations with every leaf cell
 extracted, except the transistor eye and waveform, which come from the channel with every leaf
-cell extracted. The seed is 31, and the whole run took 501 s of wall clock on one core.
+cell extracted. The seed is 31, and the whole run took 593 s of wall clock on one core.
 
 The model bench printed:
 
-- tt: ``model tt: transimpedance_error_db=3.1539e-07, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.324, model_noise_pa=0.18862, model_out_v=0.65128, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6379, gin_ns=3.6392, a0_db=105.81, fp1_hz=25.918, fp2_khz=9313.4, trip_v=0.65347, transimpedance_error_100k_db=4.1737e-06, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.24, channel_bandwidth_100k_khz=188.1, model_noise_100k_pa=0.48655, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
-- ss_cold: ``model ss_cold: transimpedance_error_db=1.2445e-05, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.015, channel_bandwidth_khz=16.018, model_noise_pa=0.16399, model_out_v=0.55196, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4213, gin_ns=4.3571, a0_db=110.57, fp1_hz=0.6221, fp2_khz=3891.1, trip_v=0.5522, transimpedance_error_100k_db=1.4862e-05, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.85, channel_bandwidth_100k_khz=128.76, model_noise_100k_pa=0.47731, rf_100k_kohm=107.75, cf_100k_pf=9.721``
-- ss_hot: ``model ss_hot: transimpedance_error_db=0.00053794, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.427, model_noise_pa=0.19078, model_out_v=0.542, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5403, gin_ns=3.2668, a0_db=106.28, fp1_hz=12.381, fp2_khz=7375.5, trip_v=0.59912, transimpedance_error_100k_db=0.00022247, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.19, model_bandwidth_100k_khz=148.6, channel_bandwidth_100k_khz=149.62, model_noise_100k_pa=0.49101, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
-- ff_cold: ``model ff_cold: transimpedance_error_db=3.6285e-06, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.043, channel_bandwidth_khz=24.039, model_noise_pa=0.18329, model_out_v=0.76523, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6826, gin_ns=4.4259, a0_db=102.92, fp1_hz=67.51, fp2_khz=11853, trip_v=0.70722, transimpedance_error_100k_db=3.5109e-05, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.719, model_bandwidth_100k_khz=244.55, channel_bandwidth_100k_khz=245.41, model_noise_100k_pa=0.48202, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
-- ff_hot: ``model ff_hot: transimpedance_error_db=3.762e-05, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.611, channel_bandwidth_khz=22.607, model_noise_pa=0.21583, model_out_v=0.76502, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.506, gin_ns=3.5057, a0_db=98.431, fp1_hz=139.53, fp2_khz=11777, trip_v=0.7594, transimpedance_error_100k_db=4.1153e-06, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.255, model_bandwidth_100k_khz=228.5, channel_bandwidth_100k_khz=229.05, model_noise_100k_pa=0.56872, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
+- tt: ``model tt: transimpedance_error_db=0.00016797, model_transimpedance_db=119.99, channel_transimpedance_db=119.99, model_bandwidth_khz=18.327, channel_bandwidth_khz=18.325, model_noise_pa=0.18864, model_out_v=0.65047, rf_mohm=0.99992, cf_pf=8.7013, cin_pf=7.6235, gin_ns=3.7073, a0_db=88.926, fp1_hz=178.05, fp2_khz=9337.8, trip_v=0.65266, transimpedance_error_100k_db=0.0016623, model_transimpedance_100k_db=100.06, channel_transimpedance_100k_db=100.06, model_bandwidth_100k_khz=187.32, channel_bandwidth_100k_khz=188.18, model_noise_100k_pa=0.48724, rf_100k_kohm=100.69, cf_100k_pf=8.6972``
+- ss_cold: ``model ss_cold: transimpedance_error_db=0.00017472, model_transimpedance_db=120.57, channel_transimpedance_db=120.57, model_bandwidth_khz=16.02, channel_bandwidth_khz=16.024, model_noise_pa=0.16403, model_out_v=0.55164, rf_mohm=1.0698, cf_pf=9.7252, cin_pf=7.4186, gin_ns=4.3708, a0_db=88.722, fp1_hz=7.6111, fp2_khz=3880.3, trip_v=0.55189, transimpedance_error_100k_db=0.0018395, model_transimpedance_100k_db=100.65, channel_transimpedance_100k_db=100.65, model_bandwidth_100k_khz=126.34, channel_bandwidth_100k_khz=128.19, model_noise_100k_pa=0.47811, rf_100k_kohm=107.75, cf_100k_pf=9.721``
+- ss_hot: ``model ss_hot: transimpedance_error_db=0.00073301, model_transimpedance_db=121.1, channel_transimpedance_db=121.1, model_bandwidth_khz=14.428, channel_bandwidth_khz=14.428, model_noise_pa=0.19081, model_out_v=0.54127, rf_mohm=1.1381, cf_pf=9.725, cin_pf=7.5303, gin_ns=3.3171, a0_db=87.84, fp1_hz=101.86, fp2_khz=7398.7, trip_v=0.59839, transimpedance_error_100k_db=0.0020695, model_transimpedance_100k_db=101.19, channel_transimpedance_100k_db=101.18, model_bandwidth_100k_khz=148.67, channel_bandwidth_100k_khz=149.69, model_noise_100k_pa=0.49171, rf_100k_kohm=114.62, cf_100k_pf=9.7209``
+- ff_cold: ``model ff_cold: transimpedance_error_db=0.0001566, model_transimpedance_db=118.65, channel_transimpedance_db=118.65, model_bandwidth_khz=24.044, channel_bandwidth_khz=24.04, model_noise_pa=0.18331, model_out_v=0.76431, rf_mohm=0.85687, cf_pf=7.7326, cin_pf=7.6629, gin_ns=4.529, a0_db=89.157, fp1_hz=322.44, fp2_khz=11885, trip_v=0.70631, transimpedance_error_100k_db=0.0014921, model_transimpedance_100k_db=98.719, channel_transimpedance_100k_db=98.718, model_bandwidth_100k_khz=244.66, channel_bandwidth_100k_khz=245.5, model_noise_100k_pa=0.48283, rf_100k_kohm=86.291, cf_100k_pf=7.7284``
+- ff_hot: ``model ff_hot: transimpedance_error_db=0.00012982, model_transimpedance_db=119.19, channel_transimpedance_db=119.19, model_bandwidth_khz=22.612, channel_bandwidth_khz=22.607, model_noise_pa=0.21585, model_out_v=0.76282, rf_mohm=0.91151, cf_pf=7.7325, cin_pf=7.4821, gin_ns=3.611, a0_db=87.351, fp1_hz=485.88, fp2_khz=11817, trip_v=0.75721, transimpedance_error_100k_db=0.0016493, model_transimpedance_100k_db=99.255, channel_transimpedance_100k_db=99.253, model_bandwidth_100k_khz=228.59, channel_bandwidth_100k_khz=229.12, model_noise_100k_pa=0.56961, rf_100k_kohm=91.785, cf_100k_pf=7.7283``
