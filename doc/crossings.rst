@@ -25,6 +25,8 @@ The case we watch most is slow and cold at 1.62 V with low resistors. The sink t
 than 0.3 uA, so ``out`` sits above ``in``, the follower's Vgs grows and node ``x`` rises towards
 the pfet cascode MP2. The row ``x_headroom`` holds Vsd - Vsdsat of MP2, less 0.1 V kept for
 swing, at zero or more. The other headroom rows hold each condition of the headroom table.
+The ``powerdown`` bench runs at each crossing in the 1 Mohm range, and its rows hold the off
+current, the header drop, ``pd`` while powered down, the wake-up and the reference after it.
 
 Summary
 -------
@@ -33,7 +35,7 @@ signoff reports every binding row as met at every crossing corner.
 
 These stretch rows, which gate nothing, are missed:
 
-- ss_cold_low_rc: ``row transimpedance_tight, missed: 118.067 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc``
+- ss_cold_low_rc: ``row transimpedance_tight, missed: 118.066 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc``
 
 Booster output windows
 ----------------------
@@ -47,19 +49,19 @@ four at 50 mV or more in every sample.
 ==================  ==================================  ================================  ================================  ==================================
 Corner              gcn below the boost_n ceiling (mV)  gcn above the boost_n floor (mV)  gcp above the boost_p floor (mV)  gcp below the boost_p ceiling (mV)
 ==================  ==================================  ================================  ================================  ==================================
-ss_cold_low_rc      561                                 616                               330                               440
-ff_hot_1v62         285                                 687                               493                               175
-ff_cold_1v62        551                                 610                               495                               234
-ss_hot_1v98_low_rc  173                                 885                               237                               600
-tt_1v62             403                                 658                               414                               306
-tt_1v98             274                                 853                               311                               534
-fs_hot_1v98_low_rc  89                                  922                               488                               353
-sf_hot_1v98_low_rc  251                                 848                               154                               649
-tt                  335                                 753                               359                               416
-ss_cold             548                                 622                               335                               446
-ss_hot              278                                 700                               339                               380
-ff_cold             408                                 810                               376                               454
-ff_hot              167                                 886                               402                               406
+ss_cold_low_rc      561                                 618                               325                               454
+ff_hot_1v62         285                                 689                               488                               186
+ff_cold_1v62        550                                 612                               490                               248
+ss_hot_1v98_low_rc  174                                 885                               233                               609
+tt_1v62             403                                 660                               409                               318
+tt_1v98             274                                 854                               307                               543
+fs_hot_1v98_low_rc  90                                  922                               485                               361
+sf_hot_1v98_low_rc  252                                 848                               150                               657
+tt                  334                                 755                               354                               427
+ss_cold             548                                 624                               330                               460
+ss_hot              278                                 702                               334                               391
+ff_cold             408                                 811                               372                               464
+ff_hot              167                                 886                               399                               415
 ==================  ==================================  ================================  ================================  ==================================
 
 ss_cold_low_rc
@@ -67,66 +69,78 @@ ss_cold_low_rc
 
 ::
 
-    row transimpedance, met: 118.067 dBohm (at least 117.5, at most 122.5) at ss_cold_low_rc
-    row bandwidth, met: 27.6296 kHz (at least 12, at most 30) at ss_cold_low_rc
-    row phase_margin, met: 84.1617 deg (at least 55) at ss_cold_low_rc
-    row open_loop_gain, met: 108.9947 dB (at least 75) at ss_cold_low_rc
-    row output_dc, met: 0.6323341 V (at least 0.45, at most 0.85) at ss_cold_low_rc, 3sigma of 30 samples; 2 values from 0.63233 to 0.64563
-    row boost_n_phase_margin, met: 82.08661 deg (at least 45) at ss_cold_low_rc
-    row boost_p_phase_margin, met: 83.00829 deg (at least 45) at ss_cold_low_rc
-    row transimpedance_tight, missed: 118.067 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc
-    row open_loop_gain_unboosted, measured: 74.85801 dB (no limit) at ss_cold_low_rc
-    row x_headroom, met: 0.1659595 V (at least 0) at ss_cold_low_rc
-    row in_headroom_low, met: 0.1022054 V (at least 0) at ss_cold_low_rc
-    row in_headroom_high, met: 0.2977946 V (at least 0) at ss_cold_low_rc
-    row mn1_vds_headroom, met: 0.1726523 V (at least 0) at ss_cold_low_rc
-    row mn2_vds_headroom, met: 0.899158 V (at least 0) at ss_cold_low_rc
-    row mp1_vsd_headroom, met: 0.142042 V (at least 0) at ss_cold_low_rc
-    row mp2_vsd_headroom, met: 0.2659595 V (at least 0) at ss_cold_low_rc
-    row gcn_headroom, met: 0.5693116 V (at least 0) at ss_cold_low_rc
-    row gcp_headroom, met: 0.3376674 V (at least 0) at ss_cold_low_rc
-    row booster_window, met: 0.3304721 V (at least 0.05) at ss_cold_low_rc sample 22; 30 values from 0.33047 to 0.3512
-    row boost_n_tail_headroom, met: 0.1186202 V (at least 0) at ss_cold_low_rc
-    row boost_p_tail_headroom, met: 0.3850372 V (at least 0) at ss_cold_low_rc
+    row transimpedance, met: 118.066 dBohm (at least 117.5, at most 122.5) at ss_cold_low_rc
+    row bandwidth, met: 27.6485 kHz (at least 12, at most 30) at ss_cold_low_rc
+    row phase_margin, met: 84.10755 deg (at least 55) at ss_cold_low_rc
+    row open_loop_gain, met: 82.42932 dB (at least 75) at ss_cold_low_rc
+    row output_dc, met: 0.632304 V (at least 0.45, at most 0.85) at ss_cold_low_rc, 3sigma of 30 samples; 2 values from 0.6323 to 0.64474
+    row boost_n_phase_margin, met: 82.04327 deg (at least 45) at ss_cold_low_rc
+    row boost_p_phase_margin, met: 82.95334 deg (at least 45) at ss_cold_low_rc
+    row transimpedance_tight, missed: 118.066 dBohm (at least 118.5, at most 121.5) at ss_cold_low_rc
+    row open_loop_gain_unboosted, measured: 72.27567 dB (no limit) at ss_cold_low_rc
+    row x_headroom, met: 0.1653563 V (at least 0) at ss_cold_low_rc
+    row in_headroom_low, met: 0.1016901 V (at least 0) at ss_cold_low_rc
+    row in_headroom_high, met: 0.2983099 V (at least 0) at ss_cold_low_rc
+    row mn1_vds_headroom, met: 0.1725907 V (at least 0) at ss_cold_low_rc
+    row mn2_vds_headroom, met: 0.8987356 V (at least 0) at ss_cold_low_rc
+    row mp1_vsd_headroom, met: 0.1420602 V (at least 0) at ss_cold_low_rc
+    row mp2_vsd_headroom, met: 0.2653563 V (at least 0) at ss_cold_low_rc
+    row gcn_headroom, met: 0.5697777 V (at least 0) at ss_cold_low_rc
+    row gcp_headroom, met: 0.3379796 V (at least 0) at ss_cold_low_rc
+    row booster_window, met: 0.3249356 V (at least 0.05) at ss_cold_low_rc sample 1; 30 values from 0.32494 to 0.34837
+    row boost_n_tail_headroom, met: 0.1175296 V (at least 0) at ss_cold_low_rc
+    row boost_p_tail_headroom, met: 0.3840708 V (at least 0) at ss_cold_low_rc
+    row off_current, met: 2.129508e-05 uA (at most 1) at ss_cold_low_rc
+    row header_drop, met: 1.222823 mV (at most 10) at ss_cold_low_rc
+    row pd_off, met: 0.05198395 V (at most 1.98) at ss_cold_low_rc
+    row wake, met: 1.370866 ms (at most 3) at ss_cold_low_rc
+    row wake_bias, met: 0.9968702 (at least 0.95, at most 1.05) at ss_cold_low_rc
     
-    ac ss_cold_low_rc: transimpedance_db=118.07, bandwidth_khz=27.63
-    stability ss_cold_low_rc: tia_crossover=1.3745e+05, tia_phase_margin_deg=84.162, tia_crossover_mhz=0.13745, boost_n_crossover=2.4488e+06, boost_n_phase_margin_deg=82.087, boost_n_loop_gain_db=39.098, boost_n_crossover_mhz=2.4488, boost_p_crossover=2.0424e+06, boost_p_phase_margin_deg=83.008, boost_p_loop_gain_db=34.331, boost_p_crossover_mhz=2.0424, sink_reference_f90=5.5037e+06, sink_reference_m90=0.35612, sink_reference_f90_mhz=5.5037, sink_reference_phase_margin_deg=82.828, beta_multiplier_f90=2.0448e+06, beta_multiplier_m90=0.37234, beta_multiplier_f90_mhz=2.0448, beta_multiplier_phase_margin_deg=82.179
-    openloop ss_cold_low_rc: in_v=0.55221, in_margin_low=0.10221, in_margin_high=0.29779, mn1_vds_margin=0.17265, mn2_vds_margin=0.89916, mp1_vsd_margin=0.14204, mp2_vsd_margin=0.26596, x_margin=0.16596, gcn_margin=0.56931, gcn_floor_margin=0.62716, gcp_margin=0.33767, gcp_ceiling_margin=0.47577, booster_margin=0.33767, boost_n_tail_margin=0.11862, boost_p_tail_margin=0.38504, core_ua=0.58023, gain_db=108.99, gain_unboosted_db=74.858
-    outdc ss_cold_low_rc mismatch: out_v=0.63324..0.64287(sigma 0.00222), in_v=0.55168..0.55275(sigma 0.000287), isink_avg=4.0183e-07..4.1355e-07(sigma 2.57e-09), sink_na=401.83..413.55(sigma 2.57)
-    openloop ss_cold_low_rc mismatch: in_v=0.55168..0.55275(sigma 0.000287), in_margin_low=0.10168..0.10275(sigma 0.000287), in_margin_high=0.29725..0.29832(sigma 0.000287), mn1_vds_margin=0.16399..0.18385(sigma 0.00469), mn2_vds_margin=0.88271..0.91318(sigma 0.00655), mp1_vsd_margin=0.12063..0.16302(sigma 0.00955), mp2_vsd_margin=0.24529..0.28919(sigma 0.0113), x_margin=0.14529..0.18919(sigma 0.0113), gcn_margin=0.56096..0.57609(sigma 0.00384), gcn_floor_margin=0.61555..0.6424(sigma 0.00581), gcp_margin=0.33047..0.3512(sigma 0.00464), gcp_ceiling_margin=0.43999..0.50306(sigma 0.0127), booster_margin=0.33047..0.3512(sigma 0.00464), boost_n_tail_margin=0.11017..0.12934(sigma 0.00538), boost_p_tail_margin=0.36272..0.39502(sigma 0.00819), core_ua=0.567..0.59313(sigma 0.00664), gain_db=107.55..109.92(sigma 0.497), gain_unboosted_db=73.425..75.84(sigma 0.518)
+    ac ss_cold_low_rc: transimpedance_db=118.07, bandwidth_khz=27.648
+    stability ss_cold_low_rc: tia_crossover=1.3539e+05, tia_phase_margin_deg=84.108, tia_crossover_mhz=0.13539, boost_n_crossover=2.4474e+06, boost_n_phase_margin_deg=82.043, boost_n_loop_gain_db=39.097, boost_n_crossover_mhz=2.4474, boost_p_crossover=2.0421e+06, boost_p_phase_margin_deg=82.953, boost_p_loop_gain_db=34.331, boost_p_crossover_mhz=2.0421, sink_reference_f90=5.5053e+06, sink_reference_m90=0.35349, sink_reference_f90_mhz=5.5053, sink_reference_phase_margin_deg=82.931, beta_multiplier_f90=2.0436e+06, beta_multiplier_m90=0.37181, beta_multiplier_f90_mhz=2.0436, beta_multiplier_phase_margin_deg=82.201
+    openloop ss_cold_low_rc: in_v=0.55169, in_margin_low=0.10169, in_margin_high=0.29831, mn1_vds_margin=0.17259, mn2_vds_margin=0.89874, mp1_vsd_margin=0.14206, mp2_vsd_margin=0.26536, x_margin=0.16536, gcn_margin=0.56978, gcn_floor_margin=0.62657, gcp_margin=0.33798, gcp_ceiling_margin=0.47524, booster_margin=0.33798, boost_n_tail_margin=0.11753, boost_p_tail_margin=0.38407, core_ua=0.57143, gain_db=82.429, gain_unboosted_db=72.276
+    outdc ss_cold_low_rc mismatch: out_v=0.63482..0.6434(sigma 0.00207), in_v=0.55099..0.55213(sigma 0.000266), isink_avg=4.0453e-07..4.1454e-07(sigma 2.48e-09), sink_na=404.53..414.54(sigma 2.48)
+    openloop ss_cold_low_rc mismatch: in_v=0.55099..0.55213(sigma 0.000266), in_margin_low=0.10099..0.10213(sigma 0.000266), in_margin_high=0.29787..0.29901(sigma 0.000266), mn1_vds_margin=0.16406..0.18309(sigma 0.00439), mn2_vds_margin=0.88464..0.90783(sigma 0.00615), mp1_vsd_margin=0.12663..0.16176(sigma 0.00904), mp2_vsd_margin=0.24785..0.28288(sigma 0.00969), x_margin=0.14785..0.18288(sigma 0.00969), gcn_margin=0.5608..0.57892(sigma 0.004), gcn_floor_margin=0.61792..0.63917(sigma 0.00532), gcp_margin=0.32494..0.34837(sigma 0.00538), gcp_ceiling_margin=0.45409..0.50409(sigma 0.0141), booster_margin=0.32494..0.34837(sigma 0.00538), boost_n_tail_margin=0.10202..0.12621(sigma 0.00484), boost_p_tail_margin=0.37101..0.40036(sigma 0.00729), core_ua=0.56017..0.58105(sigma 0.00538), gain_db=81.67..83.56(sigma 0.416), gain_unboosted_db=71.587..72.973(sigma 0.402)
+    powerdown ss_cold_low_rc: iref_on=4.8659e-07, iref_design=4.8551e-07, design_error_pct=0.22133, out_on=0.63878, off_current=-2.1295e-11, header_drop_mv=1.2228, off_current_ua=2.1295e-05, pd_off_v=0.051984, vdda_off_v=0.052016, wake_ms=1.3709, wake_inrush_ua=41.67, wake_bias=0.99687
 
 ff_hot_1v62
 -----------
 
 ::
 
-    row transimpedance, met: 119.187 dBohm (at least 117.5, at most 122.5) at ff_hot_1v62
-    row bandwidth, met: 22.6791 kHz (at least 12, at most 30) at ff_hot_1v62
-    row phase_margin, met: 76.74712 deg (at least 55) at ff_hot_1v62
-    row open_loop_gain, met: 103.0108 dB (at least 75) at ff_hot_1v62
-    row output_dc, met: 0.5913709 V (at least 0.45, at most 0.85) at ff_hot_1v62, 3sigma of 30 samples; 2 values from 0.59137 to 0.60163
-    row boost_n_phase_margin, met: 85.68365 deg (at least 45) at ff_hot_1v62
-    row boost_p_phase_margin, met: 86.84018 deg (at least 45) at ff_hot_1v62
-    row transimpedance_tight, met: 119.187 dBohm (at least 118.5, at most 121.5) at ff_hot_1v62
-    row open_loop_gain_unboosted, measured: 70.1573 dB (no limit) at ff_hot_1v62
-    row x_headroom, met: 0.2096618 V (at least 0) at ff_hot_1v62
-    row in_headroom_low, met: 0.1433039 V (at least 0) at ff_hot_1v62
-    row in_headroom_high, met: 0.2566961 V (at least 0) at ff_hot_1v62
-    row mn1_vds_headroom, met: 0.1596493 V (at least 0) at ff_hot_1v62
-    row mn2_vds_headroom, met: 0.5810241 V (at least 0) at ff_hot_1v62
-    row mp1_vsd_headroom, met: 0.1590948 V (at least 0) at ff_hot_1v62
-    row mp2_vsd_headroom, met: 0.3096618 V (at least 0) at ff_hot_1v62
-    row gcn_headroom, met: 0.2931413 V (at least 0) at ff_hot_1v62
-    row gcp_headroom, met: 0.4988888 V (at least 0) at ff_hot_1v62
-    row booster_window, met: 0.1746367 V (at least 0.05) at ff_hot_1v62 sample 7; 30 values from 0.17464 to 0.22855
-    row boost_n_tail_headroom, met: 0.2690185 V (at least 0) at ff_hot_1v62
-    row boost_p_tail_headroom, met: 0.3694576 V (at least 0) at ff_hot_1v62
+    row transimpedance, met: 119.186 dBohm (at least 117.5, at most 122.5) at ff_hot_1v62
+    row bandwidth, met: 22.6801 kHz (at least 12, at most 30) at ff_hot_1v62
+    row phase_margin, met: 77.002 deg (at least 55) at ff_hot_1v62
+    row open_loop_gain, met: 83.08798 dB (at least 75) at ff_hot_1v62
+    row output_dc, met: 0.590669 V (at least 0.45, at most 0.85) at ff_hot_1v62, 3sigma of 30 samples; 2 values from 0.59067 to 0.60047
+    row boost_n_phase_margin, met: 85.67611 deg (at least 45) at ff_hot_1v62
+    row boost_p_phase_margin, met: 86.85925 deg (at least 45) at ff_hot_1v62
+    row transimpedance_tight, met: 119.186 dBohm (at least 118.5, at most 121.5) at ff_hot_1v62
+    row open_loop_gain_unboosted, measured: 68.89356 dB (no limit) at ff_hot_1v62
+    row x_headroom, met: 0.2091803 V (at least 0) at ff_hot_1v62
+    row in_headroom_low, met: 0.1423783 V (at least 0) at ff_hot_1v62
+    row in_headroom_high, met: 0.2576217 V (at least 0) at ff_hot_1v62
+    row mn1_vds_headroom, met: 0.1599808 V (at least 0) at ff_hot_1v62
+    row mn2_vds_headroom, met: 0.5807303 V (at least 0) at ff_hot_1v62
+    row mp1_vsd_headroom, met: 0.1592896 V (at least 0) at ff_hot_1v62
+    row mp2_vsd_headroom, met: 0.3091803 V (at least 0) at ff_hot_1v62
+    row gcn_headroom, met: 0.2938839 V (at least 0) at ff_hot_1v62
+    row gcp_headroom, met: 0.4994873 V (at least 0) at ff_hot_1v62
+    row booster_window, met: 0.1856062 V (at least 0.05) at ff_hot_1v62 sample 16; 30 values from 0.18561 to 0.23336
+    row boost_n_tail_headroom, met: 0.2673097 V (at least 0) at ff_hot_1v62
+    row boost_p_tail_headroom, met: 0.3681658 V (at least 0) at ff_hot_1v62
+    row off_current, met: 5.602357e-05 uA (at most 1) at ff_hot_1v62
+    row header_drop, met: 2.050595 mV (at most 10) at ff_hot_1v62
+    row pd_off, met: 0.07678721 V (at most 1.98) at ff_hot_1v62
+    row wake, met: 1.42296 ms (at most 3) at ff_hot_1v62
+    row wake_bias, met: 1.001806 (at least 0.95, at most 1.05) at ff_hot_1v62
     
-    ac ff_hot_1v62: transimpedance_db=119.19, bandwidth_khz=22.679
-    stability ff_hot_1v62: tia_crossover=2.0439e+06, tia_phase_margin_deg=76.747, tia_crossover_mhz=2.0439, boost_n_crossover=2.6584e+06, boost_n_phase_margin_deg=85.684, boost_n_loop_gain_db=37.156, boost_n_crossover_mhz=2.6584, boost_p_crossover=2.1619e+06, boost_p_phase_margin_deg=86.84, boost_p_loop_gain_db=32.154, boost_p_crossover_mhz=2.1619, sink_reference_f90=3.3792e+06, sink_reference_m90=0.39024, sink_reference_f90_mhz=3.3792, sink_reference_phase_margin_deg=81.436, beta_multiplier_f90=1.9749e+06, beta_multiplier_m90=0.38982, beta_multiplier_f90_mhz=1.9749, beta_multiplier_phase_margin_deg=81.454
-    openloop ff_hot_1v62: in_v=0.5933, in_margin_low=0.1433, in_margin_high=0.2567, mn1_vds_margin=0.15965, mn2_vds_margin=0.58102, mp1_vsd_margin=0.15909, mp2_vsd_margin=0.30966, x_margin=0.20966, gcn_margin=0.29314, gcn_floor_margin=0.69881, gcp_margin=0.49889, gcp_ceiling_margin=0.20694, booster_margin=0.20694, boost_n_tail_margin=0.26902, boost_p_tail_margin=0.36946, core_ua=18.339, gain_db=103.01, gain_unboosted_db=70.157
-    outdc ff_hot_1v62 mismatch: out_v=0.59233..0.59924(sigma 0.00171), in_v=0.59272..0.59385(sigma 0.000306), isink_avg=2.9952e-07..3.0668e-07(sigma 1.69e-09), sink_na=299.52..306.68(sigma 1.69)
-    openloop ff_hot_1v62 mismatch: in_v=0.59272..0.59385(sigma 0.000306), in_margin_low=0.14272..0.14385(sigma 0.000306), in_margin_high=0.25615..0.25728(sigma 0.000306), mn1_vds_margin=0.15055..0.17202(sigma 0.00502), mn2_vds_margin=0.56469..0.59421(sigma 0.00655), mp1_vsd_margin=0.14094..0.17554(sigma 0.00799), mp2_vsd_margin=0.29313..0.33043(sigma 0.00999), x_margin=0.19313..0.23043(sigma 0.00999), gcn_margin=0.28511..0.2997(sigma 0.00374), gcn_floor_margin=0.68692..0.71492(sigma 0.00598), gcp_margin=0.49271..0.50934(sigma 0.00397), gcp_ceiling_margin=0.17464..0.22855(sigma 0.0113), booster_margin=0.17464..0.22855(sigma 0.0113), boost_n_tail_margin=0.25997..0.27912(sigma 0.00534), boost_p_tail_margin=0.3515..0.37909(sigma 0.00701), core_ua=18.123..18.528(sigma 0.103), gain_db=100.28..104.63(sigma 0.864), gain_unboosted_db=69.094..71.006(sigma 0.42)
+    ac ff_hot_1v62: transimpedance_db=119.19, bandwidth_khz=22.68
+    stability ff_hot_1v62: tia_crossover=2.0137e+06, tia_phase_margin_deg=77.002, tia_crossover_mhz=2.0137, boost_n_crossover=2.657e+06, boost_n_phase_margin_deg=85.676, boost_n_loop_gain_db=37.16, boost_n_crossover_mhz=2.657, boost_p_crossover=2.1608e+06, boost_p_phase_margin_deg=86.859, boost_p_loop_gain_db=32.107, boost_p_crossover_mhz=2.1608, sink_reference_f90=3.379e+06, sink_reference_m90=0.39023, sink_reference_f90_mhz=3.379, sink_reference_phase_margin_deg=81.437, beta_multiplier_f90=1.9728e+06, beta_multiplier_m90=0.38924, beta_multiplier_f90_mhz=1.9728, beta_multiplier_phase_margin_deg=81.479
+    openloop ff_hot_1v62: in_v=0.59238, in_margin_low=0.14238, in_margin_high=0.25762, mn1_vds_margin=0.15998, mn2_vds_margin=0.58073, mp1_vsd_margin=0.15929, mp2_vsd_margin=0.30918, x_margin=0.20918, gcn_margin=0.29388, gcn_floor_margin=0.69774, gcp_margin=0.49949, gcp_ceiling_margin=0.20565, booster_margin=0.20565, boost_n_tail_margin=0.26731, boost_p_tail_margin=0.36817, core_ua=18.099, gain_db=83.088, gain_unboosted_db=68.894
+    outdc ff_hot_1v62 mismatch: out_v=0.59227..0.59913(sigma 0.00163), in_v=0.59166..0.59285(sigma 0.000278), isink_avg=3.0066e-07..3.0732e-07(sigma 1.69e-09), sink_na=300.66..307.32(sigma 1.69)
+    openloop ff_hot_1v62 mismatch: in_v=0.59166..0.59285(sigma 0.000278), in_margin_low=0.14166..0.14285(sigma 0.000278), in_margin_high=0.25715..0.25834(sigma 0.000278), mn1_vds_margin=0.1511..0.17132(sigma 0.00459), mn2_vds_margin=0.56565..0.58939(sigma 0.0062), mp1_vsd_margin=0.14642..0.17451(sigma 0.00738), mp2_vsd_margin=0.29528..0.32513(sigma 0.00836), x_margin=0.19528..0.22513(sigma 0.00836), gcn_margin=0.28499..0.30286(sigma 0.00393), gcn_floor_margin=0.68914..0.7111(sigma 0.00544), gcp_margin=0.48848..0.50927(sigma 0.00457), gcp_ceiling_margin=0.18561..0.23336(sigma 0.0126), booster_margin=0.18561..0.23336(sigma 0.0126), boost_n_tail_margin=0.2526..0.27591(sigma 0.00471), boost_p_tail_margin=0.35788..0.38268(sigma 0.00617), core_ua=17.916..18.254(sigma 0.0839), gain_db=82.55..83.915(sigma 0.311), gain_unboosted_db=68.28..69.531(sigma 0.343)
+    powerdown ff_hot_1v62: iref_on=6.3864e-07, iref_design=6.5558e-07, design_error_pct=-2.584, out_on=0.59576, off_current=-5.6024e-11, header_drop_mv=2.0506, off_current_ua=5.6024e-05, pd_off_v=0.076787, vdda_off_v=0.074912, wake_ms=1.423, wake_inrush_ua=65.256, wake_bias=1.0018
 
 ff_cold_1v62
 ------------
@@ -134,98 +148,116 @@ ff_cold_1v62
 ::
 
     row transimpedance, met: 118.651 dBohm (at least 117.5, at most 122.5) at ff_cold_1v62
-    row bandwidth, met: 25.0734 kHz (at least 12, at most 30) at ff_cold_1v62
-    row phase_margin, met: 85.67381 deg (at least 55) at ff_cold_1v62
-    row open_loop_gain, met: 109.8496 dB (at least 75) at ff_cold_1v62
-    row output_dc, met: 0.5935067 V (at least 0.45, at most 0.85) at ff_cold_1v62, 3sigma of 30 samples; 2 values from 0.59351 to 0.60564
-    row boost_n_phase_margin, met: 83.83255 deg (at least 45) at ff_cold_1v62
-    row boost_p_phase_margin, met: 84.4646 deg (at least 45) at ff_cold_1v62
+    row bandwidth, met: 25.0852 kHz (at least 12, at most 30) at ff_cold_1v62
+    row phase_margin, met: 85.67269 deg (at least 55) at ff_cold_1v62
+    row open_loop_gain, met: 83.87608 dB (at least 75) at ff_cold_1v62
+    row output_dc, met: 0.5934429 V (at least 0.45, at most 0.85) at ff_cold_1v62, 3sigma of 30 samples; 2 values from 0.59344 to 0.60496
+    row boost_n_phase_margin, met: 83.82171 deg (at least 45) at ff_cold_1v62
+    row boost_p_phase_margin, met: 84.447 deg (at least 45) at ff_cold_1v62
     row transimpedance_tight, met: 118.651 dBohm (at least 118.5, at most 121.5) at ff_cold_1v62
-    row open_loop_gain_unboosted, measured: 75.08055 dB (no limit) at ff_cold_1v62
-    row x_headroom, met: 0.2567539 V (at least 0) at ff_cold_1v62
-    row in_headroom_low, met: 0.094915 V (at least 0) at ff_cold_1v62
-    row in_headroom_high, met: 0.305085 V (at least 0) at ff_cold_1v62
-    row mn1_vds_headroom, met: 0.1782512 V (at least 0) at ff_cold_1v62
-    row mn2_vds_headroom, met: 0.7982688 V (at least 0) at ff_cold_1v62
-    row mp1_vsd_headroom, met: 0.1377784 V (at least 0) at ff_cold_1v62
-    row mp2_vsd_headroom, met: 0.3567539 V (at least 0) at ff_cold_1v62
-    row gcn_headroom, met: 0.5594657 V (at least 0) at ff_cold_1v62
-    row gcp_headroom, met: 0.5018862 V (at least 0) at ff_cold_1v62
-    row booster_window, met: 0.234318 V (at least 0.05) at ff_cold_1v62 sample 7; 30 values from 0.23432 to 0.29401
-    row boost_n_tail_headroom, met: 0.1418211 V (at least 0) at ff_cold_1v62
-    row boost_p_tail_headroom, met: 0.4307185 V (at least 0) at ff_cold_1v62
+    row open_loop_gain_unboosted, measured: 72.82363 dB (no limit) at ff_cold_1v62
+    row x_headroom, met: 0.2562344 V (at least 0) at ff_cold_1v62
+    row in_headroom_low, met: 0.09448424 V (at least 0) at ff_cold_1v62
+    row in_headroom_high, met: 0.3055158 V (at least 0) at ff_cold_1v62
+    row mn1_vds_headroom, met: 0.1782233 V (at least 0) at ff_cold_1v62
+    row mn2_vds_headroom, met: 0.7979531 V (at least 0) at ff_cold_1v62
+    row mp1_vsd_headroom, met: 0.1378505 V (at least 0) at ff_cold_1v62
+    row mp2_vsd_headroom, met: 0.3562344 V (at least 0) at ff_cold_1v62
+    row gcn_headroom, met: 0.5598638 V (at least 0) at ff_cold_1v62
+    row gcp_headroom, met: 0.5021649 V (at least 0) at ff_cold_1v62
+    row booster_window, met: 0.2482972 V (at least 0.05) at ff_cold_1v62 sample 16; 30 values from 0.2483 to 0.29563
+    row boost_n_tail_headroom, met: 0.140941 V (at least 0) at ff_cold_1v62
+    row boost_p_tail_headroom, met: 0.4299124 V (at least 0) at ff_cold_1v62
+    row off_current, met: 2.125373e-05 uA (at most 1) at ff_cold_1v62
+    row header_drop, met: 0.995054 mV (at most 10) at ff_cold_1v62
+    row pd_off, met: 0.04413728 V (at most 1.98) at ff_cold_1v62
+    row wake, met: 1.456395 ms (at most 3) at ff_cold_1v62
+    row wake_bias, met: 1.002734 (at least 0.95, at most 1.05) at ff_cold_1v62
     
-    ac ff_cold_1v62: transimpedance_db=118.65, bandwidth_khz=25.073
-    stability ff_cold_1v62: tia_crossover=2.5679e+05, tia_phase_margin_deg=85.674, tia_crossover_mhz=0.25679, boost_n_crossover=2.288e+06, boost_n_phase_margin_deg=83.833, boost_n_loop_gain_db=38.808, boost_n_crossover_mhz=2.288, boost_p_crossover=2.225e+06, boost_p_phase_margin_deg=84.465, boost_p_loop_gain_db=34.488, boost_p_crossover_mhz=2.225, sink_reference_f90=5.0267e+06, sink_reference_m90=0.41755, sink_reference_f90_mhz=5.0267, sink_reference_phase_margin_deg=80.25, beta_multiplier_f90=1.9764e+06, beta_multiplier_m90=0.36775, beta_multiplier_f90_mhz=1.9764, beta_multiplier_phase_margin_deg=82.366
-    openloop ff_cold_1v62: in_v=0.54492, in_margin_low=0.094915, in_margin_high=0.30508, mn1_vds_margin=0.17825, mn2_vds_margin=0.79827, mp1_vsd_margin=0.13778, mp2_vsd_margin=0.35675, x_margin=0.25675, gcn_margin=0.55947, gcn_floor_margin=0.62085, gcp_margin=0.50189, gcp_ceiling_margin=0.26889, booster_margin=0.26889, boost_n_tail_margin=0.14182, boost_p_tail_margin=0.43072, core_ua=1.1117, gain_db=109.85, gain_unboosted_db=75.081
-    outdc ff_cold_1v62 mismatch: out_v=0.5944..0.60297(sigma 0.00202), in_v=0.54438..0.54546(sigma 0.000292), isink_avg=3.5837e-07..3.6812e-07(sigma 2.17e-09), sink_na=358.37..368.12(sigma 2.17)
-    openloop ff_cold_1v62 mismatch: in_v=0.54438..0.54546(sigma 0.000292), in_margin_low=0.094375..0.095456(sigma 0.000292), in_margin_high=0.30454..0.30562(sigma 0.000292), mn1_vds_margin=0.16955..0.18964(sigma 0.00474), mn2_vds_margin=0.78197..0.8124(sigma 0.00656), mp1_vsd_margin=0.11742..0.15732(sigma 0.0089), mp2_vsd_margin=0.33741..0.37806(sigma 0.0107), x_margin=0.23741..0.27806(sigma 0.0107), gcn_margin=0.55091..0.56645(sigma 0.00399), gcn_floor_margin=0.60964..0.63594(sigma 0.00573), gcp_margin=0.4953..0.51495(sigma 0.00431), gcp_ceiling_margin=0.23432..0.29401(sigma 0.012), booster_margin=0.23432..0.29401(sigma 0.012), boost_n_tail_margin=0.13331..0.15253(sigma 0.00539), boost_p_tail_margin=0.40883..0.43966(sigma 0.0078), core_ua=1.0866..1.1357(sigma 0.0124), gain_db=107.61..111.2(sigma 0.725), gain_unboosted_db=73.584..76.134(sigma 0.543)
+    ac ff_cold_1v62: transimpedance_db=118.65, bandwidth_khz=25.085
+    stability ff_cold_1v62: tia_crossover=2.5351e+05, tia_phase_margin_deg=85.673, tia_crossover_mhz=0.25351, boost_n_crossover=2.287e+06, boost_n_phase_margin_deg=83.822, boost_n_loop_gain_db=38.808, boost_n_crossover_mhz=2.287, boost_p_crossover=2.2249e+06, boost_p_phase_margin_deg=84.447, boost_p_loop_gain_db=34.481, boost_p_crossover_mhz=2.2249, sink_reference_f90=5.0264e+06, sink_reference_m90=0.41753, sink_reference_f90_mhz=5.0264, sink_reference_phase_margin_deg=80.251, beta_multiplier_f90=1.9756e+06, beta_multiplier_m90=0.36731, beta_multiplier_f90_mhz=1.9756, beta_multiplier_phase_margin_deg=82.383
+    openloop ff_cold_1v62: in_v=0.54448, in_margin_low=0.094484, in_margin_high=0.30552, mn1_vds_margin=0.17822, mn2_vds_margin=0.79795, mp1_vsd_margin=0.13785, mp2_vsd_margin=0.35623, x_margin=0.25623, gcn_margin=0.55986, gcn_floor_margin=0.62034, gcp_margin=0.50216, gcp_ceiling_margin=0.26845, booster_margin=0.26845, boost_n_tail_margin=0.14094, boost_p_tail_margin=0.42991, core_ua=1.098, gain_db=83.876, gain_unboosted_db=72.824
+    outdc ff_cold_1v62 mismatch: out_v=0.59561..0.6036(sigma 0.00192), in_v=0.54377..0.54493(sigma 0.00027), isink_avg=3.6048e-07..3.6899e-07(sigma 2.14e-09), sink_na=360.48..368.99(sigma 2.14)
+    openloop ff_cold_1v62 mismatch: in_v=0.54377..0.54493(sigma 0.00027), in_margin_low=0.093772..0.094934(sigma 0.00027), in_margin_high=0.30507..0.30623(sigma 0.00027), mn1_vds_margin=0.16961..0.18887(sigma 0.00443), mn2_vds_margin=0.78387..0.80665(sigma 0.00616), mp1_vsd_margin=0.12404..0.1559(sigma 0.00825), mp2_vsd_margin=0.3401..0.37288(sigma 0.00901), x_margin=0.2401..0.27288(sigma 0.00901), gcn_margin=0.55047..0.56936(sigma 0.00414), gcn_floor_margin=0.61201..0.63292(sigma 0.00528), gcp_margin=0.49014..0.512(sigma 0.00498), gcp_ceiling_margin=0.2483..0.29563(sigma 0.0133), booster_margin=0.2483..0.29563(sigma 0.0133), boost_n_tail_margin=0.1254..0.14969(sigma 0.00486), boost_p_tail_margin=0.41695..0.445(sigma 0.0069), core_ua=1.0768..1.1163(sigma 0.0101), gain_db=83.082..85.034(sigma 0.432), gain_unboosted_db=72.133..73.577(sigma 0.417)
+    powerdown ff_cold_1v62: iref_on=4.5645e-07, iref_design=4.5389e-07, design_error_pct=0.56515, out_on=0.59943, off_current=-2.1254e-11, header_drop_mv=0.99505, off_current_ua=2.1254e-05, pd_off_v=0.044137, vdda_off_v=0.056569, wake_ms=1.4564, wake_inrush_ua=57.46, wake_bias=1.0027
 
 ss_hot_1v98_low_rc
 ------------------
 
 ::
 
-    row transimpedance, met: 118.602 dBohm (at least 117.5, at most 122.5) at ss_hot_1v98_low_rc
-    row bandwidth, met: 24.168 kHz (at least 12, at most 30) at ss_hot_1v98_low_rc
-    row phase_margin, met: 65.94136 deg (at least 55) at ss_hot_1v98_low_rc
-    row open_loop_gain, met: 98.10425 dB (at least 75) at ss_hot_1v98_low_rc
-    row output_dc, met: 0.8098505 V (at least 0.45, at most 0.85) at ss_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.79872 to 0.80985
-    row boost_n_phase_margin, met: 85.90933 deg (at least 45) at ss_hot_1v98_low_rc
-    row boost_p_phase_margin, met: 87.13821 deg (at least 45) at ss_hot_1v98_low_rc
-    row transimpedance_tight, met: 118.602 dBohm (at least 118.5, at most 121.5) at ss_hot_1v98_low_rc
-    row open_loop_gain_unboosted, measured: 63.8899 dB (no limit) at ss_hot_1v98_low_rc
-    row x_headroom, met: 0.1866605 V (at least 0) at ss_hot_1v98_low_rc
-    row in_headroom_low, met: 0.3138252 V (at least 0) at ss_hot_1v98_low_rc
-    row in_headroom_high, met: 0.08617475 V (at least 0) at ss_hot_1v98_low_rc
-    row mn1_vds_headroom, met: 0.1066827 V (at least 0) at ss_hot_1v98_low_rc
-    row mn2_vds_headroom, met: 0.7245637 V (at least 0) at ss_hot_1v98_low_rc
-    row mp1_vsd_headroom, met: 0.1317121 V (at least 0) at ss_hot_1v98_low_rc
-    row mp2_vsd_headroom, met: 0.2866605 V (at least 0) at ss_hot_1v98_low_rc
-    row gcn_headroom, met: 0.1806399 V (at least 0) at ss_hot_1v98_low_rc
-    row gcp_headroom, met: 0.2428888 V (at least 0) at ss_hot_1v98_low_rc
-    row booster_window, met: 0.1730086 V (at least 0.05) at ss_hot_1v98_low_rc sample 27; 30 values from 0.17301 to 0.187
-    row boost_n_tail_headroom, met: 0.5306823 V (at least 0) at ss_hot_1v98_low_rc
-    row boost_p_tail_headroom, met: 0.5398858 V (at least 0) at ss_hot_1v98_low_rc
+    row transimpedance, met: 118.601 dBohm (at least 117.5, at most 122.5) at ss_hot_1v98_low_rc
+    row bandwidth, met: 24.1684 kHz (at least 12, at most 30) at ss_hot_1v98_low_rc
+    row phase_margin, met: 66.45898 deg (at least 55) at ss_hot_1v98_low_rc
+    row open_loop_gain, met: 83.03994 dB (at least 75) at ss_hot_1v98_low_rc
+    row output_dc, met: 0.8074407 V (at least 0.45, at most 0.85) at ss_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.79687 to 0.80744
+    row boost_n_phase_margin, met: 85.89779 deg (at least 45) at ss_hot_1v98_low_rc
+    row boost_p_phase_margin, met: 87.14505 deg (at least 45) at ss_hot_1v98_low_rc
+    row transimpedance_tight, met: 118.601 dBohm (at least 118.5, at most 121.5) at ss_hot_1v98_low_rc
+    row open_loop_gain_unboosted, measured: 63.40722 dB (no limit) at ss_hot_1v98_low_rc
+    row x_headroom, met: 0.1862831 V (at least 0) at ss_hot_1v98_low_rc
+    row in_headroom_low, met: 0.3116673 V (at least 0) at ss_hot_1v98_low_rc
+    row in_headroom_high, met: 0.08833267 V (at least 0) at ss_hot_1v98_low_rc
+    row mn1_vds_headroom, met: 0.1073011 V (at least 0) at ss_hot_1v98_low_rc
+    row mn2_vds_headroom, met: 0.7244834 V (at least 0) at ss_hot_1v98_low_rc
+    row mp1_vsd_headroom, met: 0.1320899 V (at least 0) at ss_hot_1v98_low_rc
+    row mp2_vsd_headroom, met: 0.2862831 V (at least 0) at ss_hot_1v98_low_rc
+    row gcn_headroom, met: 0.1820727 V (at least 0) at ss_hot_1v98_low_rc
+    row gcp_headroom, met: 0.2438731 V (at least 0) at ss_hot_1v98_low_rc
+    row booster_window, met: 0.1738402 V (at least 0.05) at ss_hot_1v98_low_rc sample 9; 30 values from 0.17384 to 0.19073
+    row boost_n_tail_headroom, met: 0.5272919 V (at least 0) at ss_hot_1v98_low_rc
+    row boost_p_tail_headroom, met: 0.5373339 V (at least 0) at ss_hot_1v98_low_rc
+    row off_current, met: 3.821089e-05 uA (at most 1) at ss_hot_1v98_low_rc
+    row header_drop, met: 4.603472 mV (at most 10) at ss_hot_1v98_low_rc
+    row pd_off, met: 0.07217375 V (at most 1.98) at ss_hot_1v98_low_rc
+    row wake, met: 1.365414 ms (at most 3) at ss_hot_1v98_low_rc
+    row wake_bias, met: 1.000007 (at least 0.95, at most 1.05) at ss_hot_1v98_low_rc
     
     ac ss_hot_1v98_low_rc: transimpedance_db=118.6, bandwidth_khz=24.168
-    stability ss_hot_1v98_low_rc: tia_crossover=4.6552e+06, tia_phase_margin_deg=65.941, tia_crossover_mhz=4.6552, boost_n_crossover=3.0683e+06, boost_n_phase_margin_deg=85.909, boost_n_loop_gain_db=35.872, boost_n_crossover_mhz=3.0683, boost_p_crossover=2.1571e+06, boost_p_phase_margin_deg=87.138, boost_p_loop_gain_db=33.698, boost_p_crossover_mhz=2.1571, sink_reference_f90=3.7088e+06, sink_reference_m90=0.39001, sink_reference_f90_mhz=3.7088, sink_reference_phase_margin_deg=81.446, beta_multiplier_f90=2.1362e+06, beta_multiplier_m90=0.39535, beta_multiplier_f90_mhz=2.1362, beta_multiplier_phase_margin_deg=81.219
-    openloop ss_hot_1v98_low_rc: in_v=0.76383, in_margin_low=0.31383, in_margin_high=0.086175, mn1_vds_margin=0.10668, mn2_vds_margin=0.72456, mp1_vsd_margin=0.13171, mp2_vsd_margin=0.28666, x_margin=0.18666, gcn_margin=0.18064, gcn_floor_margin=0.89664, gcp_margin=0.24289, gcp_ceiling_margin=0.63239, booster_margin=0.18064, boost_n_tail_margin=0.53068, boost_p_tail_margin=0.53989, core_ua=81.648, gain_db=98.104, gain_unboosted_db=63.89
-    outdc ss_hot_1v98_low_rc mismatch: out_v=0.79973..0.80725(sigma 0.00186), in_v=0.76318..0.76442(sigma 0.000342), isink_avg=3.4277e-07..3.5127e-07(sigma 1.96e-09), sink_na=342.77..351.27(sigma 1.96)
-    openloop ss_hot_1v98_low_rc mismatch: in_v=0.76318..0.76442(sigma 0.000342), in_margin_low=0.31318..0.31442(sigma 0.000342), in_margin_high=0.085583..0.08682(sigma 0.000342), mn1_vds_margin=0.097657..0.11902(sigma 0.00497), mn2_vds_margin=0.70798..0.73645(sigma 0.0065), mp1_vsd_margin=0.11246..0.14846(sigma 0.00847), mp2_vsd_margin=0.26999..0.30939(sigma 0.0107), x_margin=0.16999..0.20939(sigma 0.0107), gcn_margin=0.17301..0.187(sigma 0.00355), gcn_floor_margin=0.88457..0.91276(sigma 0.00595), gcp_margin=0.23691..0.25346(sigma 0.00396), gcp_ceiling_margin=0.60012..0.6543(sigma 0.0117), booster_margin=0.17301..0.187(sigma 0.00355), boost_n_tail_margin=0.52168..0.53994(sigma 0.00524), boost_p_tail_margin=0.52257..0.55111(sigma 0.00739), core_ua=81.097..82.133(sigma 0.248), gain_db=96.798..99.173(sigma 0.522), gain_unboosted_db=62.589..64.98(sigma 0.545)
+    stability ss_hot_1v98_low_rc: tia_crossover=4.5762e+06, tia_phase_margin_deg=66.459, tia_crossover_mhz=4.5762, boost_n_crossover=3.066e+06, boost_n_phase_margin_deg=85.898, boost_n_loop_gain_db=35.909, boost_n_crossover_mhz=3.066, boost_p_crossover=2.1553e+06, boost_p_phase_margin_deg=87.145, boost_p_loop_gain_db=33.707, boost_p_crossover_mhz=2.1553, sink_reference_f90=3.7085e+06, sink_reference_m90=0.38999, sink_reference_f90_mhz=3.7085, sink_reference_phase_margin_deg=81.447, beta_multiplier_f90=2.1322e+06, beta_multiplier_m90=0.39507, beta_multiplier_f90_mhz=2.1322, beta_multiplier_phase_margin_deg=81.231
+    openloop ss_hot_1v98_low_rc: in_v=0.76167, in_margin_low=0.31167, in_margin_high=0.088333, mn1_vds_margin=0.1073, mn2_vds_margin=0.72448, mp1_vsd_margin=0.13209, mp2_vsd_margin=0.28628, x_margin=0.18628, gcn_margin=0.18207, gcn_floor_margin=0.89402, gcp_margin=0.24387, gcp_ceiling_margin=0.62949, booster_margin=0.18207, boost_n_tail_margin=0.52729, boost_p_tail_margin=0.53733, core_ua=80.299, gain_db=83.04, gain_unboosted_db=63.407
+    outdc ss_hot_1v98_low_rc mismatch: out_v=0.79867..0.80608(sigma 0.00176), in_v=0.76097..0.76215(sigma 0.000288), isink_avg=3.443e-07..3.5206e-07(sigma 1.95e-09), sink_na=344.3..352.06(sigma 1.95)
+    openloop ss_hot_1v98_low_rc mismatch: in_v=0.76097..0.76215(sigma 0.000288), in_margin_low=0.31097..0.31215(sigma 0.000288), in_margin_high=0.087847..0.08903(sigma 0.000288), mn1_vds_margin=0.099049..0.11844(sigma 0.00448), mn2_vds_margin=0.70953..0.7329(sigma 0.00622), mp1_vsd_margin=0.11744..0.14803(sigma 0.00805), mp2_vsd_margin=0.27133..0.30383(sigma 0.00912), x_margin=0.17133..0.20383(sigma 0.00912), gcn_margin=0.17384..0.19073(sigma 0.00373), gcn_floor_margin=0.88475..0.90711(sigma 0.00536), gcp_margin=0.23273..0.25337(sigma 0.00467), gcp_ceiling_margin=0.60881..0.65757(sigma 0.0131), booster_margin=0.17384..0.19073(sigma 0.00373), boost_n_tail_margin=0.51322..0.5352(sigma 0.00456), boost_p_tail_margin=0.52767..0.55337(sigma 0.0066), core_ua=79.793..80.707(sigma 0.208), gain_db=82.589..83.763(sigma 0.27), gain_unboosted_db=62.518..64.262(sigma 0.472)
+    powerdown ss_hot_1v98_low_rc: iref_on=7.0156e-07, iref_design=7.0126e-07, design_error_pct=0.042896, out_on=0.80236, off_current=-3.8211e-11, header_drop_mv=4.6035, off_current_ua=3.8211e-05, pd_off_v=0.072174, vdda_off_v=0.072162, wake_ms=1.3654, wake_inrush_ua=110.55, wake_bias=1
 
 tt_1v62
 -------
 
 ::
 
-    row transimpedance, met: 119.987 dBohm (at least 117.5, at most 122.5) at tt_1v62
-    row bandwidth, met: 18.4398 kHz (at least 12, at most 30) at tt_1v62
-    row phase_margin, met: 82.47344 deg (at least 55) at tt_1v62
-    row open_loop_gain, met: 109.1257 dB (at least 75) at tt_1v62
-    row output_dc, met: 0.5630833 V (at least 0.45, at most 0.85) at tt_1v62, 3sigma of 30 samples; 2 values from 0.56308 to 0.5747
-    row boost_n_phase_margin, met: 85.4404 deg (at least 45) at tt_1v62
-    row boost_p_phase_margin, met: 86.8312 deg (at least 45) at tt_1v62
-    row transimpedance_tight, met: 119.987 dBohm (at least 118.5, at most 121.5) at tt_1v62
-    row open_loop_gain_unboosted, measured: 73.98631 dB (no limit) at tt_1v62
-    row x_headroom, met: 0.2531278 V (at least 0) at tt_1v62
-    row in_headroom_low, met: 0.1227733 V (at least 0) at tt_1v62
-    row in_headroom_high, met: 0.2772267 V (at least 0) at tt_1v62
-    row mn1_vds_headroom, met: 0.1764441 V (at least 0) at tt_1v62
-    row mn2_vds_headroom, met: 0.6845847 V (at least 0) at tt_1v62
-    row mp1_vsd_headroom, met: 0.1566678 V (at least 0) at tt_1v62
-    row mp2_vsd_headroom, met: 0.3531278 V (at least 0) at tt_1v62
-    row gcn_headroom, met: 0.4115426 V (at least 0) at tt_1v62
-    row gcp_headroom, met: 0.4202207 V (at least 0) at tt_1v62
-    row booster_window, met: 0.3057653 V (at least 0.05) at tt_1v62 sample 7; 30 values from 0.30577 to 0.36337
-    row boost_n_tail_headroom, met: 0.2104868 V (at least 0) at tt_1v62
-    row boost_p_tail_headroom, met: 0.3904634 V (at least 0) at tt_1v62
+    row transimpedance, met: 119.986 dBohm (at least 117.5, at most 122.5) at tt_1v62
+    row bandwidth, met: 18.4415 kHz (at least 12, at most 30) at tt_1v62
+    row phase_margin, met: 82.58371 deg (at least 55) at tt_1v62
+    row open_loop_gain, met: 84.09036 dB (at least 75) at tt_1v62
+    row output_dc, met: 0.5628094 V (at least 0.45, at most 0.85) at tt_1v62, 3sigma of 30 samples; 2 values from 0.56281 to 0.57384
+    row boost_n_phase_margin, met: 85.43413 deg (at least 45) at tt_1v62
+    row boost_p_phase_margin, met: 86.84086 deg (at least 45) at tt_1v62
+    row transimpedance_tight, met: 119.986 dBohm (at least 118.5, at most 121.5) at tt_1v62
+    row open_loop_gain_unboosted, measured: 72.07613 dB (no limit) at tt_1v62
+    row x_headroom, met: 0.2526493 V (at least 0) at tt_1v62
+    row in_headroom_low, met: 0.1222059 V (at least 0) at tt_1v62
+    row in_headroom_high, met: 0.2777941 V (at least 0) at tt_1v62
+    row mn1_vds_headroom, met: 0.1765531 V (at least 0) at tt_1v62
+    row mn2_vds_headroom, met: 0.6842687 V (at least 0) at tt_1v62
+    row mp1_vsd_headroom, met: 0.156768 V (at least 0) at tt_1v62
+    row mp2_vsd_headroom, met: 0.3526493 V (at least 0) at tt_1v62
+    row gcn_headroom, met: 0.4120493 V (at least 0) at tt_1v62
+    row gcp_headroom, met: 0.4206138 V (at least 0) at tt_1v62
+    row booster_window, met: 0.3182918 V (at least 0.05) at tt_1v62 sample 16; 30 values from 0.31829 to 0.36533
+    row boost_n_tail_headroom, met: 0.2093712 V (at least 0) at tt_1v62
+    row boost_p_tail_headroom, met: 0.3895598 V (at least 0) at tt_1v62
+    row off_current, met: 2.134197e-05 uA (at most 1) at tt_1v62
+    row header_drop, met: 1.279336 mV (at most 10) at tt_1v62
+    row pd_off, met: 0.06628911 V (at most 1.98) at tt_1v62
+    row wake, met: 1.633057 ms (at most 3) at tt_1v62
+    row wake_bias, met: 1.005125 (at least 0.95, at most 1.05) at tt_1v62
     
-    ac tt_1v62: transimpedance_db=119.99, bandwidth_khz=18.44
-    stability tt_1v62: tia_crossover=8.6634e+05, tia_phase_margin_deg=82.473, tia_crossover_mhz=0.86634, boost_n_crossover=2.0022e+06, boost_n_phase_margin_deg=85.44, boost_n_loop_gain_db=38.048, boost_n_crossover_mhz=2.0022, boost_p_crossover=1.7708e+06, boost_p_phase_margin_deg=86.831, boost_p_loop_gain_db=34.607, boost_p_crossover_mhz=1.7708, sink_reference_f90=3.5078e+06, sink_reference_m90=0.37566, sink_reference_f90_mhz=3.5078, sink_reference_phase_margin_deg=82.044, beta_multiplier_f90=1.7566e+06, beta_multiplier_m90=0.38342, beta_multiplier_f90_mhz=1.7566, beta_multiplier_phase_margin_deg=81.723
-    openloop tt_1v62: in_v=0.57277, in_margin_low=0.12277, in_margin_high=0.27723, mn1_vds_margin=0.17644, mn2_vds_margin=0.68458, mp1_vsd_margin=0.15667, mp2_vsd_margin=0.35313, x_margin=0.25313, gcn_margin=0.41154, gcn_floor_margin=0.66923, gcp_margin=0.42022, gcp_ceiling_margin=0.3393, booster_margin=0.3393, boost_n_tail_margin=0.21049, boost_p_tail_margin=0.39046, core_ua=5.6011, gain_db=109.13, gain_unboosted_db=73.986
-    outdc tt_1v62 mismatch: out_v=0.56396..0.57202(sigma 0.00194), in_v=0.57221..0.57331(sigma 0.000298), isink_avg=2.9173e-07..2.996e-07(sigma 1.78e-09), sink_na=291.73..299.6(sigma 1.78)
-    openloop tt_1v62 mismatch: in_v=0.57221..0.57331(sigma 0.000298), in_margin_low=0.12221..0.12331(sigma 0.000298), in_margin_high=0.27669..0.27779(sigma 0.000298), mn1_vds_margin=0.16747..0.18854(sigma 0.00495), mn2_vds_margin=0.66804..0.69856(sigma 0.00661), mp1_vsd_margin=0.13693..0.17522(sigma 0.00868), mp2_vsd_margin=0.33466..0.375(sigma 0.0105), x_margin=0.23466..0.275(sigma 0.0105), gcn_margin=0.40312..0.41838(sigma 0.00395), gcn_floor_margin=0.65752..0.68513(sigma 0.00595), gcp_margin=0.41373..0.43212(sigma 0.00422), gcp_ceiling_margin=0.30577..0.36337(sigma 0.0118), booster_margin=0.30577..0.36337(sigma 0.0118), boost_n_tail_margin=0.20157..0.22107(sigma 0.00542), boost_p_tail_margin=0.37071..0.3999(sigma 0.00741), core_ua=5.5078..5.6866(sigma 0.0454), gain_db=107.52..110.21(sigma 0.552), gain_unboosted_db=72.8..74.892(sigma 0.451)
+    ac tt_1v62: transimpedance_db=119.99, bandwidth_khz=18.442
+    stability tt_1v62: tia_crossover=8.5521e+05, tia_phase_margin_deg=82.584, tia_crossover_mhz=0.85521, boost_n_crossover=2.0011e+06, boost_n_phase_margin_deg=85.434, boost_n_loop_gain_db=38.049, boost_n_crossover_mhz=2.0011, boost_p_crossover=1.7704e+06, boost_p_phase_margin_deg=86.841, boost_p_loop_gain_db=34.602, boost_p_crossover_mhz=1.7704, sink_reference_f90=3.5077e+06, sink_reference_m90=0.37565, sink_reference_f90_mhz=3.5077, sink_reference_phase_margin_deg=82.044, beta_multiplier_f90=1.7559e+06, beta_multiplier_m90=0.38277, beta_multiplier_f90_mhz=1.7559, beta_multiplier_phase_margin_deg=81.75
+    openloop tt_1v62: in_v=0.57221, in_margin_low=0.12221, in_margin_high=0.27779, mn1_vds_margin=0.17655, mn2_vds_margin=0.68427, mp1_vsd_margin=0.15677, mp2_vsd_margin=0.35265, x_margin=0.25265, gcn_margin=0.41205, gcn_floor_margin=0.66857, gcp_margin=0.42061, gcp_ceiling_margin=0.33857, booster_margin=0.33857, boost_n_tail_margin=0.20937, boost_p_tail_margin=0.38956, core_ua=5.5359, gain_db=84.09, gain_unboosted_db=72.076
+    outdc tt_1v62 mismatch: out_v=0.56487..0.57258(sigma 0.00184), in_v=0.57149..0.57267(sigma 0.000274), isink_avg=2.9338e-07..3.003e-07(sigma 1.74e-09), sink_na=293.38..300.3(sigma 1.74)
+    openloop tt_1v62 mismatch: in_v=0.57149..0.57267(sigma 0.000274), in_margin_low=0.12149..0.12267(sigma 0.000274), in_margin_high=0.27733..0.27851(sigma 0.000274), mn1_vds_margin=0.16755..0.18779(sigma 0.00458), mn2_vds_margin=0.6697..0.69302(sigma 0.0062), mp1_vsd_margin=0.14333..0.17405(sigma 0.0081), mp2_vsd_margin=0.33722..0.36893(sigma 0.00888), x_margin=0.23722..0.26893(sigma 0.00888), gcn_margin=0.40265..0.42146(sigma 0.00412), gcn_floor_margin=0.66006..0.68182(sigma 0.00544), gcp_margin=0.4088..0.43058(sigma 0.00489), gcp_ceiling_margin=0.31829..0.36533(sigma 0.0131), booster_margin=0.31829..0.36533(sigma 0.0131), boost_n_tail_margin=0.1941..0.21826(sigma 0.00484), boost_p_tail_margin=0.37807..0.40447(sigma 0.00654), core_ua=5.4575..5.6035(sigma 0.0369), gain_db=83.463..85.045(sigma 0.349), gain_unboosted_db=71.455..72.729(sigma 0.356)
+    powerdown tt_1v62: iref_on=4.8706e-07, iref_design=5.0082e-07, design_error_pct=-2.748, out_on=0.56855, off_current=-2.1342e-11, header_drop_mv=1.2793, off_current_ua=2.1342e-05, pd_off_v=0.066289, vdda_off_v=0.06631, wake_ms=1.6331, wake_inrush_ua=46.484, wake_bias=1.0051
 
 tt_1v98
 -------
@@ -233,32 +265,38 @@ tt_1v98
 ::
 
     row transimpedance, met: 119.986 dBohm (at least 117.5, at most 122.5) at tt_1v98
-    row bandwidth, met: 18.2981 kHz (at least 12, at most 30) at tt_1v98
-    row phase_margin, met: 63.42989 deg (at least 55) at tt_1v98
-    row open_loop_gain, met: 101.1316 dB (at least 75) at tt_1v98
-    row output_dc, met: 0.7400487 V (at least 0.45, at most 0.85) at tt_1v98, 3sigma of 30 samples; 2 values from 0.72828 to 0.74005
-    row boost_n_phase_margin, met: 86.5067 deg (at least 45) at tt_1v98
-    row boost_p_phase_margin, met: 87.17713 deg (at least 45) at tt_1v98
+    row bandwidth, met: 18.2983 kHz (at least 12, at most 30) at tt_1v98
+    row phase_margin, met: 63.90034 deg (at least 55) at tt_1v98
+    row open_loop_gain, met: 85.46937 dB (at least 75) at tt_1v98
+    row output_dc, met: 0.7382138 V (at least 0.45, at most 0.85) at tt_1v98, 3sigma of 30 samples; 2 values from 0.72709 to 0.73821
+    row boost_n_phase_margin, met: 86.49966 deg (at least 45) at tt_1v98
+    row boost_p_phase_margin, met: 87.18357 deg (at least 45) at tt_1v98
     row transimpedance_tight, met: 119.986 dBohm (at least 118.5, at most 121.5) at tt_1v98
-    row open_loop_gain_unboosted, measured: 65.57091 dB (no limit) at tt_1v98
-    row x_headroom, met: 0.3387188 V (at least 0) at tt_1v98
-    row in_headroom_low, met: 0.2855163 V (at least 0) at tt_1v98
-    row in_headroom_high, met: 0.1144837 V (at least 0) at tt_1v98
-    row mn1_vds_headroom, met: 0.1280049 V (at least 0) at tt_1v98
-    row mn2_vds_headroom, met: 0.7309413 V (at least 0) at tt_1v98
-    row mp1_vsd_headroom, met: 0.1156196 V (at least 0) at tt_1v98
-    row mp2_vsd_headroom, met: 0.4387188 V (at least 0) at tt_1v98
-    row gcn_headroom, met: 0.2821304 V (at least 0) at tt_1v98
-    row gcp_headroom, met: 0.3166163 V (at least 0) at tt_1v98
-    row booster_window, met: 0.2739239 V (at least 0.05) at tt_1v98 sample 27; 30 values from 0.27392 to 0.28899
-    row boost_n_tail_headroom, met: 0.5036313 V (at least 0) at tt_1v98
-    row boost_p_tail_headroom, met: 0.6196289 V (at least 0) at tt_1v98
+    row open_loop_gain_unboosted, measured: 65.11997 dB (no limit) at tt_1v98
+    row x_headroom, met: 0.3383408 V (at least 0) at tt_1v98
+    row in_headroom_low, met: 0.2840105 V (at least 0) at tt_1v98
+    row in_headroom_high, met: 0.1159895 V (at least 0) at tt_1v98
+    row mn1_vds_headroom, met: 0.1284233 V (at least 0) at tt_1v98
+    row mn2_vds_headroom, met: 0.7308149 V (at least 0) at tt_1v98
+    row mp1_vsd_headroom, met: 0.1159438 V (at least 0) at tt_1v98
+    row mp2_vsd_headroom, met: 0.4383408 V (at least 0) at tt_1v98
+    row gcn_headroom, met: 0.2831786 V (at least 0) at tt_1v98
+    row gcp_headroom, met: 0.3174112 V (at least 0) at tt_1v98
+    row booster_window, met: 0.2740706 V (at least 0.05) at tt_1v98 sample 9; 30 values from 0.27407 to 0.29258
+    row boost_n_tail_headroom, met: 0.5011699 V (at least 0) at tt_1v98
+    row boost_p_tail_headroom, met: 0.6177611 V (at least 0) at tt_1v98
+    row off_current, met: 3.069129e-05 uA (at most 1) at tt_1v98
+    row header_drop, met: 3.271756 mV (at most 10) at tt_1v98
+    row pd_off, met: 0.0533255 V (at most 1.98) at tt_1v98
+    row wake, met: 1.635074 ms (at most 3) at tt_1v98
+    row wake_bias, met: 1.001882 (at least 0.95, at most 1.05) at tt_1v98
     
     ac tt_1v98: transimpedance_db=119.99, bandwidth_khz=18.298
-    stability tt_1v98: tia_crossover=4.2148e+06, tia_phase_margin_deg=63.43, tia_crossover_mhz=4.2148, boost_n_crossover=2.1906e+06, boost_n_phase_margin_deg=86.507, boost_n_loop_gain_db=37.679, boost_n_crossover_mhz=2.1906, boost_p_crossover=1.9302e+06, boost_p_phase_margin_deg=87.177, boost_p_loop_gain_db=35.104, boost_p_crossover_mhz=1.9302, sink_reference_f90=3.5216e+06, sink_reference_m90=0.37924, sink_reference_f90_mhz=3.5216, sink_reference_phase_margin_deg=81.896, beta_multiplier_f90=1.8426e+06, beta_multiplier_m90=0.38897, beta_multiplier_f90_mhz=1.8426, beta_multiplier_phase_margin_deg=81.49
-    openloop tt_1v98: in_v=0.73552, in_margin_low=0.28552, in_margin_high=0.11448, mn1_vds_margin=0.128, mn2_vds_margin=0.73094, mp1_vsd_margin=0.11562, mp2_vsd_margin=0.43872, x_margin=0.33872, gcn_margin=0.28213, gcn_floor_margin=0.86398, gcp_margin=0.31662, gcp_ceiling_margin=0.56473, booster_margin=0.28213, boost_n_tail_margin=0.50363, boost_p_tail_margin=0.61963, core_ua=64.03, gain_db=101.13, gain_unboosted_db=65.571
-    outdc tt_1v98 mismatch: out_v=0.72922..0.73734(sigma 0.00196), in_v=0.7349..0.73607(sigma 0.000324), isink_avg=2.9426e-07..3.0219e-07(sigma 1.79e-09), sink_na=294.26..302.19(sigma 1.79)
-    openloop tt_1v98 mismatch: in_v=0.7349..0.73607(sigma 0.000324), in_margin_low=0.2849..0.28607(sigma 0.000324), in_margin_high=0.11393..0.1151(sigma 0.000324), mn1_vds_margin=0.11903..0.14033(sigma 0.00495), mn2_vds_margin=0.71429..0.74332(sigma 0.00654), mp1_vsd_margin=0.097266..0.13183(sigma 0.00812), mp2_vsd_margin=0.42277..0.46056(sigma 0.0103), x_margin=0.32277..0.36056(sigma 0.0103), gcn_margin=0.27392..0.28899(sigma 0.00387), gcn_floor_margin=0.85259..0.8797(sigma 0.00582), gcp_margin=0.31087..0.3272(sigma 0.00385), gcp_ceiling_margin=0.5336..0.58563(sigma 0.0111), booster_margin=0.27392..0.28899(sigma 0.00387), boost_n_tail_margin=0.49468..0.51319(sigma 0.0053), boost_p_tail_margin=0.60263..0.63005(sigma 0.00706), core_ua=63.487..64.5(sigma 0.25), gain_db=99.388..102.5(sigma 0.696), gain_unboosted_db=63.921..66.906(sigma 0.687)
+    stability tt_1v98: tia_crossover=4.154e+06, tia_phase_margin_deg=63.9, tia_crossover_mhz=4.154, boost_n_crossover=2.1893e+06, boost_n_phase_margin_deg=86.5, boost_n_loop_gain_db=37.685, boost_n_crossover_mhz=2.1893, boost_p_crossover=1.9288e+06, boost_p_phase_margin_deg=87.184, boost_p_loop_gain_db=35.104, boost_p_crossover_mhz=1.9288, sink_reference_f90=3.5214e+06, sink_reference_m90=0.37922, sink_reference_f90_mhz=3.5214, sink_reference_phase_margin_deg=81.897, beta_multiplier_f90=1.8398e+06, beta_multiplier_m90=0.38881, beta_multiplier_f90_mhz=1.8398, beta_multiplier_phase_margin_deg=81.497
+    openloop tt_1v98: in_v=0.73401, in_margin_low=0.28401, in_margin_high=0.11599, mn1_vds_margin=0.12842, mn2_vds_margin=0.73081, mp1_vsd_margin=0.11594, mp2_vsd_margin=0.43834, x_margin=0.33834, gcn_margin=0.28318, gcn_floor_margin=0.86214, gcp_margin=0.31741, gcp_ceiling_margin=0.5626, booster_margin=0.28318, boost_n_tail_margin=0.50117, boost_p_tail_margin=0.61776, core_ua=63.085, gain_db=85.469, gain_unboosted_db=65.12
+    outdc tt_1v98 mismatch: out_v=0.72914..0.73697(sigma 0.00185), in_v=0.73332..0.73449(sigma 0.000281), isink_avg=2.959e-07..3.0288e-07(sigma 1.76e-09), sink_na=295.9..302.88(sigma 1.76)
+    openloop tt_1v98 mismatch: in_v=0.73332..0.73449(sigma 0.000281), in_margin_low=0.28332..0.28449(sigma 0.000281), in_margin_high=0.11551..0.11668(sigma 0.000281), mn1_vds_margin=0.12011..0.13955(sigma 0.00448), mn2_vds_margin=0.71586..0.73911(sigma 0.00623), mp1_vsd_margin=0.10213..0.1311(sigma 0.00762), mp2_vsd_margin=0.42477..0.45478(sigma 0.00862), x_margin=0.32477..0.35478(sigma 0.00862), gcn_margin=0.27407..0.29258(sigma 0.00401), gcn_floor_margin=0.85352..0.87512(sigma 0.00528), gcp_margin=0.30673..0.32655(sigma 0.00453), gcp_ceiling_margin=0.54278..0.58944(sigma 0.0124), booster_margin=0.27407..0.29258(sigma 0.00401), boost_n_tail_margin=0.48665..0.50929(sigma 0.00468), boost_p_tail_margin=0.60809..0.63313(sigma 0.00631), core_ua=62.601..63.479(sigma 0.205), gain_db=84.912..86.323(sigma 0.328), gain_unboosted_db=64.021..66.206(sigma 0.59)
+    powerdown tt_1v98: iref_on=5.0396e-07, iref_design=5.0082e-07, design_error_pct=0.62634, out_on=0.73289, off_current=-3.0691e-11, header_drop_mv=3.2718, off_current_ua=3.0691e-05, pd_off_v=0.053325, vdda_off_v=0.058607, wake_ms=1.6351, wake_inrush_ua=116.46, wake_bias=1.0019
 
 fs_hot_1v98_low_rc
 ------------------
@@ -266,32 +304,38 @@ fs_hot_1v98_low_rc
 ::
 
     row transimpedance, met: 118.889 dBohm (at least 117.5, at most 122.5) at fs_hot_1v98_low_rc
-    row bandwidth, met: 23.3738 kHz (at least 12, at most 30) at fs_hot_1v98_low_rc
-    row phase_margin, met: 64.25167 deg (at least 55) at fs_hot_1v98_low_rc
-    row open_loop_gain, met: 96.753 dB (at least 75) at fs_hot_1v98_low_rc
-    row output_dc, met: 0.8389294 V (at least 0.45, at most 0.85) at fs_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.82836 to 0.83893
-    row boost_n_phase_margin, met: 86.6651 deg (at least 45) at fs_hot_1v98_low_rc
-    row boost_p_phase_margin, met: 86.42086 deg (at least 45) at fs_hot_1v98_low_rc
+    row bandwidth, met: 23.3741 kHz (at least 12, at most 30) at fs_hot_1v98_low_rc
+    row phase_margin, met: 64.75695 deg (at least 55) at fs_hot_1v98_low_rc
+    row open_loop_gain, met: 83.6358 dB (at least 75) at fs_hot_1v98_low_rc
+    row output_dc, met: 0.836635 V (at least 0.45, at most 0.85) at fs_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.82639 to 0.83663
+    row boost_n_phase_margin, met: 86.6324 deg (at least 45) at fs_hot_1v98_low_rc
+    row boost_p_phase_margin, met: 86.43204 deg (at least 45) at fs_hot_1v98_low_rc
     row transimpedance_tight, met: 118.889 dBohm (at least 118.5, at most 121.5) at fs_hot_1v98_low_rc
-    row open_loop_gain_unboosted, measured: 61.88394 dB (no limit) at fs_hot_1v98_low_rc
-    row x_headroom, met: 0.1188774 V (at least 0) at fs_hot_1v98_low_rc
-    row in_headroom_low, met: 0.3451853 V (at least 0) at fs_hot_1v98_low_rc
-    row in_headroom_high, met: 0.05481475 V (at least 0) at fs_hot_1v98_low_rc
-    row mn1_vds_headroom, met: 0.102544 V (at least 0) at fs_hot_1v98_low_rc
-    row mn2_vds_headroom, met: 0.743158 V (at least 0) at fs_hot_1v98_low_rc
-    row mp1_vsd_headroom, met: 0.1255656 V (at least 0) at fs_hot_1v98_low_rc
-    row mp2_vsd_headroom, met: 0.2188774 V (at least 0) at fs_hot_1v98_low_rc
-    row gcn_headroom, met: 0.09671189 V (at least 0) at fs_hot_1v98_low_rc
-    row gcp_headroom, met: 0.4937933 V (at least 0) at fs_hot_1v98_low_rc
-    row booster_window, met: 0.08900083 V (at least 0.05) at fs_hot_1v98_low_rc sample 27; 30 values from 0.089001 to 0.10317
-    row boost_n_tail_headroom, met: 0.5834472 V (at least 0) at fs_hot_1v98_low_rc
-    row boost_p_tail_headroom, met: 0.526436 V (at least 0) at fs_hot_1v98_low_rc
+    row open_loop_gain_unboosted, measured: 61.60296 dB (no limit) at fs_hot_1v98_low_rc
+    row x_headroom, met: 0.1186989 V (at least 0) at fs_hot_1v98_low_rc
+    row in_headroom_low, met: 0.3429932 V (at least 0) at fs_hot_1v98_low_rc
+    row in_headroom_high, met: 0.05700682 V (at least 0) at fs_hot_1v98_low_rc
+    row mn1_vds_headroom, met: 0.1031348 V (at least 0) at fs_hot_1v98_low_rc
+    row mn2_vds_headroom, met: 0.743096 V (at least 0) at fs_hot_1v98_low_rc
+    row mp1_vsd_headroom, met: 0.1259063 V (at least 0) at fs_hot_1v98_low_rc
+    row mp2_vsd_headroom, met: 0.2186989 V (at least 0) at fs_hot_1v98_low_rc
+    row gcn_headroom, met: 0.09811721 V (at least 0) at fs_hot_1v98_low_rc
+    row gcp_headroom, met: 0.4948086 V (at least 0) at fs_hot_1v98_low_rc
+    row booster_window, met: 0.08968272 V (at least 0.05) at fs_hot_1v98_low_rc sample 9; 30 values from 0.089683 to 0.10696
+    row boost_n_tail_headroom, met: 0.5800987 V (at least 0) at fs_hot_1v98_low_rc
+    row boost_p_tail_headroom, met: 0.5239005 V (at least 0) at fs_hot_1v98_low_rc
+    row off_current, met: 9.464185e-05 uA (at most 1) at fs_hot_1v98_low_rc
+    row header_drop, met: 4.621227 mV (at most 10) at fs_hot_1v98_low_rc
+    row pd_off, met: 0.06919468 V (at most 1.98) at fs_hot_1v98_low_rc
+    row wake, met: 1.42994 ms (at most 3) at fs_hot_1v98_low_rc
+    row wake_bias, met: 0.9999984 (at least 0.95, at most 1.05) at fs_hot_1v98_low_rc
     
     ac fs_hot_1v98_low_rc: transimpedance_db=118.89, bandwidth_khz=23.374
-    stability fs_hot_1v98_low_rc: tia_crossover=4.9323e+06, tia_phase_margin_deg=64.252, tia_crossover_mhz=4.9323, boost_n_crossover=2.8717e+06, boost_n_phase_margin_deg=86.665, boost_n_loop_gain_db=31.187, boost_n_crossover_mhz=2.8717, boost_p_crossover=2.1826e+06, boost_p_phase_margin_deg=86.421, boost_p_loop_gain_db=35.168, boost_p_crossover_mhz=2.1826, sink_reference_f90=3.7056e+06, sink_reference_m90=0.39294, sink_reference_f90_mhz=3.7056, sink_reference_phase_margin_deg=81.322, beta_multiplier_f90=2.0845e+06, beta_multiplier_m90=0.39468, beta_multiplier_f90_mhz=2.0845, beta_multiplier_phase_margin_deg=81.247
-    openloop fs_hot_1v98_low_rc: in_v=0.79519, in_margin_low=0.34519, in_margin_high=0.054815, mn1_vds_margin=0.10254, mn2_vds_margin=0.74316, mp1_vsd_margin=0.12557, mp2_vsd_margin=0.21888, x_margin=0.11888, gcn_margin=0.096712, gcn_floor_margin=0.93347, gcp_margin=0.49379, gcp_ceiling_margin=0.38366, booster_margin=0.096712, boost_n_tail_margin=0.58345, boost_p_tail_margin=0.52644, core_ua=94.585, gain_db=96.753, gain_unboosted_db=61.884
-    outdc fs_hot_1v98_low_rc mismatch: out_v=0.82943..0.83646(sigma 0.00176), in_v=0.79453..0.79578(sigma 0.000348), isink_avg=3.395e-07..3.4703e-07(sigma 1.78e-09), sink_na=339.5..347.03(sigma 1.78)
-    openloop fs_hot_1v98_low_rc mismatch: in_v=0.79453..0.79578(sigma 0.000348), in_margin_low=0.34453..0.34578(sigma 0.000348), in_margin_high=0.05422..0.055472(sigma 0.000348), mn1_vds_margin=0.093581..0.1149(sigma 0.00496), mn2_vds_margin=0.72662..0.75497(sigma 0.0065), mp1_vsd_margin=0.10819..0.1403(sigma 0.00762), mp2_vsd_margin=0.20327..0.23969(sigma 0.01), x_margin=0.10327..0.13969(sigma 0.01), gcn_margin=0.089001..0.10317(sigma 0.00361), gcn_floor_margin=0.92163..0.94949(sigma 0.00589), gcp_margin=0.48807..0.50392(sigma 0.00374), gcp_ceiling_margin=0.35252..0.40301(sigma 0.011), booster_margin=0.089001..0.10317(sigma 0.00361), boost_n_tail_margin=0.57443..0.59264(sigma 0.00524), boost_p_tail_margin=0.51002..0.53693(sigma 0.00692), core_ua=93.989..95.111(sigma 0.265), gain_db=95.371..97.778(sigma 0.523), gain_unboosted_db=60.688..62.858(sigma 0.493)
+    stability fs_hot_1v98_low_rc: tia_crossover=4.8546e+06, tia_phase_margin_deg=64.757, tia_crossover_mhz=4.8546, boost_n_crossover=2.8704e+06, boost_n_phase_margin_deg=86.632, boost_n_loop_gain_db=31.33, boost_n_crossover_mhz=2.8704, boost_p_crossover=2.1807e+06, boost_p_phase_margin_deg=86.432, boost_p_loop_gain_db=35.147, boost_p_crossover_mhz=2.1807, sink_reference_f90=3.7054e+06, sink_reference_m90=0.39291, sink_reference_f90_mhz=3.7054, sink_reference_phase_margin_deg=81.323, beta_multiplier_f90=2.081e+06, beta_multiplier_m90=0.39447, beta_multiplier_f90_mhz=2.081, beta_multiplier_phase_margin_deg=81.257
+    openloop fs_hot_1v98_low_rc: in_v=0.79299, in_margin_low=0.34299, in_margin_high=0.057007, mn1_vds_margin=0.10313, mn2_vds_margin=0.7431, mp1_vsd_margin=0.12591, mp2_vsd_margin=0.2187, x_margin=0.1187, gcn_margin=0.098117, gcn_floor_margin=0.93082, gcp_margin=0.49481, gcp_ceiling_margin=0.38068, booster_margin=0.098117, boost_n_tail_margin=0.5801, boost_p_tail_margin=0.5239, core_ua=93.119, gain_db=83.636, gain_unboosted_db=61.603
+    outdc fs_hot_1v98_low_rc mismatch: out_v=0.82798..0.83513(sigma 0.00171), in_v=0.79229..0.79348(sigma 0.00029), isink_avg=3.4057e-07..3.4777e-07(sigma 1.82e-09), sink_na=340.57..347.77(sigma 1.82)
+    openloop fs_hot_1v98_low_rc mismatch: in_v=0.79229..0.79348(sigma 0.00029), in_margin_low=0.34229..0.34348(sigma 0.00029), in_margin_high=0.056522..0.057715(sigma 0.00029), mn1_vds_margin=0.094915..0.11424(sigma 0.00446), mn2_vds_margin=0.728..0.75154(sigma 0.00623), mp1_vsd_margin=0.11291..0.13953(sigma 0.00703), mp2_vsd_margin=0.2058..0.23544(sigma 0.00835), x_margin=0.1058..0.13544(sigma 0.00835), gcn_margin=0.089683..0.10696(sigma 0.00379), gcn_floor_margin=0.92174..0.9438(sigma 0.0053), gcp_margin=0.48455..0.5041(sigma 0.00433), gcp_ceiling_margin=0.36078..0.40891(sigma 0.0122), booster_margin=0.089683..0.10696(sigma 0.00379), boost_n_tail_margin=0.56606..0.58801(sigma 0.00456), boost_p_tail_margin=0.51473..0.53884(sigma 0.00612), core_ua=92.569..93.56(sigma 0.225), gain_db=83.215..84.332(sigma 0.273), gain_unboosted_db=60.801..62.371(sigma 0.431)
+    powerdown fs_hot_1v98_low_rc: iref_on=6.8019e-07, iref_design=6.7842e-07, design_error_pct=0.26066, out_on=0.83169, off_current=-9.4642e-11, header_drop_mv=4.6212, off_current_ua=9.4642e-05, pd_off_v=0.069195, vdda_off_v=0.068069, wake_ms=1.4299, wake_inrush_ua=123.73, wake_bias=1
 
 sf_hot_1v98_low_rc
 ------------------
@@ -299,259 +343,265 @@ sf_hot_1v98_low_rc
 ::
 
     row transimpedance, met: 118.889 dBohm (at least 117.5, at most 122.5) at sf_hot_1v98_low_rc
-    row bandwidth, met: 23.3746 kHz (at least 12, at most 30) at sf_hot_1v98_low_rc
-    row phase_margin, met: 64.65247 deg (at least 55) at sf_hot_1v98_low_rc
-    row open_loop_gain, met: 97.29554 dB (at least 75) at sf_hot_1v98_low_rc
-    row output_dc, met: 0.7416146 V (at least 0.45, at most 0.85) at sf_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.73062 to 0.74161
-    row boost_n_phase_margin, met: 85.88356 deg (at least 45) at sf_hot_1v98_low_rc
-    row boost_p_phase_margin, met: 87.3755 deg (at least 45) at sf_hot_1v98_low_rc
+    row bandwidth, met: 23.3749 kHz (at least 12, at most 30) at sf_hot_1v98_low_rc
+    row phase_margin, met: 65.18317 deg (at least 55) at sf_hot_1v98_low_rc
+    row open_loop_gain, met: 83.06593 dB (at least 75) at sf_hot_1v98_low_rc
+    row output_dc, met: 0.7389801 V (at least 0.45, at most 0.85) at sf_hot_1v98_low_rc, 3sigma of 30 samples; 2 values from 0.72875 to 0.73898
+    row boost_n_phase_margin, met: 85.87455 deg (at least 45) at sf_hot_1v98_low_rc
+    row boost_p_phase_margin, met: 87.37864 deg (at least 45) at sf_hot_1v98_low_rc
     row transimpedance_tight, met: 118.889 dBohm (at least 118.5, at most 121.5) at sf_hot_1v98_low_rc
-    row open_loop_gain_unboosted, measured: 64.46795 dB (no limit) at sf_hot_1v98_low_rc
-    row x_headroom, met: 0.3208029 V (at least 0) at sf_hot_1v98_low_rc
-    row in_headroom_low, met: 0.2780169 V (at least 0) at sf_hot_1v98_low_rc
-    row in_headroom_high, met: 0.1219831 V (at least 0) at sf_hot_1v98_low_rc
-    row mn1_vds_headroom, met: 0.1079394 V (at least 0) at sf_hot_1v98_low_rc
-    row mn2_vds_headroom, met: 0.5856838 V (at least 0) at sf_hot_1v98_low_rc
-    row mp1_vsd_headroom, met: 0.1305873 V (at least 0) at sf_hot_1v98_low_rc
-    row mp2_vsd_headroom, met: 0.4208029 V (at least 0) at sf_hot_1v98_low_rc
-    row gcn_headroom, met: 0.2589547 V (at least 0) at sf_hot_1v98_low_rc
-    row gcp_headroom, met: 0.1596898 V (at least 0) at sf_hot_1v98_low_rc
-    row booster_window, met: 0.1538164 V (at least 0.05) at sf_hot_1v98_low_rc sample 4; 30 values from 0.15382 to 0.17012
-    row boost_n_tail_headroom, met: 0.4947484 V (at least 0) at sf_hot_1v98_low_rc
-    row boost_p_tail_headroom, met: 0.5937373 V (at least 0) at sf_hot_1v98_low_rc
+    row open_loop_gain_unboosted, measured: 63.95891 dB (no limit) at sf_hot_1v98_low_rc
+    row x_headroom, met: 0.3203402 V (at least 0) at sf_hot_1v98_low_rc
+    row in_headroom_low, met: 0.275803 V (at least 0) at sf_hot_1v98_low_rc
+    row in_headroom_high, met: 0.124197 V (at least 0) at sf_hot_1v98_low_rc
+    row mn1_vds_headroom, met: 0.1085359 V (at least 0) at sf_hot_1v98_low_rc
+    row mn2_vds_headroom, met: 0.5856324 V (at least 0) at sf_hot_1v98_low_rc
+    row mp1_vsd_headroom, met: 0.1309841 V (at least 0) at sf_hot_1v98_low_rc
+    row mp2_vsd_headroom, met: 0.4203402 V (at least 0) at sf_hot_1v98_low_rc
+    row gcn_headroom, met: 0.2604149 V (at least 0) at sf_hot_1v98_low_rc
+    row gcp_headroom, met: 0.1606693 V (at least 0) at sf_hot_1v98_low_rc
+    row booster_window, met: 0.1496606 V (at least 0.05) at sf_hot_1v98_low_rc sample 1; 30 values from 0.14966 to 0.16994
+    row boost_n_tail_headroom, met: 0.4912959 V (at least 0) at sf_hot_1v98_low_rc
+    row boost_p_tail_headroom, met: 0.5911098 V (at least 0) at sf_hot_1v98_low_rc
+    row off_current, met: 3.528758e-05 uA (at most 1) at sf_hot_1v98_low_rc
+    row header_drop, met: 4.729405 mV (at most 10) at sf_hot_1v98_low_rc
+    row pd_off, met: 0.06456793 V (at most 1.98) at sf_hot_1v98_low_rc
+    row wake, met: 1.360038 ms (at most 3) at sf_hot_1v98_low_rc
+    row wake_bias, met: 0.9985646 (at least 0.95, at most 1.05) at sf_hot_1v98_low_rc
     
     ac sf_hot_1v98_low_rc: transimpedance_db=118.89, bandwidth_khz=23.375
-    stability sf_hot_1v98_low_rc: tia_crossover=4.7303e+06, tia_phase_margin_deg=64.652, tia_crossover_mhz=4.7303, boost_n_crossover=3.0247e+06, boost_n_phase_margin_deg=85.884, boost_n_loop_gain_db=37.241, boost_n_crossover_mhz=3.0247, boost_p_crossover=2.3e+06, boost_p_phase_margin_deg=87.376, boost_p_loop_gain_db=31.922, boost_p_crossover_mhz=2.3, sink_reference_f90=3.3927e+06, sink_reference_m90=0.39016, sink_reference_f90_mhz=3.3927, sink_reference_phase_margin_deg=81.439, beta_multiplier_f90=2.1195e+06, beta_multiplier_m90=0.39059, beta_multiplier_f90_mhz=2.1195, beta_multiplier_phase_margin_deg=81.422
-    openloop sf_hot_1v98_low_rc: in_v=0.72802, in_margin_low=0.27802, in_margin_high=0.12198, mn1_vds_margin=0.10794, mn2_vds_margin=0.58568, mp1_vsd_margin=0.13059, mp2_vsd_margin=0.4208, x_margin=0.3208, gcn_margin=0.25895, gcn_floor_margin=0.86006, gcp_margin=0.15969, gcp_ceiling_margin=0.68069, booster_margin=0.15969, boost_n_tail_margin=0.49475, boost_p_tail_margin=0.59374, core_ua=85.607, gain_db=97.296, gain_unboosted_db=64.468
-    outdc sf_hot_1v98_low_rc mismatch: out_v=0.73163..0.73909(sigma 0.00183), in_v=0.72737..0.72861(sigma 0.000343), isink_avg=3.0471e-07..3.1281e-07(sigma 1.87e-09), sink_na=304.71..312.81(sigma 1.87)
-    openloop sf_hot_1v98_low_rc mismatch: in_v=0.72737..0.72861(sigma 0.000343), in_margin_low=0.27737..0.27861(sigma 0.000343), in_margin_high=0.12139..0.12263(sigma 0.000343), mn1_vds_margin=0.09891..0.12036(sigma 0.00499), mn2_vds_margin=0.56918..0.59773(sigma 0.00653), mp1_vsd_margin=0.11125..0.14747(sigma 0.00851), mp2_vsd_margin=0.40398..0.44355(sigma 0.0106), x_margin=0.30398..0.34355(sigma 0.0106), gcn_margin=0.25128..0.26537(sigma 0.00357), gcn_floor_margin=0.84825..0.87606(sigma 0.00591), gcp_margin=0.15382..0.17012(sigma 0.00388), gcp_ceiling_margin=0.64885..0.70256(sigma 0.0116), booster_margin=0.15382..0.17012(sigma 0.00388), boost_n_tail_margin=0.48571..0.50397(sigma 0.00525), boost_p_tail_margin=0.57665..0.60476(sigma 0.0073), core_ua=85.04..86.106(sigma 0.255), gain_db=96.167..98.283(sigma 0.473), gain_unboosted_db=63.149..65.591(sigma 0.555)
+    stability sf_hot_1v98_low_rc: tia_crossover=4.6514e+06, tia_phase_margin_deg=65.183, tia_crossover_mhz=4.6514, boost_n_crossover=3.0223e+06, boost_n_phase_margin_deg=85.875, boost_n_loop_gain_db=37.255, boost_n_crossover_mhz=3.0223, boost_p_crossover=2.2982e+06, boost_p_phase_margin_deg=87.379, boost_p_loop_gain_db=31.956, boost_p_crossover_mhz=2.2982, sink_reference_f90=3.3925e+06, sink_reference_m90=0.39014, sink_reference_f90_mhz=3.3925, sink_reference_phase_margin_deg=81.441, beta_multiplier_f90=2.1156e+06, beta_multiplier_m90=0.39035, beta_multiplier_f90_mhz=2.1156, beta_multiplier_phase_margin_deg=81.431
+    openloop sf_hot_1v98_low_rc: in_v=0.7258, in_margin_low=0.2758, in_margin_high=0.1242, mn1_vds_margin=0.10854, mn2_vds_margin=0.58563, mp1_vsd_margin=0.13098, mp2_vsd_margin=0.42034, x_margin=0.32034, gcn_margin=0.26041, gcn_floor_margin=0.85735, gcp_margin=0.16067, gcp_ceiling_margin=0.67774, booster_margin=0.16067, boost_n_tail_margin=0.4913, boost_p_tail_margin=0.59111, core_ua=84.182, gain_db=83.066, gain_unboosted_db=63.959
+    outdc sf_hot_1v98_low_rc mismatch: out_v=0.73057..0.73778(sigma 0.0017), in_v=0.72511..0.72629(sigma 0.000288), isink_avg=3.0627e-07..3.1349e-07(sigma 1.82e-09), sink_na=306.27..313.49(sigma 1.82)
+    openloop sf_hot_1v98_low_rc mismatch: in_v=0.72511..0.72629(sigma 0.000288), in_margin_low=0.27511..0.27629(sigma 0.000288), in_margin_high=0.12371..0.12489(sigma 0.000288), mn1_vds_margin=0.10027..0.11975(sigma 0.0045), mn2_vds_margin=0.57073..0.5939(sigma 0.00622), mp1_vsd_margin=0.11623..0.14706(sigma 0.00812), mp2_vsd_margin=0.40552..0.43763(sigma 0.00908), x_margin=0.30552..0.33763(sigma 0.00908), gcn_margin=0.25208..0.26914(sigma 0.00376), gcn_floor_margin=0.8483..0.87043(sigma 0.00533), gcp_margin=0.14966..0.16994(sigma 0.00462), gcp_ceiling_margin=0.65732..0.70542(sigma 0.0131), booster_margin=0.14966..0.16994(sigma 0.00462), boost_n_tail_margin=0.47723..0.49918(sigma 0.00457), boost_p_tail_margin=0.58148..0.60703(sigma 0.00654), core_ua=83.66..84.603(sigma 0.214), gain_db=82.587..83.813(sigma 0.274), gain_unboosted_db=63.058..64.824(sigma 0.477)
+    powerdown sf_hot_1v98_low_rc: iref_on=6.79e-07, iref_design=6.7842e-07, design_error_pct=0.085786, out_on=0.73409, off_current=-3.5288e-11, header_drop_mv=4.7294, off_current_ua=3.5288e-05, pd_off_v=0.064568, vdda_off_v=0.063965, wake_ms=1.36, wake_inrush_ua=117.74, wake_bias=0.99856
 
 ss_cold_low_rc, 100 kohm
 ------------------------
 
 ::
 
-    row transimpedance_100k, met: 98.1373 dBohm (at least 97.5, at most 102.5) at ss_cold_low_rc grange=1.0
-    row bandwidth_100k, met: 189.881 kHz (at least 100, at most 300) at ss_cold_low_rc grange=1.0
-    row phase_margin_100k, met: 69.66881 deg (at least 55) at ss_cold_low_rc grange=1.0
-    row output_dc_100k, met: 0.5596655 V (at least 0.45, at most 0.85) at ss_cold_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.55967 to 0.56222
+    row transimpedance_100k, met: 98.1344 dBohm (at least 97.5, at most 102.5) at ss_cold_low_rc grange=1.0
+    row bandwidth_100k, met: 188.418 kHz (at least 100, at most 300) at ss_cold_low_rc grange=1.0
+    row phase_margin_100k, met: 69.68821 deg (at least 55) at ss_cold_low_rc grange=1.0
+    row output_dc_100k, met: 0.5593054 V (at least 0.45, at most 0.85) at ss_cold_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.55931 to 0.56149
     
-    ac ss_cold_low_rc grange=1.0: transimpedance_db=98.137, bandwidth_khz=189.88
-    stability ss_cold_low_rc grange=1.0: tia_crossover=1.8624e+05, tia_phase_margin_deg=69.669, tia_crossover_mhz=0.18624, boost_n_crossover=2.4475e+06, boost_n_phase_margin_deg=82.067, boost_n_loop_gain_db=39.096, boost_n_crossover_mhz=2.4475, boost_p_crossover=2.0642e+06, boost_p_phase_margin_deg=82.907, boost_p_loop_gain_db=34.436, boost_p_crossover_mhz=2.0642, sink_reference_f90=5.5037e+06, sink_reference_m90=0.35612, sink_reference_f90_mhz=5.5037, sink_reference_phase_margin_deg=82.828, beta_multiplier_f90=2.0451e+06, beta_multiplier_m90=0.37227, beta_multiplier_f90_mhz=2.0451, beta_multiplier_phase_margin_deg=82.182
-    outdc ss_cold_low_rc grange=1.0 mismatch: out_v=0.55999..0.56182(sigma 0.000425), in_v=0.55168..0.55275(sigma 0.000287), isink_avg=4.0183e-07..4.1355e-07(sigma 2.57e-09), sink_na=401.83..413.55(sigma 2.57)
+    ac ss_cold_low_rc grange=1.0: transimpedance_db=98.134, bandwidth_khz=188.42
+    stability ss_cold_low_rc grange=1.0: tia_crossover=1.8411e+05, tia_phase_margin_deg=69.688, tia_crossover_mhz=0.18411, boost_n_crossover=2.446e+06, boost_n_phase_margin_deg=82.024, boost_n_loop_gain_db=39.095, boost_n_crossover_mhz=2.446, boost_p_crossover=2.0639e+06, boost_p_phase_margin_deg=82.852, boost_p_loop_gain_db=34.436, boost_p_crossover_mhz=2.0639, sink_reference_f90=5.5053e+06, sink_reference_m90=0.35351, sink_reference_f90_mhz=5.5053, sink_reference_phase_margin_deg=82.93, beta_multiplier_f90=2.0439e+06, beta_multiplier_m90=0.37175, beta_multiplier_f90_mhz=2.0439, beta_multiplier_phase_margin_deg=82.204
+    outdc ss_cold_low_rc grange=1.0 mismatch: out_v=0.55952..0.56104(sigma 0.000364), in_v=0.55099..0.55213(sigma 0.000266), isink_avg=4.0453e-07..4.1455e-07(sigma 2.48e-09), sink_na=404.53..414.55(sigma 2.48)
 
 ff_hot_1v62, 100 kohm
 ---------------------
 
 ::
 
-    row transimpedance_100k, met: 99.2568 dBohm (at least 97.5, at most 102.5) at ff_hot_1v62 grange=1.0
-    row bandwidth_100k, met: 237.274 kHz (at least 100, at most 300) at ff_hot_1v62 grange=1.0
-    row phase_margin_100k, met: 74.02096 deg (at least 55) at ff_hot_1v62 grange=1.0
-    row output_dc_100k, met: 0.592402 V (at least 0.45, at most 0.85) at ff_hot_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.5924 to 0.59484
+    row transimpedance_100k, met: 99.2544 dBohm (at least 97.5, at most 102.5) at ff_hot_1v62 grange=1.0
+    row bandwidth_100k, met: 237.421 kHz (at least 100, at most 300) at ff_hot_1v62 grange=1.0
+    row phase_margin_100k, met: 74.2389 deg (at least 55) at ff_hot_1v62 grange=1.0
+    row output_dc_100k, met: 0.5915924 V (at least 0.45, at most 0.85) at ff_hot_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.59159 to 0.59371
     
-    ac ff_hot_1v62 grange=1.0: transimpedance_db=99.257, bandwidth_khz=237.27
-    stability ff_hot_1v62 grange=1.0: tia_crossover=2.0364e+06, tia_phase_margin_deg=74.021, tia_crossover_mhz=2.0364, boost_n_crossover=2.6585e+06, boost_n_phase_margin_deg=85.659, boost_n_loop_gain_db=37.155, boost_n_crossover_mhz=2.6585, boost_p_crossover=2.1632e+06, boost_p_phase_margin_deg=86.826, boost_p_loop_gain_db=32.147, boost_p_crossover_mhz=2.1632, sink_reference_f90=3.3792e+06, sink_reference_m90=0.39024, sink_reference_f90_mhz=3.3792, sink_reference_phase_margin_deg=81.436, beta_multiplier_f90=1.973e+06, beta_multiplier_m90=0.3903, beta_multiplier_f90_mhz=1.973, beta_multiplier_phase_margin_deg=81.434
-    outdc ff_hot_1v62 grange=1.0 mismatch: out_v=0.5928..0.59439(sigma 0.000406), in_v=0.59272..0.59385(sigma 0.000306), isink_avg=2.9952e-07..3.0668e-07(sigma 1.69e-09), sink_na=299.52..306.68(sigma 1.69)
+    ac ff_hot_1v62 grange=1.0: transimpedance_db=99.254, bandwidth_khz=237.42
+    stability ff_hot_1v62 grange=1.0: tia_crossover=2.0065e+06, tia_phase_margin_deg=74.239, tia_crossover_mhz=2.0065, boost_n_crossover=2.6571e+06, boost_n_phase_margin_deg=85.652, boost_n_loop_gain_db=37.16, boost_n_crossover_mhz=2.6571, boost_p_crossover=2.1621e+06, boost_p_phase_margin_deg=86.845, boost_p_loop_gain_db=32.1, boost_p_crossover_mhz=2.1621, sink_reference_f90=3.379e+06, sink_reference_m90=0.39023, sink_reference_f90_mhz=3.379, sink_reference_phase_margin_deg=81.437, beta_multiplier_f90=1.9709e+06, beta_multiplier_m90=0.38971, beta_multiplier_f90_mhz=1.9709, beta_multiplier_phase_margin_deg=81.459
+    outdc ff_hot_1v62 grange=1.0 mismatch: out_v=0.59181..0.59328(sigma 0.000352), in_v=0.59166..0.59285(sigma 0.000278), isink_avg=3.0066e-07..3.0732e-07(sigma 1.69e-09), sink_na=300.66..307.32(sigma 1.69)
 
 ff_cold_1v62, 100 kohm
 ----------------------
 
 ::
 
-    row transimpedance_100k, met: 98.7202 dBohm (at least 97.5, at most 102.5) at ff_cold_1v62 grange=1.0
-    row bandwidth_100k, met: 236.551 kHz (at least 100, at most 300) at ff_cold_1v62 grange=1.0
-    row phase_margin_100k, met: 71.22904 deg (at least 55) at ff_cold_1v62 grange=1.0
-    row output_dc_100k, met: 0.5491692 V (at least 0.45, at most 0.85) at ff_cold_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.54917 to 0.55166
+    row transimpedance_100k, met: 98.7178 dBohm (at least 97.5, at most 102.5) at ff_cold_1v62 grange=1.0
+    row bandwidth_100k, met: 235.615 kHz (at least 100, at most 300) at ff_cold_1v62 grange=1.0
+    row phase_margin_100k, met: 71.18059 deg (at least 55) at ff_cold_1v62 grange=1.0
+    row output_dc_100k, met: 0.5488699 V (at least 0.45, at most 0.85) at ff_cold_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.54887 to 0.55103
     
-    ac ff_cold_1v62 grange=1.0: transimpedance_db=98.72, bandwidth_khz=236.55
-    stability ff_cold_1v62 grange=1.0: tia_crossover=2.9945e+05, tia_phase_margin_deg=71.229, tia_crossover_mhz=0.29945, boost_n_crossover=2.2871e+06, boost_n_phase_margin_deg=83.813, boost_n_loop_gain_db=38.807, boost_n_crossover_mhz=2.2871, boost_p_crossover=2.2368e+06, boost_p_phase_margin_deg=84.423, boost_p_loop_gain_db=34.486, boost_p_crossover_mhz=2.2368, sink_reference_f90=5.0267e+06, sink_reference_m90=0.41755, sink_reference_f90_mhz=5.0267, sink_reference_phase_margin_deg=80.25, beta_multiplier_f90=1.9765e+06, beta_multiplier_m90=0.36767, beta_multiplier_f90_mhz=1.9765, beta_multiplier_phase_margin_deg=82.369
-    outdc ff_cold_1v62 grange=1.0 mismatch: out_v=0.54951..0.55125(sigma 0.000416), in_v=0.54438..0.54546(sigma 0.000292), isink_avg=3.5837e-07..3.6812e-07(sigma 2.17e-09), sink_na=358.37..368.12(sigma 2.17)
+    ac ff_cold_1v62 grange=1.0: transimpedance_db=98.718, bandwidth_khz=235.62
+    stability ff_cold_1v62 grange=1.0: tia_crossover=2.9645e+05, tia_phase_margin_deg=71.181, tia_crossover_mhz=0.29645, boost_n_crossover=2.2861e+06, boost_n_phase_margin_deg=83.802, boost_n_loop_gain_db=38.806, boost_n_crossover_mhz=2.2861, boost_p_crossover=2.2367e+06, boost_p_phase_margin_deg=84.406, boost_p_loop_gain_db=34.48, boost_p_crossover_mhz=2.2367, sink_reference_f90=5.0264e+06, sink_reference_m90=0.41753, sink_reference_f90_mhz=5.0264, sink_reference_phase_margin_deg=80.251, beta_multiplier_f90=1.9758e+06, beta_multiplier_m90=0.36723, beta_multiplier_f90_mhz=1.9758, beta_multiplier_phase_margin_deg=82.386
+    outdc ff_cold_1v62 grange=1.0 mismatch: out_v=0.54909..0.55056(sigma 0.00036), in_v=0.54377..0.54494(sigma 0.00027), isink_avg=3.6048e-07..3.6899e-07(sigma 2.14e-09), sink_na=360.48..368.99(sigma 2.14)
 
 ss_hot_1v98_low_rc, 100 kohm
 ----------------------------
 
 ::
 
-    row transimpedance_100k, met: 98.6719 dBohm (at least 97.5, at most 102.5) at ss_hot_1v98_low_rc grange=1.0
-    row bandwidth_100k, met: 245.93 kHz (at least 100, at most 300) at ss_hot_1v98_low_rc grange=1.0
-    row phase_margin_100k, met: 64.64736 deg (at least 55) at ss_hot_1v98_low_rc grange=1.0
-    row output_dc_100k, met: 0.7692291 V (at least 0.45, at most 0.85) at ss_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.76654 to 0.76923
+    row transimpedance_100k, met: 98.6696 dBohm (at least 97.5, at most 102.5) at ss_hot_1v98_low_rc grange=1.0
+    row bandwidth_100k, met: 246.028 kHz (at least 100, at most 300) at ss_hot_1v98_low_rc grange=1.0
+    row phase_margin_100k, met: 65.14546 deg (at least 55) at ss_hot_1v98_low_rc grange=1.0
+    row output_dc_100k, met: 0.7667831 V (at least 0.45, at most 0.85) at ss_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.7646 to 0.76678
     
-    ac ss_hot_1v98_low_rc grange=1.0: transimpedance_db=98.672, bandwidth_khz=245.93
-    stability ss_hot_1v98_low_rc grange=1.0: tia_crossover=4.6282e+06, tia_phase_margin_deg=64.647, tia_crossover_mhz=4.6282, boost_n_crossover=3.0685e+06, boost_n_phase_margin_deg=85.883, boost_n_loop_gain_db=35.862, boost_n_crossover_mhz=3.0685, boost_p_crossover=2.1674e+06, boost_p_phase_margin_deg=87.1, boost_p_loop_gain_db=33.775, boost_p_crossover_mhz=2.1674, sink_reference_f90=3.7088e+06, sink_reference_m90=0.39001, sink_reference_f90_mhz=3.7088, sink_reference_phase_margin_deg=81.446, beta_multiplier_f90=2.1358e+06, beta_multiplier_m90=0.39562, beta_multiplier_f90_mhz=2.1358, beta_multiplier_phase_margin_deg=81.208
-    outdc ss_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.76705..0.76875(sigma 0.000447), in_v=0.76318..0.76442(sigma 0.000342), isink_avg=3.4277e-07..3.5127e-07(sigma 1.96e-09), sink_na=342.77..351.27(sigma 1.96)
+    ac ss_hot_1v98_low_rc grange=1.0: transimpedance_db=98.67, bandwidth_khz=246.03
+    stability ss_hot_1v98_low_rc grange=1.0: tia_crossover=4.5496e+06, tia_phase_margin_deg=65.145, tia_crossover_mhz=4.5496, boost_n_crossover=3.0662e+06, boost_n_phase_margin_deg=85.871, boost_n_loop_gain_db=35.899, boost_n_crossover_mhz=3.0662, boost_p_crossover=2.1656e+06, boost_p_phase_margin_deg=87.107, boost_p_loop_gain_db=33.783, boost_p_crossover_mhz=2.1656, sink_reference_f90=3.7085e+06, sink_reference_m90=0.38999, sink_reference_f90_mhz=3.7085, sink_reference_phase_margin_deg=81.447, beta_multiplier_f90=2.1317e+06, beta_multiplier_m90=0.39535, beta_multiplier_f90_mhz=2.1317, beta_multiplier_phase_margin_deg=81.219
+    outdc ss_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.7648..0.76633(sigma 0.000364), in_v=0.76097..0.76215(sigma 0.000288), isink_avg=3.443e-07..3.5206e-07(sigma 1.95e-09), sink_na=344.3..352.06(sigma 1.95)
 
 tt_1v62, 100 kohm
 -----------------
 
 ::
 
-    row transimpedance_100k, met: 100.06 dBohm (at least 97.5, at most 102.5) at tt_1v62 grange=1.0
-    row bandwidth_100k, met: 199.423 kHz (at least 100, at most 300) at tt_1v62 grange=1.0
-    row phase_margin_100k, met: 77.6007 deg (at least 55) at tt_1v62 grange=1.0
-    row output_dc_100k, met: 0.5711393 V (at least 0.45, at most 0.85) at tt_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.57114 to 0.57362
+    row transimpedance_100k, met: 100.058 dBohm (at least 97.5, at most 102.5) at tt_1v62 grange=1.0
+    row bandwidth_100k, met: 199.545 kHz (at least 100, at most 300) at tt_1v62 grange=1.0
+    row phase_margin_100k, met: 77.65545 deg (at least 55) at tt_1v62 grange=1.0
+    row output_dc_100k, met: 0.5706719 V (at least 0.45, at most 0.85) at tt_1v62 grange=1.0, 3sigma of 30 samples; 2 values from 0.57067 to 0.57286
     
-    ac tt_1v62 grange=1.0: transimpedance_db=100.06, bandwidth_khz=199.42
-    stability tt_1v62 grange=1.0: tia_crossover=8.7198e+05, tia_phase_margin_deg=77.601, tia_crossover_mhz=0.87198, boost_n_crossover=2.0022e+06, boost_n_phase_margin_deg=85.42, boost_n_loop_gain_db=38.048, boost_n_crossover_mhz=2.0022, boost_p_crossover=1.7703e+06, boost_p_phase_margin_deg=86.817, boost_p_loop_gain_db=34.605, boost_p_crossover_mhz=1.7703, sink_reference_f90=3.5078e+06, sink_reference_m90=0.37566, sink_reference_f90_mhz=3.5078, sink_reference_phase_margin_deg=82.044, beta_multiplier_f90=1.7558e+06, beta_multiplier_m90=0.3835, beta_multiplier_f90_mhz=1.7558, beta_multiplier_phase_margin_deg=81.719
-    outdc tt_1v62 grange=1.0 mismatch: out_v=0.57149..0.57317(sigma 0.000413), in_v=0.57221..0.57331(sigma 0.000298), isink_avg=2.9173e-07..2.996e-07(sigma 1.78e-09), sink_na=291.73..299.6(sigma 1.78)
+    ac tt_1v62 grange=1.0: transimpedance_db=100.06, bandwidth_khz=199.54
+    stability tt_1v62 grange=1.0: tia_crossover=8.6117e+05, tia_phase_margin_deg=77.655, tia_crossover_mhz=0.86117, boost_n_crossover=2.0012e+06, boost_n_phase_margin_deg=85.414, boost_n_loop_gain_db=38.049, boost_n_crossover_mhz=2.0012, boost_p_crossover=1.7699e+06, boost_p_phase_margin_deg=86.827, boost_p_loop_gain_db=34.599, boost_p_crossover_mhz=1.7699, sink_reference_f90=3.5076e+06, sink_reference_m90=0.37565, sink_reference_f90_mhz=3.5076, sink_reference_phase_margin_deg=82.044, beta_multiplier_f90=1.7552e+06, beta_multiplier_m90=0.38284, beta_multiplier_f90_mhz=1.7552, beta_multiplier_phase_margin_deg=81.747
+    outdc tt_1v62 grange=1.0 mismatch: out_v=0.57092..0.5724(sigma 0.000365), in_v=0.57149..0.57267(sigma 0.000274), isink_avg=2.9338e-07..3.003e-07(sigma 1.74e-09), sink_na=293.38..300.3(sigma 1.74)
 
 tt_1v98, 100 kohm
 -----------------
 
 ::
 
-    row transimpedance_100k, met: 100.059 dBohm (at least 97.5, at most 102.5) at tt_1v98 grange=1.0
-    row bandwidth_100k, met: 185.141 kHz (at least 100, at most 300) at tt_1v98 grange=1.0
-    row phase_margin_100k, met: 62.49344 deg (at least 55) at tt_1v98 grange=1.0
-    row output_dc_100k, met: 0.7366799 V (at least 0.45, at most 0.85) at tt_1v98 grange=1.0, 3sigma of 30 samples; 2 values from 0.73406 to 0.73668
+    row transimpedance_100k, met: 100.057 dBohm (at least 97.5, at most 102.5) at tt_1v98 grange=1.0
+    row bandwidth_100k, met: 185.191 kHz (at least 100, at most 300) at tt_1v98 grange=1.0
+    row phase_margin_100k, met: 62.94943 deg (at least 55) at tt_1v98 grange=1.0
+    row output_dc_100k, met: 0.734933 V (at least 0.45, at most 0.85) at tt_1v98 grange=1.0, 3sigma of 30 samples; 2 values from 0.73271 to 0.73493
     
-    ac tt_1v98 grange=1.0: transimpedance_db=100.06, bandwidth_khz=185.14
-    stability tt_1v98 grange=1.0: tia_crossover=4.1946e+06, tia_phase_margin_deg=62.493, tia_crossover_mhz=4.1946, boost_n_crossover=2.1912e+06, boost_n_phase_margin_deg=86.493, boost_n_loop_gain_db=37.679, boost_n_crossover_mhz=2.1912, boost_p_crossover=1.9303e+06, boost_p_phase_margin_deg=87.169, boost_p_loop_gain_db=35.103, boost_p_crossover_mhz=1.9303, sink_reference_f90=3.5216e+06, sink_reference_m90=0.37924, sink_reference_f90_mhz=3.5216, sink_reference_phase_margin_deg=81.896, beta_multiplier_f90=1.8424e+06, beta_multiplier_m90=0.38917, beta_multiplier_f90_mhz=1.8424, beta_multiplier_phase_margin_deg=81.481
-    outdc tt_1v98 grange=1.0 mismatch: out_v=0.73449..0.73619(sigma 0.000437), in_v=0.7349..0.73607(sigma 0.000324), isink_avg=2.9426e-07..3.0219e-07(sigma 1.79e-09), sink_na=294.26..302.19(sigma 1.79)
+    ac tt_1v98 grange=1.0: transimpedance_db=100.06, bandwidth_khz=185.19
+    stability tt_1v98 grange=1.0: tia_crossover=4.134e+06, tia_phase_margin_deg=62.949, tia_crossover_mhz=4.134, boost_n_crossover=2.1899e+06, boost_n_phase_margin_deg=86.485, boost_n_loop_gain_db=37.685, boost_n_crossover_mhz=2.1899, boost_p_crossover=1.9289e+06, boost_p_phase_margin_deg=87.176, boost_p_loop_gain_db=35.103, boost_p_crossover_mhz=1.9289, sink_reference_f90=3.5214e+06, sink_reference_m90=0.37922, sink_reference_f90_mhz=3.5214, sink_reference_phase_margin_deg=81.897, beta_multiplier_f90=1.8395e+06, beta_multiplier_m90=0.38902, beta_multiplier_f90_mhz=1.8395, beta_multiplier_phase_margin_deg=81.488
+    outdc tt_1v98 grange=1.0 mismatch: out_v=0.73293..0.73448(sigma 0.000371), in_v=0.73332..0.73449(sigma 0.000281), isink_avg=2.959e-07..3.0288e-07(sigma 1.76e-09), sink_na=295.9..302.88(sigma 1.76)
 
 fs_hot_1v98_low_rc, 100 kohm
 ----------------------------
 
 ::
 
-    row transimpedance_100k, met: 98.9594 dBohm (at least 97.5, at most 102.5) at fs_hot_1v98_low_rc grange=1.0
-    row bandwidth_100k, met: 237.156 kHz (at least 100, at most 300) at fs_hot_1v98_low_rc grange=1.0
-    row phase_margin_100k, met: 63.07104 deg (at least 55) at fs_hot_1v98_low_rc grange=1.0
-    row output_dc_100k, met: 0.8003859 V (at least 0.45, at most 0.85) at fs_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.7977 to 0.80039
+    row transimpedance_100k, met: 98.9574 dBohm (at least 97.5, at most 102.5) at fs_hot_1v98_low_rc grange=1.0
+    row bandwidth_100k, met: 237.234 kHz (at least 100, at most 300) at fs_hot_1v98_low_rc grange=1.0
+    row phase_margin_100k, met: 63.55985 deg (at least 55) at fs_hot_1v98_low_rc grange=1.0
+    row output_dc_100k, met: 0.7979055 V (at least 0.45, at most 0.85) at fs_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.79573 to 0.79791
     
-    ac fs_hot_1v98_low_rc grange=1.0: transimpedance_db=98.959, bandwidth_khz=237.16
-    stability fs_hot_1v98_low_rc grange=1.0: tia_crossover=4.904e+06, tia_phase_margin_deg=63.071, tia_crossover_mhz=4.904, boost_n_crossover=2.8719e+06, boost_n_phase_margin_deg=86.646, boost_n_loop_gain_db=31.153, boost_n_crossover_mhz=2.8719, boost_p_crossover=2.1968e+06, boost_p_phase_margin_deg=86.377, boost_p_loop_gain_db=35.195, boost_p_crossover_mhz=2.1968, sink_reference_f90=3.7056e+06, sink_reference_m90=0.39294, sink_reference_f90_mhz=3.7056, sink_reference_phase_margin_deg=81.322, beta_multiplier_f90=2.0843e+06, beta_multiplier_m90=0.39492, beta_multiplier_f90_mhz=2.0843, beta_multiplier_phase_margin_deg=81.237
-    outdc fs_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.79824..0.79989(sigma 0.000447), in_v=0.79453..0.79578(sigma 0.000348), isink_avg=3.395e-07..3.4703e-07(sigma 1.78e-09), sink_na=339.5..347.03(sigma 1.78)
+    ac fs_hot_1v98_low_rc grange=1.0: transimpedance_db=98.957, bandwidth_khz=237.23
+    stability fs_hot_1v98_low_rc grange=1.0: tia_crossover=4.8266e+06, tia_phase_margin_deg=63.56, tia_crossover_mhz=4.8266, boost_n_crossover=2.8706e+06, boost_n_phase_margin_deg=86.612, boost_n_loop_gain_db=31.296, boost_n_crossover_mhz=2.8706, boost_p_crossover=2.1949e+06, boost_p_phase_margin_deg=86.388, boost_p_loop_gain_db=35.174, boost_p_crossover_mhz=2.1949, sink_reference_f90=3.7054e+06, sink_reference_m90=0.39291, sink_reference_f90_mhz=3.7054, sink_reference_phase_margin_deg=81.323, beta_multiplier_f90=2.0807e+06, beta_multiplier_m90=0.39471, beta_multiplier_f90_mhz=2.0807, beta_multiplier_phase_margin_deg=81.246
+    outdc fs_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.79593..0.79747(sigma 0.000363), in_v=0.79229..0.79348(sigma 0.00029), isink_avg=3.4057e-07..3.4777e-07(sigma 1.82e-09), sink_na=340.57..347.77(sigma 1.82)
 
 sf_hot_1v98_low_rc, 100 kohm
 ----------------------------
 
 ::
 
-    row transimpedance_100k, met: 98.958 dBohm (at least 97.5, at most 102.5) at sf_hot_1v98_low_rc grange=1.0
-    row bandwidth_100k, met: 237.456 kHz (at least 100, at most 300) at sf_hot_1v98_low_rc grange=1.0
-    row phase_margin_100k, met: 63.50426 deg (at least 55) at sf_hot_1v98_low_rc grange=1.0
-    row output_dc_100k, met: 0.7301563 V (at least 0.45, at most 0.85) at sf_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.72748 to 0.73016
+    row transimpedance_100k, met: 98.9558 dBohm (at least 97.5, at most 102.5) at sf_hot_1v98_low_rc grange=1.0
+    row bandwidth_100k, met: 237.543 kHz (at least 100, at most 300) at sf_hot_1v98_low_rc grange=1.0
+    row phase_margin_100k, met: 64.01514 deg (at least 55) at sf_hot_1v98_low_rc grange=1.0
+    row output_dc_100k, met: 0.7276522 V (at least 0.45, at most 0.85) at sf_hot_1v98_low_rc grange=1.0, 3sigma of 30 samples; 2 values from 0.72547 to 0.72765
     
-    ac sf_hot_1v98_low_rc grange=1.0: transimpedance_db=98.958, bandwidth_khz=237.46
-    stability sf_hot_1v98_low_rc grange=1.0: tia_crossover=4.704e+06, tia_phase_margin_deg=63.504, tia_crossover_mhz=4.704, boost_n_crossover=3.0254e+06, boost_n_phase_margin_deg=85.857, boost_n_loop_gain_db=37.24, boost_n_crossover_mhz=3.0254, boost_p_crossover=2.3021e+06, boost_p_phase_margin_deg=87.358, boost_p_loop_gain_db=31.952, boost_p_crossover_mhz=2.3021, sink_reference_f90=3.3927e+06, sink_reference_m90=0.39016, sink_reference_f90_mhz=3.3927, sink_reference_phase_margin_deg=81.439, beta_multiplier_f90=2.1192e+06, beta_multiplier_m90=0.39084, beta_multiplier_f90_mhz=2.1192, beta_multiplier_phase_margin_deg=81.411
-    outdc sf_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.72799..0.72967(sigma 0.000446), in_v=0.72737..0.72861(sigma 0.000343), isink_avg=3.0471e-07..3.1281e-07(sigma 1.87e-09), sink_na=304.71..312.81(sigma 1.87)
+    ac sf_hot_1v98_low_rc grange=1.0: transimpedance_db=98.956, bandwidth_khz=237.54
+    stability sf_hot_1v98_low_rc grange=1.0: tia_crossover=4.6254e+06, tia_phase_margin_deg=64.015, tia_crossover_mhz=4.6254, boost_n_crossover=3.023e+06, boost_n_phase_margin_deg=85.848, boost_n_loop_gain_db=37.254, boost_n_crossover_mhz=3.023, boost_p_crossover=2.3003e+06, boost_p_phase_margin_deg=87.361, boost_p_loop_gain_db=31.985, boost_p_crossover_mhz=2.3003, sink_reference_f90=3.3925e+06, sink_reference_m90=0.39014, sink_reference_f90_mhz=3.3925, sink_reference_phase_margin_deg=81.441, beta_multiplier_f90=2.1152e+06, beta_multiplier_m90=0.39062, beta_multiplier_f90_mhz=2.1152, beta_multiplier_phase_margin_deg=81.42
+    outdc sf_hot_1v98_low_rc grange=1.0 mismatch: out_v=0.7257..0.7272(sigma 0.000364), in_v=0.72511..0.72629(sigma 0.000288), isink_avg=3.0627e-07..3.1349e-07(sigma 1.82e-09), sink_na=306.27..313.49(sigma 1.82)
 
 tt
 --
 
 ::
 
-    row open_loop_gain, met: 105.8065 dB (at least 75) at tt
-    row open_loop_gain_unboosted, measured: 70.31087 dB (no limit) at tt
-    row x_headroom, met: 0.3082784 V (at least 0) at tt
-    row in_headroom_low, met: 0.2034666 V (at least 0) at tt
-    row in_headroom_high, met: 0.1965334 V (at least 0) at tt
-    row mn1_vds_headroom, met: 0.1537314 V (at least 0) at tt
-    row mn2_vds_headroom, met: 0.717519 V (at least 0) at tt
-    row mp1_vsd_headroom, met: 0.1364389 V (at least 0) at tt
-    row mp2_vsd_headroom, met: 0.4082784 V (at least 0) at tt
-    row gcn_headroom, met: 0.3430627 V (at least 0) at tt
-    row gcp_headroom, met: 0.3650136 V (at least 0) at tt
-    row booster_window, met: 0.3347541 V (at least 0.05) at tt sample 27; 30 values from 0.33475 to 0.34991
-    row boost_n_tail_headroom, met: 0.3627572 V (at least 0) at tt
-    row boost_p_tail_headroom, met: 0.5116292 V (at least 0) at tt
+    row open_loop_gain, met: 85.19092 dB (at least 75) at tt
+    row open_loop_gain_unboosted, measured: 69.27846 dB (no limit) at tt
+    row x_headroom, met: 0.3078343 V (at least 0) at tt
+    row in_headroom_low, met: 0.2026098 V (at least 0) at tt
+    row in_headroom_high, met: 0.1973902 V (at least 0) at tt
+    row mn1_vds_headroom, met: 0.1540147 V (at least 0) at tt
+    row mn2_vds_headroom, met: 0.7172899 V (at least 0) at tt
+    row mp1_vsd_headroom, met: 0.1366795 V (at least 0) at tt
+    row mp2_vsd_headroom, met: 0.4078343 V (at least 0) at tt
+    row gcn_headroom, met: 0.3437449 V (at least 0) at tt
+    row gcp_headroom, met: 0.3655721 V (at least 0) at tt
+    row booster_window, met: 0.3344956 V (at least 0.05) at tt sample 9; 30 values from 0.3345 to 0.35315
+    row boost_n_tail_headroom, met: 0.3612107 V (at least 0) at tt
+    row boost_p_tail_headroom, met: 0.510425 V (at least 0) at tt
     
-    openloop tt: in_v=0.65347, in_margin_low=0.20347, in_margin_high=0.19653, mn1_vds_margin=0.15373, mn2_vds_margin=0.71752, mp1_vsd_margin=0.13644, mp2_vsd_margin=0.40828, x_margin=0.30828, gcn_margin=0.34306, gcn_floor_margin=0.76464, gcp_margin=0.36501, gcp_ceiling_margin=0.44852, booster_margin=0.34306, boost_n_tail_margin=0.36276, boost_p_tail_margin=0.51163, core_ua=23.605, gain_db=105.81, gain_unboosted_db=70.311
-    openloop tt mismatch: in_v=0.65288..0.65401(sigma 0.000307), in_margin_low=0.20288..0.20401(sigma 0.000307), in_margin_high=0.19599..0.19712(sigma 0.000307), mn1_vds_margin=0.14469..0.166(sigma 0.00497), mn2_vds_margin=0.70093..0.7306(sigma 0.00655), mp1_vsd_margin=0.11749..0.15379(sigma 0.00836), mp2_vsd_margin=0.39109..0.43015(sigma 0.0104), x_margin=0.29109..0.33015(sigma 0.0104), gcn_margin=0.33475..0.34991(sigma 0.00391), gcn_floor_margin=0.75309..0.78045(sigma 0.00588), gcp_margin=0.35889..0.37624(sigma 0.00403), gcp_ceiling_margin=0.41621..0.47098(sigma 0.0114), booster_margin=0.33475..0.34991(sigma 0.00391), boost_n_tail_margin=0.35382..0.37282(sigma 0.00536), boost_p_tail_margin=0.49326..0.52158(sigma 0.00722), core_ua=23.313..23.856(sigma 0.138), gain_db=104.12..107.06(sigma 0.634), gain_unboosted_db=68.817..71.49(sigma 0.596)
+    openloop tt: in_v=0.65261, in_margin_low=0.20261, in_margin_high=0.19739, mn1_vds_margin=0.15401, mn2_vds_margin=0.71729, mp1_vsd_margin=0.13668, mp2_vsd_margin=0.40783, x_margin=0.30783, gcn_margin=0.34374, gcn_floor_margin=0.76362, gcp_margin=0.36557, gcp_ceiling_margin=0.44732, booster_margin=0.34374, boost_n_tail_margin=0.36121, boost_p_tail_margin=0.51042, core_ua=23.306, gain_db=85.191, gain_unboosted_db=69.278
+    openloop tt mismatch: in_v=0.6519..0.65308(sigma 0.000277), in_margin_low=0.2019..0.20308(sigma 0.000277), in_margin_high=0.19692..0.1981(sigma 0.000277), mn1_vds_margin=0.14534..0.16519(sigma 0.00453), mn2_vds_margin=0.70267..0.7258(sigma 0.00621), mp1_vsd_margin=0.12298..0.15287(sigma 0.00783), mp2_vsd_margin=0.39337..0.42381(sigma 0.00871), x_margin=0.29337..0.32381(sigma 0.00871), gcn_margin=0.3345..0.35315(sigma 0.00406), gcn_floor_margin=0.75519..0.77675(sigma 0.00536), gcp_margin=0.35433..0.37516(sigma 0.0047), gcp_ceiling_margin=0.42724..0.47414(sigma 0.0127), booster_margin=0.3345..0.35315(sigma 0.00406), boost_n_tail_margin=0.34629..0.36974(sigma 0.00476), boost_p_tail_margin=0.49985..0.52559(sigma 0.0064), core_ua=23.057..23.516(sigma 0.113), gain_db=84.595..86.102(sigma 0.337), gain_unboosted_db=68.386..70.195(sigma 0.489)
 
 ss_cold
 -------
 
 ::
 
-    row open_loop_gain, met: 110.4243 dB (at least 75) at ss_cold
-    row open_loop_gain_unboosted, measured: 76.3128 dB (no limit) at ss_cold
-    row x_headroom, met: 0.2657802 V (at least 0) at ss_cold
-    row in_headroom_low, met: 0.1022055 V (at least 0) at ss_cold
-    row in_headroom_high, met: 0.2977945 V (at least 0) at ss_cold
-    row mn1_vds_headroom, met: 0.1724945 V (at least 0) at ss_cold
-    row mn2_vds_headroom, met: 0.7997816 V (at least 0) at ss_cold
-    row mp1_vsd_headroom, met: 0.1417811 V (at least 0) at ss_cold
-    row mp2_vsd_headroom, met: 0.3657802 V (at least 0) at ss_cold
-    row gcn_headroom, met: 0.5571198 V (at least 0) at ss_cold
-    row gcp_headroom, met: 0.3423447 V (at least 0) at ss_cold
-    row booster_window, met: 0.335151 V (at least 0.05) at ss_cold sample 22; 30 values from 0.33515 to 0.3561
-    row boost_n_tail_headroom, met: 0.1337463 V (at least 0) at ss_cold
-    row boost_p_tail_headroom, met: 0.4011486 V (at least 0) at ss_cold
+    row open_loop_gain, met: 84.71266 dB (at least 75) at ss_cold
+    row open_loop_gain_unboosted, measured: 73.90162 dB (no limit) at ss_cold
+    row x_headroom, met: 0.265319 V (at least 0) at ss_cold
+    row in_headroom_low, met: 0.1018257 V (at least 0) at ss_cold
+    row in_headroom_high, met: 0.2981743 V (at least 0) at ss_cold
+    row mn1_vds_headroom, met: 0.1724494 V (at least 0) at ss_cold
+    row mn2_vds_headroom, met: 0.7994867 V (at least 0) at ss_cold
+    row mp1_vsd_headroom, met: 0.1417946 V (at least 0) at ss_cold
+    row mp2_vsd_headroom, met: 0.365319 V (at least 0) at ss_cold
+    row gcn_headroom, met: 0.5574636 V (at least 0) at ss_cold
+    row gcp_headroom, met: 0.3425741 V (at least 0) at ss_cold
+    row booster_window, met: 0.3297664 V (at least 0.05) at ss_cold sample 1; 30 values from 0.32977 to 0.35261
+    row boost_n_tail_headroom, met: 0.1329422 V (at least 0) at ss_cold
+    row boost_p_tail_headroom, met: 0.4004345 V (at least 0) at ss_cold
     
-    openloop ss_cold: in_v=0.55221, in_margin_low=0.10221, in_margin_high=0.29779, mn1_vds_margin=0.17249, mn2_vds_margin=0.79978, mp1_vsd_margin=0.14178, mp2_vsd_margin=0.36578, x_margin=0.26578, gcn_margin=0.55712, gcn_floor_margin=0.63331, gcp_margin=0.34234, gcp_ceiling_margin=0.48106, booster_margin=0.34234, boost_n_tail_margin=0.13375, boost_p_tail_margin=0.40115, core_ua=0.58022, gain_db=110.42, gain_unboosted_db=76.313
-    openloop ss_cold mismatch: in_v=0.55168..0.55275(sigma 0.000287), in_margin_low=0.10168..0.10275(sigma 0.000287), in_margin_high=0.29725..0.29832(sigma 0.000287), mn1_vds_margin=0.16383..0.18386(sigma 0.00473), mn2_vds_margin=0.78313..0.81453(sigma 0.0067), mp1_vsd_margin=0.1204..0.16275(sigma 0.00951), mp2_vsd_margin=0.34518..0.38915(sigma 0.0114), x_margin=0.24518..0.28915(sigma 0.0114), gcn_margin=0.54829..0.56435(sigma 0.00415), gcn_floor_margin=0.62209..0.64844(sigma 0.00575), gcp_margin=0.33515..0.3561(sigma 0.00457), gcp_ceiling_margin=0.44624..0.50797(sigma 0.0124), booster_margin=0.33515..0.3561(sigma 0.00457), boost_n_tail_margin=0.12523..0.14457(sigma 0.00543), boost_p_tail_margin=0.37949..0.4105(sigma 0.00793), core_ua=0.56699..0.59312(sigma 0.00664), gain_db=109.06..111.34(sigma 0.492), gain_unboosted_db=74.879..77.335(sigma 0.529)
+    openloop ss_cold: in_v=0.55183, in_margin_low=0.10183, in_margin_high=0.29817, mn1_vds_margin=0.17245, mn2_vds_margin=0.79949, mp1_vsd_margin=0.14179, mp2_vsd_margin=0.36532, x_margin=0.26532, gcn_margin=0.55746, gcn_floor_margin=0.63288, gcp_margin=0.34257, gcp_ceiling_margin=0.48066, booster_margin=0.34257, boost_n_tail_margin=0.13294, boost_p_tail_margin=0.40043, core_ua=0.57372, gain_db=84.713, gain_unboosted_db=73.902
+    openloop ss_cold mismatch: in_v=0.55113..0.55226(sigma 0.000265), in_margin_low=0.10113..0.10226(sigma 0.000265), in_margin_high=0.29774..0.29887(sigma 0.000265), mn1_vds_margin=0.1638..0.18312(sigma 0.00444), mn2_vds_margin=0.78517..0.80912(sigma 0.00627), mp1_vsd_margin=0.12649..0.16137(sigma 0.00898), mp2_vsd_margin=0.34841..0.38307(sigma 0.00966), x_margin=0.24841..0.28307(sigma 0.00966), gcn_margin=0.54769..0.56734(sigma 0.00428), gcn_floor_margin=0.62448..0.64553(sigma 0.0053), gcp_margin=0.32977..0.35261(sigma 0.00533), gcp_ceiling_margin=0.4601..0.50895(sigma 0.0137), booster_margin=0.32977..0.35261(sigma 0.00533), boost_n_tail_margin=0.11717..0.1418(sigma 0.00493), boost_p_tail_margin=0.38753..0.41617(sigma 0.00708), core_ua=0.56244..0.58341(sigma 0.00538), gain_db=83.879..85.906(sigma 0.447), gain_unboosted_db=73.2..74.623(sigma 0.407)
 
 ss_hot
 ------
 
 ::
 
-    row open_loop_gain, met: 107.0629 dB (at least 75) at ss_hot
-    row open_loop_gain_unboosted, measured: 72.22923 dB (no limit) at ss_hot
-    row x_headroom, met: 0.2422296 V (at least 0) at ss_hot
-    row in_headroom_low, met: 0.1491206 V (at least 0) at ss_hot
-    row in_headroom_high, met: 0.2508794 V (at least 0) at ss_hot
-    row mn1_vds_headroom, met: 0.1644486 V (at least 0) at ss_hot
-    row mn2_vds_headroom, met: 0.5820023 V (at least 0) at ss_hot
-    row mp1_vsd_headroom, met: 0.1653529 V (at least 0) at ss_hot
-    row mp2_vsd_headroom, met: 0.3422296 V (at least 0) at ss_hot
-    row gcn_headroom, met: 0.2867026 V (at least 0) at ss_hot
-    row gcp_headroom, met: 0.3452416 V (at least 0) at ss_hot
-    row booster_window, met: 0.2783856 V (at least 0.05) at ss_hot sample 27; 30 values from 0.27839 to 0.29349
-    row boost_n_tail_headroom, met: 0.2663673 V (at least 0) at ss_hot
-    row boost_p_tail_headroom, met: 0.3492258 V (at least 0) at ss_hot
+    row open_loop_gain, met: 84.09707 dB (at least 75) at ss_hot
+    row open_loop_gain_unboosted, measured: 70.69355 dB (no limit) at ss_hot
+    row x_headroom, met: 0.2417533 V (at least 0) at ss_hot
+    row in_headroom_low, met: 0.1483356 V (at least 0) at ss_hot
+    row in_headroom_high, met: 0.2516644 V (at least 0) at ss_hot
+    row mn1_vds_headroom, met: 0.1647119 V (at least 0) at ss_hot
+    row mn2_vds_headroom, met: 0.5816894 V (at least 0) at ss_hot
+    row mp1_vsd_headroom, met: 0.1654864 V (at least 0) at ss_hot
+    row mp2_vsd_headroom, met: 0.3417533 V (at least 0) at ss_hot
+    row gcn_headroom, met: 0.2873539 V (at least 0) at ss_hot
+    row gcp_headroom, met: 0.3457593 V (at least 0) at ss_hot
+    row booster_window, met: 0.2780452 V (at least 0.05) at ss_hot sample 9; 30 values from 0.27805 to 0.2967
+    row boost_n_tail_headroom, met: 0.2648755 V (at least 0) at ss_hot
+    row boost_p_tail_headroom, met: 0.3481038 V (at least 0) at ss_hot
     
-    openloop ss_hot: in_v=0.59912, in_margin_low=0.14912, in_margin_high=0.25088, mn1_vds_margin=0.16445, mn2_vds_margin=0.582, mp1_vsd_margin=0.16535, mp2_vsd_margin=0.34223, x_margin=0.24223, gcn_margin=0.2867, gcn_floor_margin=0.71167, gcp_margin=0.34524, gcp_ceiling_margin=0.41293, booster_margin=0.2867, boost_n_tail_margin=0.26637, boost_p_tail_margin=0.34923, core_ua=12.85, gain_db=107.06, gain_unboosted_db=72.229
-    openloop ss_hot mismatch: in_v=0.59855..0.59967(sigma 0.000304), in_margin_low=0.14855..0.14967(sigma 0.000304), in_margin_high=0.25033..0.25145(sigma 0.000304), mn1_vds_margin=0.15534..0.17682(sigma 0.00503), mn2_vds_margin=0.56545..0.59583(sigma 0.00665), mp1_vsd_margin=0.14579..0.18359(sigma 0.00872), mp2_vsd_margin=0.32402..0.36485(sigma 0.0107), x_margin=0.22402..0.26485(sigma 0.0107), gcn_margin=0.27839..0.29349(sigma 0.0039), gcn_floor_margin=0.69971..0.72783(sigma 0.00602), gcp_margin=0.33879..0.35646(sigma 0.00422), gcp_ceiling_margin=0.37992..0.43676(sigma 0.0119), booster_margin=0.27839..0.29349(sigma 0.0039), boost_n_tail_margin=0.2573..0.27672(sigma 0.00539), boost_p_tail_margin=0.33095..0.35894(sigma 0.00718), core_ua=12.686..12.995(sigma 0.0785), gain_db=105.78..108.01(sigma 0.47), gain_unboosted_db=71.157..73.099(sigma 0.428)
+    openloop ss_hot: in_v=0.59834, in_margin_low=0.14834, in_margin_high=0.25166, mn1_vds_margin=0.16471, mn2_vds_margin=0.58169, mp1_vsd_margin=0.16549, mp2_vsd_margin=0.34175, x_margin=0.24175, gcn_margin=0.28735, gcn_floor_margin=0.71077, gcp_margin=0.34576, gcp_ceiling_margin=0.41183, booster_margin=0.28735, boost_n_tail_margin=0.26488, boost_p_tail_margin=0.3481, core_ua=12.695, gain_db=84.097, gain_unboosted_db=70.694
+    openloop ss_hot mismatch: in_v=0.59762..0.59881(sigma 0.000277), in_margin_low=0.14762..0.14881(sigma 0.000277), in_margin_high=0.25119..0.25238(sigma 0.000277), mn1_vds_margin=0.15568..0.17611(sigma 0.00462), mn2_vds_margin=0.56682..0.59034(sigma 0.00625), mp1_vsd_margin=0.15127..0.18267(sigma 0.00824), mp2_vsd_margin=0.32642..0.35809(sigma 0.00907), x_margin=0.22642..0.25809(sigma 0.00907), gcn_margin=0.27805..0.2967(sigma 0.00408), gcn_floor_margin=0.7022..0.72421(sigma 0.00548), gcp_margin=0.33392..0.35579(sigma 0.00492), gcp_ceiling_margin=0.39127..0.43863(sigma 0.0132), booster_margin=0.27805..0.2967(sigma 0.00408), boost_n_tail_margin=0.24986..0.27368(sigma 0.0048), boost_p_tail_margin=0.33746..0.36311(sigma 0.0064), core_ua=12.556..12.813(sigma 0.0639), gain_db=83.553..84.933(sigma 0.304), gain_unboosted_db=70.068..71.335(sigma 0.346)
 
 ff_cold
 -------
 
 ::
 
-    row open_loop_gain, met: 102.2238 dB (at least 75) at ff_cold
-    row open_loop_gain_unboosted, measured: 66.05876 dB (no limit) at ff_cold
-    row x_headroom, met: 0.3815673 V (at least 0) at ff_cold
-    row in_headroom_low, met: 0.2572223 V (at least 0) at ff_cold
-    row in_headroom_high, met: 0.1427777 V (at least 0) at ff_cold
-    row mn1_vds_headroom, met: 0.1524644 V (at least 0) at ff_cold
-    row mn2_vds_headroom, met: 0.8732262 V (at least 0) at ff_cold
-    row mp1_vsd_headroom, met: 0.09294601 V (at least 0) at ff_cold
-    row mp2_vsd_headroom, met: 0.4815673 V (at least 0) at ff_cold
-    row gcn_headroom, met: 0.4162078 V (at least 0) at ff_cold
-    row gcp_headroom, met: 0.3820555 V (at least 0) at ff_cold
-    row booster_window, met: 0.3764706 V (at least 0.05) at ff_cold sample 4; 30 values from 0.37647 to 0.39344
-    row boost_n_tail_headroom, met: 0.4440356 V (at least 0) at ff_cold
-    row boost_p_tail_headroom, met: 0.6857897 V (at least 0) at ff_cold
+    row open_loop_gain, met: 85.53284 dB (at least 75) at ff_cold
+    row open_loop_gain_unboosted, measured: 65.53864 dB (no limit) at ff_cold
+    row x_headroom, met: 0.3812369 V (at least 0) at ff_cold
+    row in_headroom_low, met: 0.2562544 V (at least 0) at ff_cold
+    row in_headroom_high, met: 0.1437456 V (at least 0) at ff_cold
+    row mn1_vds_headroom, met: 0.1527098 V (at least 0) at ff_cold
+    row mn2_vds_headroom, met: 0.873047 V (at least 0) at ff_cold
+    row mp1_vsd_headroom, met: 0.09318137 V (at least 0) at ff_cold
+    row mp2_vsd_headroom, met: 0.4812369 V (at least 0) at ff_cold
+    row gcn_headroom, met: 0.4169416 V (at least 0) at ff_cold
+    row gcp_headroom, met: 0.3826857 V (at least 0) at ff_cold
+    row booster_window, met: 0.3722179 V (at least 0.05) at ff_cold sample 1; 30 values from 0.37222 to 0.39163
+    row boost_n_tail_headroom, met: 0.4423718 V (at least 0) at ff_cold
+    row boost_p_tail_headroom, met: 0.6845336 V (at least 0) at ff_cold
     
-    openloop ff_cold: in_v=0.70722, in_margin_low=0.25722, in_margin_high=0.14278, mn1_vds_margin=0.15246, mn2_vds_margin=0.87323, mp1_vsd_margin=0.092946, mp2_vsd_margin=0.48157, x_margin=0.38157, gcn_margin=0.41621, gcn_floor_margin=0.82046, gcp_margin=0.38206, gcp_ceiling_margin=0.48486, booster_margin=0.38206, boost_n_tail_margin=0.44404, boost_p_tail_margin=0.68579, core_ua=40.469, gain_db=102.22, gain_unboosted_db=66.059
-    openloop ff_cold mismatch: in_v=0.70662..0.70775(sigma 0.000311), in_margin_low=0.25662..0.25775(sigma 0.000311), in_margin_high=0.14225..0.14338(sigma 0.000311), mn1_vds_margin=0.1436..0.1642(sigma 0.00477), mn2_vds_margin=0.85687..0.88568(sigma 0.00643), mp1_vsd_margin=0.07508..0.1088(sigma 0.00789), mp2_vsd_margin=0.46608..0.50271(sigma 0.00996), x_margin=0.36608..0.40271(sigma 0.00996), gcn_margin=0.40791..0.42316(sigma 0.00389), gcn_floor_margin=0.80951..0.83539(sigma 0.0056), gcp_margin=0.37647..0.39344(sigma 0.00386), gcp_ceiling_margin=0.45387..0.50519(sigma 0.0109), booster_margin=0.37647..0.39344(sigma 0.00386), boost_n_tail_margin=0.43546..0.4538(sigma 0.00528), boost_p_tail_margin=0.66832..0.69614(sigma 0.0071), core_ua=39.978..40.891(sigma 0.23), gain_db=99.726..104.09(sigma 0.994), gain_unboosted_db=63.705..67.855(sigma 0.96)
+    openloop ff_cold: in_v=0.70625, in_margin_low=0.25625, in_margin_high=0.14375, mn1_vds_margin=0.15271, mn2_vds_margin=0.87305, mp1_vsd_margin=0.093181, mp2_vsd_margin=0.48124, x_margin=0.38124, gcn_margin=0.41694, gcn_floor_margin=0.81926, gcp_margin=0.38269, gcp_ceiling_margin=0.4834, booster_margin=0.38269, boost_n_tail_margin=0.44237, boost_p_tail_margin=0.68453, core_ua=39.911, gain_db=85.533, gain_unboosted_db=65.539
+    openloop ff_cold mismatch: in_v=0.70557..0.70673(sigma 0.000277), in_margin_low=0.25557..0.25673(sigma 0.000277), in_margin_high=0.14327..0.14443(sigma 0.000277), mn1_vds_margin=0.14469..0.16322(sigma 0.00432), mn2_vds_margin=0.85827..0.88132(sigma 0.00614), mp1_vsd_margin=0.079971..0.10784(sigma 0.00733), mp2_vsd_margin=0.46842..0.49698(sigma 0.00835), x_margin=0.36842..0.39698(sigma 0.00835), gcn_margin=0.40793..0.42637(sigma 0.00401), gcn_floor_margin=0.81115..0.83155(sigma 0.00512), gcp_margin=0.37222..0.39163(sigma 0.00452), gcp_ceiling_margin=0.46373..0.51065(sigma 0.0122), booster_margin=0.37222..0.39163(sigma 0.00452), boost_n_tail_margin=0.42753..0.45044(sigma 0.00471), boost_p_tail_margin=0.6745..0.70018(sigma 0.00637), core_ua=39.479..40.262(sigma 0.186), gain_db=84.828..86.575(sigma 0.41), gain_unboosted_db=64.034..67.045(sigma 0.816)
 
 ff_hot
 ------
 
 ::
 
-    row open_loop_gain, met: 98.35 dB (at least 75) at ff_hot
-    row open_loop_gain_unboosted, measured: 62.67261 dB (no limit) at ff_hot
-    row x_headroom, met: 0.2568273 V (at least 0) at ff_hot
-    row in_headroom_low, met: 0.3094023 V (at least 0) at ff_hot
-    row in_headroom_high, met: 0.09059768 V (at least 0) at ff_hot
-    row mn1_vds_headroom, met: 0.1044794 V (at least 0) at ff_hot
-    row mn2_vds_headroom, met: 0.6028008 V (at least 0) at ff_hot
-    row mp1_vsd_headroom, met: 0.1251007 V (at least 0) at ff_hot
-    row mp2_vsd_headroom, met: 0.3568273 V (at least 0) at ff_hot
-    row gcn_headroom, met: 0.1746372 V (at least 0) at ff_hot
-    row gcp_headroom, met: 0.4080917 V (at least 0) at ff_hot
-    row booster_window, met: 0.1668072 V (at least 0.05) at ff_hot sample 27; 30 values from 0.16681 to 0.1812
-    row boost_n_tail_headroom, met: 0.5473899 V (at least 0) at ff_hot
-    row boost_p_tail_headroom, met: 0.5797293 V (at least 0) at ff_hot
+    row open_loop_gain, met: 84.13499 dB (at least 75) at ff_hot
+    row open_loop_gain_unboosted, measured: 62.36007 dB (no limit) at ff_hot
+    row x_headroom, met: 0.25656 V (at least 0) at ff_hot
+    row in_headroom_low, met: 0.3071544 V (at least 0) at ff_hot
+    row in_headroom_high, met: 0.09284561 V (at least 0) at ff_hot
+    row mn1_vds_headroom, met: 0.105038 V (at least 0) at ff_hot
+    row mn2_vds_headroom, met: 0.6027758 V (at least 0) at ff_hot
+    row mp1_vsd_headroom, met: 0.1254524 V (at least 0) at ff_hot
+    row mp2_vsd_headroom, met: 0.35656 V (at least 0) at ff_hot
+    row gcn_headroom, met: 0.1760779 V (at least 0) at ff_hot
+    row gcp_headroom, met: 0.4090978 V (at least 0) at ff_hot
+    row booster_window, met: 0.1674603 V (at least 0.05) at ff_hot sample 9; 30 values from 0.16746 to 0.18504
+    row boost_n_tail_headroom, met: 0.5439789 V (at least 0) at ff_hot
+    row boost_p_tail_headroom, met: 0.5771213 V (at least 0) at ff_hot
     
-    openloop ff_hot: in_v=0.7594, in_margin_low=0.3094, in_margin_high=0.090598, mn1_vds_margin=0.10448, mn2_vds_margin=0.6028, mp1_vsd_margin=0.1251, mp2_vsd_margin=0.35683, x_margin=0.25683, gcn_margin=0.17464, gcn_floor_margin=0.8972, gcp_margin=0.40809, gcp_ceiling_margin=0.43725, booster_margin=0.17464, boost_n_tail_margin=0.54739, boost_p_tail_margin=0.57973, core_ua=98.972, gain_db=98.35, gain_unboosted_db=62.673
-    openloop ff_hot mismatch: in_v=0.75874..0.76(sigma 0.000349), in_margin_low=0.30874..0.31(sigma 0.000349), in_margin_high=0.090004..0.091257(sigma 0.000349), mn1_vds_margin=0.0955..0.11694(sigma 0.005), mn2_vds_margin=0.58632..0.61483(sigma 0.00654), mp1_vsd_margin=0.10747..0.14012(sigma 0.00773), mp2_vsd_margin=0.34136..0.37778(sigma 0.01), x_margin=0.24136..0.27778(sigma 0.01), gcn_margin=0.16681..0.1812(sigma 0.00367), gcn_floor_margin=0.8856..0.91313(sigma 0.00587), gcp_margin=0.40247..0.41808(sigma 0.00367), gcp_ceiling_margin=0.40648..0.45675(sigma 0.011), booster_margin=0.16681..0.1812(sigma 0.00367), boost_n_tail_margin=0.53834..0.55656(sigma 0.00524), boost_p_tail_margin=0.56351..0.59004(sigma 0.00685), core_ua=98.359..99.512(sigma 0.273), gain_db=96.892..99.478(sigma 0.561), gain_unboosted_db=61.427..63.727(sigma 0.527)
+    openloop ff_hot: in_v=0.75715, in_margin_low=0.30715, in_margin_high=0.092846, mn1_vds_margin=0.10504, mn2_vds_margin=0.60278, mp1_vsd_margin=0.12545, mp2_vsd_margin=0.35656, x_margin=0.25656, gcn_margin=0.17608, gcn_floor_margin=0.89445, gcp_margin=0.4091, gcp_ceiling_margin=0.43423, booster_margin=0.17608, boost_n_tail_margin=0.54398, boost_p_tail_margin=0.57712, core_ua=97.426, gain_db=84.135, gain_unboosted_db=62.36
+    openloop ff_hot mismatch: in_v=0.75645..0.75764(sigma 0.00029), in_margin_low=0.30645..0.30764(sigma 0.00029), in_margin_high=0.09236..0.093549(sigma 0.00029), mn1_vds_margin=0.09679..0.11629(sigma 0.0045), mn2_vds_margin=0.5876..0.61107(sigma 0.00625), mp1_vsd_margin=0.11226..0.1394(sigma 0.00717), mp2_vsd_margin=0.34364..0.37309(sigma 0.00834), x_margin=0.24364..0.27309(sigma 0.00834), gcn_margin=0.16746..0.18504(sigma 0.00384), gcn_floor_margin=0.88554..0.9075(sigma 0.00529), gcp_margin=0.39892..0.41814(sigma 0.0043), gcp_ceiling_margin=0.41455..0.46208(sigma 0.0122), booster_margin=0.16746..0.18504(sigma 0.00384), boost_n_tail_margin=0.52994..0.55187(sigma 0.00457), boost_p_tail_margin=0.56797..0.59199(sigma 0.00609), core_ua=96.859..97.88(sigma 0.231), gain_db=83.684..84.854(sigma 0.278), gain_unboosted_db=61.513..63.178(sigma 0.454)
 
 How the figures were made
 -------------------------
@@ -565,6 +615,6 @@ rows of ``benches/targets.toml``. ``python3 -m kontia.crossings`` ran one comman
 
 ::
 
-    signoff sim benches/targets.toml openloop stability outdc ac --corner ss_cold_low_rc -j 6 --out build/signoff/targets.crossings.ss_cold_low_rc
+    signoff sim benches/targets.toml openloop stability outdc ac powerdown --corner ss_cold_low_rc -j 6 --out build/signoff/targets.crossings.ss_cold_low_rc
     signoff sim benches/targets.toml stability outdc ac --corner ss_cold_low_rc --at grange=1 -j 6 --out build/signoff/targets.crossings.ss_cold_low_rc_100k
     signoff sim benches/targets.toml openloop --corner tt -j 6 --out build/signoff/targets.crossings.tt

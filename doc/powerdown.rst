@@ -63,6 +63,10 @@ into its drain, and the driver's off pull-down carries about 2 pA. These copies 
 as twelve W = 10 um fingers, which reproduce the extracted off current. Modelled as one W = 120 um
 device, the header leaks about 5 pA at tt.
 
+At the eight crossing corners of ``make crossings`` (``doc/crossings.rst``) every power-down row
+holds: the off current is 95 pA at most (fs, 85 C, 1.98 V), the header drop 4.73 mV at most and
+the wake-up 1.64 ms at most.
+
 Wake-up is a start-up from a supply ramp of about 1 us. The sink's filtered gate line recharges
 from zero, and ``out`` settles with it, as in the ``startup`` rows. The project's aim of 0.5 ms
 (row ``wake_fast``) is therefore missed at every corner. Holding the gate line through the
