@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability noise noise_full openloop outdc power bias tran prbs startup psrr sink model code_step overload_pd range_change
+BENCHES := ac stability noise noise_full openloop outdc power bias tran prbs startup psrr sink model code_step overload_pd range_change powerdown
 LAYOUTS := kontia_core kontia_boost_n kontia_boost_p kontia_bias kontia_sink kontia_follower kontia_feedback kontia_enable
 PRBS_ARGS := --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high 0.4u \
 	--name iph --plus vpd --minus junction
