@@ -4,7 +4,7 @@ kontia is the photodiode transimpedance channel of a wearable PPG chip on SKY130
 photocurrent of a 5 pF photodiode into a voltage for a 500 fF ADC input with 1 Mohm (120 dBohm) of
 transimpedance and an 18 kHz bandwidth, on 1.62 to 1.98 V from -40 to 85 C. A second range of
 100 kohm, selected by pin `g`, serves bright light and large PPG signals, and pin `en` powers the
-channel down to a few tens of pA between LED pulses.
+channel down to a few tens of pA.
 
 The amplifier is an inverter cascode that biases itself through its feedback. Two five-transistor
 boosters drive its cascode gates (gm-boosting), which multiplies the output resistance of both
@@ -131,8 +131,8 @@ feedback network 7,320, the enable cell 1,036, the boost_p 859, the follower 663
 (`kontia.area_um2` 112,150 um2) and wires its pins, with the `in` net kept short between grounded
 shields. `layout/abstract.py` writes its LEF abstract, `build/lef/kontia.lef`.
 `signoff/kontia_channel.toml` runs DRC, LVS, extraction and the LEF check on it, and the bandwidth
-row on the whole channel extracted flat (14.42 to 24.03 kHz). Every one of the nine configurations
-ends SIGNOFF PASS except `signoff/kontia.toml`.
+row on the whole channel extracted flat (14.42 to 24.03 kHz). The eight leaf configurations and
+`signoff/kontia_channel.toml` each end SIGNOFF PASS.
 
 `signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met: the
 planted start-up fault, which is missed because the beta multiplier starts without its start-up
