@@ -91,6 +91,13 @@ def write(layout, top, path):
     layout.write(str(path))
 
 
+def line(cell, name, points, width):
+    """A wire of the given width through the points, as one box a segment."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def square(cell, name, x, y, size):
     """A square of the given size in um, centred on (x, y)."""
     box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)

@@ -40,13 +40,6 @@ class Leaf:
         kit.box(self.top, name, snap(shape.left), snap(shape.bottom), snap(shape.right), snap(shape.top))
 
 
-def line(cell, name, points, width):
-    """A wire of the given width through the points, as one box a segment."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        kit.box(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
 def up(cell, x, y, lower, upper):
     """Vias from one metal to a higher one at a point, with their pads."""
     steps = {"met1": kit.via1, "met2": kit.via2, "met3": kit.via3}
@@ -97,17 +90,17 @@ def main():
     link_x = sink.at(17.9, 0)[0]
     sink.box("met3", 17.65, link_y - 0.75, 18.15, 88.5)
     kit.via3(top, link_x, link_y)
-    line(top, "met4", [(link_x, link_y), (feedback.at(4.0, 0)[0], link_y)], 0.6)
+    kit.line(top, "met4", [(link_x, link_y), (feedback.at(4.0, 0)[0], link_y)], 0.6)
     pd_x, pd_y = enable.at(0.6, 1.785)
     up(top, pd_x, pd_y, "met2", "met4")
-    line(top, "met4", [(pd_x, pd_y), (pd_x, link_y)], 0.5)
+    kit.line(top, "met4", [(pd_x, pd_y), (pd_x, link_y)], 0.5)
 
     spine_x = core.at(11.5, 0)[0]
     gate = core.at(11.5, 40.3)
     up(top, *gate, "met1", "met4")
     jog = bias.at(129.0, 20.15)
     kit.via3(top, *jog)
-    line(top, "met4", [(spine_x, link_y), (spine_x, jog[1]), jog], 0.6)
+    kit.line(top, "met4", [(spine_x, link_y), (spine_x, jog[1]), jog], 0.6)
 
     # SHIELDS
     # vss metal between in and the sink's drain tracks, and between the spine and the bias cell's
@@ -127,7 +120,7 @@ def main():
     x_y = 70.5
     kit.box(top, "met3", x_riser[0] - 0.3, x_y - 0.25, x_riser[0] + 0.3, x_riser[1])
     kit.via2(top, x_riser[0], x_y)
-    line(top, "met2", [(x_riser[0], x_y), (follower_x[0], x_y), follower_x], 0.4)
+    kit.line(top, "met2", [(x_riser[0], x_y), (follower_x[0], x_y), follower_x], 0.4)
     ring_y = core.at(0, 0.3)[1]
     kit.box(top, "met3", spine_x - 1.6, x_y - 0.9, spine_x + 1.6, x_y + 0.9)
     kit.box(top, "met3", spine_x + 0.7, x_y, spine_x + 1.6, ring_y + 0.25)
@@ -147,17 +140,17 @@ def main():
     boost_n_sense = boost_n.at(16.6, 10.6)
     kit.via2(top, *boost_n_out)
     kit.via2(top, *boost_n_sense)
-    line(top, "met3", [gcn, (boost_n_out[0], gcn[1]), boost_n_out], 0.5)
-    line(top, "met3", [sn, (sn[0], boost_n_sense[1]), boost_n_sense], 0.5)
+    kit.line(top, "met3", [gcn, (boost_n_out[0], gcn[1]), boost_n_out], 0.5)
+    kit.line(top, "met3", [sn, (sn[0], boost_n_sense[1]), boost_n_sense], 0.5)
 
     boost_p_sense = boost_p.at(21.0, 7.1)
     boost_p_out = boost_p.at(39.5, 10.05)
     kit.via2(top, *boost_p_sense)
     up(top, *boost_p_out, "met2", "met4")
-    line(top, "met3", [sp, boost_p_sense], 0.5)
-    line(top, "met3", [gcp, (boost_p_out[0], gcp[1])], 0.5)
+    kit.line(top, "met3", [sp, boost_p_sense], 0.5)
+    kit.line(top, "met3", [gcp, (boost_p_out[0], gcp[1])], 0.5)
     kit.via3(top, boost_p_out[0], gcp[1])
-    line(top, "met4", [(boost_p_out[0], gcp[1]), boost_p_out], 0.4)
+    kit.line(top, "met4", [(boost_p_out[0], gcp[1]), boost_p_out], 0.4)
 
     # BIAS LINES
     # Each is taken from its own track in the bias cell straight above the booster port it feeds,
@@ -166,7 +159,7 @@ def main():
         tap = bias.at(442.6 - target[0], track_y)
         up(top, target[0], tap[1], "met2", "met4")
         up(top, *target, start, "met4")
-        line(top, "met4", [tap, target], 0.4)
+        kit.line(top, "met4", [tap, target], 0.4)
 
     bias_line(6.9, boost_n.at(6.5, 11.92), "met1")             # pbias
     bias_line(2.7, boost_n.at(21.4, 11.2))                      # vrefn
@@ -177,17 +170,17 @@ def main():
     tap = bias.at(22.6, 7.5)
     up(top, *tap, "met2", "met4")
     up(top, *follower_bias, "met2", "met4")
-    line(top, "met4", [tap, (tap[0], follower_bias[1]), follower_bias], 0.4)
+    kit.line(top, "met4", [tap, (tap[0], follower_bias[1]), follower_bias], 0.4)
 
     # vrefp has no track over the boosters: its riser runs down into the gap under the bias cell.
     vrefp = bias.at(122.0, 3.3)
     vrefp_y = 183.75
     boost_p_ref = boost_p.at(30.5, 6.2)
     kit.box(top, "met3", vrefp[0] - 0.25, vrefp_y - 0.25, vrefp[0] + 0.25, vrefp[1])
-    line(top, "met3", [(vrefp[0], vrefp_y), (boost_p_ref[0], vrefp_y)], 0.5)
+    kit.line(top, "met3", [(vrefp[0], vrefp_y), (boost_p_ref[0], vrefp_y)], 0.5)
     kit.via3(top, boost_p_ref[0], vrefp_y)
     up(top, *boost_p_ref, "met2", "met4")
-    line(top, "met4", [(boost_p_ref[0], vrefp_y), boost_p_ref], 0.4)
+    kit.line(top, "met4", [(boost_p_ref[0], vrefp_y), boost_p_ref], 0.4)
 
     # isink climbs over the bias cell and runs along the top to the sink's reference line.
     isink = bias.at(32.6, 34.2)
@@ -195,13 +188,13 @@ def main():
     isink_y = 247.5
     kit.via2(top, *isink)
     kit.via2(top, *iref)
-    line(top, "met3", [isink, (isink[0], isink_y), (iref[0], isink_y), iref], 0.6)
+    kit.line(top, "met3", [isink, (isink[0], isink_y), (iref[0], isink_y), iref], 0.6)
 
     # OUTPUT
     follower_out = follower.at(3.6, 8.0)
     strap_right = feedback.at(120.5, 1.9)
     out_x = strap_right[0] + 1.0
-    line(top, "met2", [(out_x, follower_out[1]), follower_out], 0.4)
+    kit.line(top, "met2", [(out_x, follower_out[1]), follower_out], 0.4)
     up(top, out_x, follower_out[1], "met2", "met4")
     kit.box(top, "met4", strap_right[0] - 0.2, follower_out[1] - 0.5, out_x + 0.25, follower_out[1] + 0.5)
     kit.box(top, "met4", out_x - 0.5, 0.0, out_x + 0.5, follower_out[1])
@@ -218,16 +211,16 @@ def main():
     for bit in range(5):
         start = sink.at(0.5, 93.3 + 11.0 * bit)
         x = edge + 5.6 - 1.0 * bit
-        line(top, "met2", [start, (x, start[1]), (x, top_edge - 0.2)], 0.4)
+        kit.line(top, "met2", [start, (x, start[1]), (x, top_edge - 0.2)], 0.4)
         kit.label(top, "met2_label", f"d{bit}", x, top_edge - 0.5)
 
     # ENABLE
     # en runs down between the sink and the enable cell; the cell's vss joins the sink's ring.
     en_x = edge + 1.1
     en_y = enable.at(15.0, 0.3)[1]
-    line(top, "met2", [(enable.at(0, 0.5)[0], en_y), (en_x, en_y), (en_x, 0.2)], 0.4)
+    kit.line(top, "met2", [(enable.at(0, 0.5)[0], en_y), (en_x, en_y), (en_x, 0.2)], 0.4)
     vss_y = enable.at(8.0, 0.3)[1]
-    line(top, "met2", [(enable.at(0, 0.5)[0], vss_y), (en_x - 0.1, vss_y)], 0.4)
+    kit.line(top, "met2", [(enable.at(0, 0.5)[0], vss_y), (en_x - 0.1, vss_y)], 0.4)
     kit.via1(top, en_x - 0.1, vss_y)
     kit.box(top, "met1", sink.at(0.35, 0)[0], vss_y - 0.16, en_x + 0.06, vss_y + 0.16)
     vdd_x = enable.at(0, 15.5)[0]
@@ -242,18 +235,18 @@ def main():
     vdda_top = 250.0
     vdda_out = enable.at(34.2, 10.5)
     array(top, kit.via2, *vdda_out, 4, 2)
-    line(top, "met3", [vdda_out, (vdda_out[0], vdda_bottom), (rail_x, vdda_bottom)], 3.0)
+    kit.line(top, "met3", [vdda_out, (vdda_out[0], vdda_bottom), (rail_x, vdda_bottom)], 3.0)
     array(top, kit.via3, rail_x, vdda_bottom, 4, 4)
-    line(top, "met4", [(rail_x, vdda_bottom), (rail_x, vdda_top)], 3.0)
+    kit.line(top, "met4", [(rail_x, vdda_bottom), (rail_x, vdda_top)], 3.0)
     sink_vdd = sink.at(2.3, 150.0)
     kit.box(top, "met3", sink_vdd[0] - 0.25, sink_vdd[1] - 0.5, sink_vdd[0] + 0.25, 246.25)
     kit.via3(top, sink_vdd[0], 246.0)
-    line(top, "met4", [(sink_vdd[0], 246.0), (sink_vdd[0], vdda_top), (rail_x, vdda_top)], 1.0)
+    kit.line(top, "met4", [(sink_vdd[0], 246.0), (sink_vdd[0], vdda_top), (rail_x, vdda_top)], 1.0)
     bias_vdd = bias.at(52.6, 33.6)
     kit.via2(top, *bias_vdd)
     kit.box(top, "met3", bias_vdd[0] - 0.25, bias_vdd[1], bias_vdd[0] + 0.25, 246.25)
     kit.via3(top, bias_vdd[0], 246.0)
-    line(top, "met4", [(bias_vdd[0], 246.0), (bias_vdd[0], vdda_top)], 0.5)
+    kit.line(top, "met4", [(bias_vdd[0], 246.0), (bias_vdd[0], vdda_top)], 0.5)
 
     # The core's branch lands on the strap of its pfet sources, and climbs to met4 to pass over the
     # vss rail; the boosters share a narrow branch above it.
@@ -261,25 +254,25 @@ def main():
     core_vdd = core.at(2.5, 41.95)
     for step in range(3):
         kit.via2(top, *core.at(2.5 + 0.8 * step, 41.95))
-    line(top, "met3", [core_vdd, (hop_x, core_vdd[1])], 2.0)
+    kit.line(top, "met3", [core_vdd, (hop_x, core_vdd[1])], 2.0)
     array(top, kit.via3, hop_x, core_vdd[1], 2, 3)
-    line(top, "met4", [(hop_x, core_vdd[1]), (rail_x, core_vdd[1])], 2.0)
+    kit.line(top, "met4", [(hop_x, core_vdd[1]), (rail_x, core_vdd[1])], 2.0)
 
     core_vdd = core.at(2.5, 67.0)
     up(top, *core_vdd, "met1", "met3")
-    line(top, "met3", [core_vdd, (hop_x, core_vdd[1])], 0.5)
+    kit.line(top, "met3", [core_vdd, (hop_x, core_vdd[1])], 0.5)
     kit.via3(top, hop_x, core_vdd[1])
-    line(top, "met4", [(hop_x, core_vdd[1]), (rail_x, core_vdd[1])], 0.5)
+    kit.line(top, "met4", [(hop_x, core_vdd[1]), (rail_x, core_vdd[1])], 0.5)
     boost_p_vdd = boost_p.at(18.0, 11.15)
     up(top, *boost_p_vdd, "met1", "met3")
-    line(top, "met3", [boost_p_vdd, (boost_p_vdd[0], core_vdd[1])], 0.5)
+    kit.line(top, "met3", [boost_p_vdd, (boost_p_vdd[0], core_vdd[1])], 0.5)
     boost_n_vdd = boost_n.at(4.0, 6.9)
     up(top, *boost_n_vdd, "met2", "met4")
     kit.via3(top, boost_n_vdd[0], core_vdd[1])
-    line(top, "met4", [boost_n_vdd, (boost_n_vdd[0], core_vdd[1])], 0.4)
+    kit.line(top, "met4", [boost_n_vdd, (boost_n_vdd[0], core_vdd[1])], 0.4)
     follower_vdd = follower.at(2.0, 12.0)
     kit.via2(top, *follower_vdd)
-    line(top, "met3", [follower_vdd, (follower_vdd[0], vdda_bottom)], 0.5)
+    kit.line(top, "met3", [follower_vdd, (follower_vdd[0], vdda_bottom)], 0.5)
 
     # VSS
     # The rings of the sink, core, bias cell and boosters are bridged on met1. A met3 rail on the
@@ -294,24 +287,24 @@ def main():
 
     vss_x = 441.0
     vss_bottom = 6.0
-    line(top, "met3", [(vss_x, vss_bottom), (vss_x, bias.at(0, 0.205)[1])], 2.0)
+    kit.line(top, "met3", [(vss_x, vss_bottom), (vss_x, bias.at(0, 0.205)[1])], 2.0)
     up(top, vss_x, bias.at(0, 0.205)[1], "met1", "met3")
     kit.box(top, "met2", vss_x - 1.0, 0.0, vss_x + 1.0, vss_bottom + 0.5)
     array(top, kit.via2, vss_x, vss_bottom, 3, 2)
     core_vss = core.at(0.3, 38.75)
     for step in range(3):
         kit.via2(top, *core.at(0.3 + 0.8 * step, 38.75))
-    line(top, "met3", [core_vss, (vss_x, core_vss[1])], 2.0)
+    kit.line(top, "met3", [core_vss, (vss_x, core_vss[1])], 2.0)
     feedback_vss = feedback.at(110.7, 12.0)
     up(top, *feedback_vss, "met1", "met3")
-    line(top, "met3", [feedback_vss, (vss_x, feedback_vss[1])], 0.6)
+    kit.line(top, "met3", [feedback_vss, (vss_x, feedback_vss[1])], 0.6)
     follower_vss = follower.at(29.6, 16.0)
     kit.via2(top, *follower_vss)
-    line(top, "met3", [follower_vss, (follower_vss[0], feedback_vss[1])], 0.5)
+    kit.line(top, "met3", [follower_vss, (follower_vss[0], feedback_vss[1])], 0.5)
     for leaf, x, y in ((boost_n, 43.715, 7.0), (boost_p, 58.55, 7.0)):
         ring = leaf.at(x, y)
         up(top, *ring, "met1", "met3")
-        line(top, "met3", [ring, (vss_x, ring[1])], 0.5)
+        kit.line(top, "met3", [ring, (vss_x, ring[1])], 0.5)
 
     # PORTS
     kit.label(top, "met4_label", "pd", pd_x, link_y)

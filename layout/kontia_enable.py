@@ -96,12 +96,6 @@ def bar(cell, pads, left, right):
     kit.box(cell, "met1", left, pads[0].bottom, right, pads[0].top)
 
 
-def wire(cell, layer, x1, y1, x2, y2, width=0.32):
-    """A straight met2 or met3 wire between two points on one axis."""
-    half = width / 2
-    kit.box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
 def main():
     layout = kit.generate(DEVICES, WORKDIR)
     top = layout.create_cell(CELL)
@@ -166,8 +160,8 @@ def main():
         kit.via1(top, EN_X, pads[0].center().y)
     en_y = pullup_low[0].center().y
     kit.via1(top, pullup_low[0].center().x, en_y)
-    wire(top, "met2", EN_X, 0.16, EN_X, upper_high[0].center().y)
-    wire(top, "met2", EN_X, en_y, pullup_low[0].center().x, en_y)
+    kit.line(top, "met2", [(EN_X, 0.16), (EN_X, upper_high[0].center().y)], 0.32)
+    kit.line(top, "met2", [(EN_X, en_y), (pullup_low[0].center().x, en_y)], 0.32)
 
     # HG
     # The pull-up's and upper pull-down's drains, XMPD's gate and the capacitor's top plate come
@@ -179,11 +173,11 @@ def main():
     ]
     for x, y in drops:
         kit.via1(top, x, y)
-        wire(top, "met2", x, y, x, HG_Y)
+        kit.line(top, "met2", [(x, y), (x, HG_Y)], 0.32)
     kit.box(top, "met1", gate_x - 0.13, HG_Y - 0.16, gate_x + 0.13, header_low[0].top)
     kit.via1(top, gate_x, HG_Y)
     xs = [x for x, _ in drops] + [CAP_TAP_X, gate_x]
-    wire(top, "met2", min(xs), HG_Y, max(xs), HG_Y)
+    kit.line(top, "met2", [(min(xs), HG_Y), (max(xs), HG_Y)], 0.32)
     plate = max(placed(layout, "xcm", "met4"), key=lambda box: box.width())
     for x in (CAP_TAP_X - 0.6, CAP_TAP_X):
         kit.via2(top, x, HG_Y)
@@ -194,16 +188,17 @@ def main():
     # MN
     for strip in (lower[1], upper[1]):
         kit.via1(top, strip.center().x, strip.center().y)
-    wire(top, "met2", lower[1].center().x, lower[1].center().y, upper[1].center().x, upper[1].center().y)
+    ends = [(strip.center().x, strip.center().y) for strip in (lower[1], upper[1])]
+    kit.line(top, "met2", ends, 0.32)
 
     # VDD FROM THE PULL-UP
     source = pullup[1]
     y = source.bottom + 0.16
     kit.via1(top, source.center().x, y)
-    wire(top, "met2", source.center().x, y, VDD_RISER, y)
+    kit.line(top, "met2", [(source.center().x, y), (VDD_RISER, y)], 0.32)
     kit.via2(top, VDD_RISER, y)
     kit.via2(top, VDD_RISER, sum(VDD_STRAP) / 2)
-    wire(top, "met3", VDD_RISER, y, VDD_RISER, sum(VDD_STRAP) / 2, width=0.5)
+    kit.line(top, "met3", [(VDD_RISER, y), (VDD_RISER, sum(VDD_STRAP) / 2)], 0.5)
 
     # PORTS
     # Every port ends at an edge of the cell on met2, with no met3 over it.
