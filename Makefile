@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability noise noise_full openloop outdc power bias tran prbs startup psrr sink model code_step overload_pd range_change powerdown
+BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("signoff/kontia.toml", "rb"))["bench"]))')
+JOBS ?= 8
 LAYOUTS := kontia_core kontia_boost_n kontia_boost_p kontia_bias kontia_sink kontia_follower kontia_feedback kontia_enable
 PRBS_ARGS := --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high 0.4u \
 	--name iph --plus vpd --minus junction
@@ -11,11 +12,11 @@ PRBS_ARGS := --order 7 --nbits 127 --rate 3k --t0 2m --edge 1u --low 0.3u --high
 all: tt
 
 # CHANNEL AT TT
+# Every bench of signoff/kontia.toml in one call. The full log stays in build/tt.log.
 tt: layout | build
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/kontia.toml $$bench --corner tt > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
-		grep -E '^row ' build/tt_$$bench.log; \
-	done
+	@test -n "$(BENCHES)" || { echo "tt: no [[bench]] read from signoff/kontia.toml"; exit 1; }
+	@set -o pipefail; signoff sim signoff/kontia.toml $(BENCHES) --corner tt -j $(JOBS) --out build/tt 2>&1 \
+		| tee build/tt.log | grep --line-buffered '^row ' || { cat build/tt.log; exit 1; }
 
 build:
 	mkdir -p build

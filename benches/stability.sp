@@ -33,7 +33,14 @@ izp 0 gcp dc 0 ac 0
 * the low-frequency value, and zeta gives the margin of a two-pole loop. On the schematic the sink
 * reference reads 6 to 8 deg above a double-injection probe at the five corners.
 isr 0 xbias.vgd dc 0 ac 0
+
+* BETA MULTIPLIER PROBE
+* The loop runs through pbias and nbias, both ports of the extracted bias cell, and is read with a
+* small current into each in turn. Its gain is the product of the two stage gains, v(nbias)/v(pbias)
+* with the current into pbias and v(pbias)/v(nbias) with the current into nbias. This is exact at
+* every frequency and needs no broken wire and no copy of a device.
 ibm 0 pbias dc 0 ac 0
+ibn 0 nbias dc 0 ac 0
 
 .control
 op
@@ -107,20 +114,19 @@ let sink_reference_f90_mhz = sink_reference_f90/1e6
 print sink_reference_f90_mhz sink_reference_phase_margin_deg
 
 * BETA MULTIPLIER LOOP
-* Injected at pbias (MB4's diode, the higher impedance of the two), read at nbias. The loop is
-* positive with a gain near 0.3 and never crosses 0 dB. Its equivalent margin falls towards 45 deg
-* only if its two poles close in on instability.
+* Positive, so it holds while its gain stays below 1 at every frequency. The sweep starts at 1 Hz
+* for the DC value.
 alter ibm acmag=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 alter ibm acmag=0
-let response = v(nbias)/v(nbias)[0]
-let response_mag = mag(response)
-let response_deg = cph(response)*180/pi
-meas ac beta_multiplier_f90 when response_deg=-90
-meas ac beta_multiplier_m90 find response_mag when response_deg=-90
-let zeta = 1/(2*beta_multiplier_m90)
-let beta_multiplier_phase_margin_deg = atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))*180/pi
-let beta_multiplier_f90_mhz = beta_multiplier_f90/1e6
-print beta_multiplier_f90_mhz beta_multiplier_phase_margin_deg
+let beta_forward = v(nbias)/v(pbias)
+set beta_plot = $curplot
+alter ibn acmag=1
+ac dec 40 1 1g
+alter ibn acmag=0
+let beta_loop = {$beta_plot}.beta_forward*v(pbias)/v(nbias)
+let beta_multiplier_loop_gain = vecmax(mag(beta_loop))
+let beta_multiplier_loop_gain_dc = real(beta_loop[0])
+print beta_multiplier_loop_gain beta_multiplier_loop_gain_dc
 .endc
 .end

@@ -69,8 +69,8 @@ always-on ``vdd``, and every other cell runs from the header's output ``vdda``.
 Bias
 ----
 
-Branch currents from the supply, averaged over the last 2 ms of a 20 ms transient (run B,
-extracted). Each block's supply pin has its own ammeter, fed from ``vdda`` downstream of the
+Branch currents from the supply, averaged over the last 2 ms of a 20 ms transient (the ``bias``
+bench of run S, extracted). Each block's supply pin has its own ammeter, fed from ``vdda`` downstream of the
 header. The total is the current from the always-on ``vdd``.
 
 =============================================  =======  =======  =======  =======  =======
@@ -78,11 +78,11 @@ Branch (uA)                                    tt       ss_cold  ss_hot   ff_col
 =============================================  =======  =======  =======  =======  =======
 core, MN1 to MP1, self-biased                  23.24    0.57     12.63    39.88    97.39
 follower                                       10.28    7.37     10.40    10.01    13.74
-boost_n                                        0.69     0.45     0.74     0.60     0.95
+boost_n                                        0.98     0.71     1.00     0.94     1.30
 boost_p                                        0.99     0.68     0.95     1.01     1.34
 bias cell, all branches                        6.35     4.63     5.03     8.34     10.92
 sink cell, bits steered to ``vdda``            2.81     2.83     2.36     3.48     3.02
-total from ``vdd``                             44.35    16.54    32.12    63.33    127.41
+total from ``vdd``                             44.65    16.79    32.37    63.67    127.80
 =============================================  =======  =======  =======  =======  =======
 
 Inside the bias cell, the beta multiplier carries 0.99 uA in its two branches at tt (0.72 to
@@ -92,9 +92,9 @@ Inside the bias cell, the beta multiplier carries 0.99 uA in its two branches at
 at tt, split between ``pd`` and ``vdda`` by the code. The rest of the total is the enable cell's
 own draw while the channel runs, under 1 nA at four corners and 0.05 uA at ff_hot.
 
-The boost_n tail runs at 0.69 uA at tt, against the 1 uA of its design. It mirrors MB4 of the bias
-cell, which is drawn as two W = 2 um units for the interleave, and those fall in another model bin
-than the W = 8 um tail. Every row holds with it, and both booster loops keep 84 deg or more.
+The boost_n tail is four W = 2 um units, the unit of MB4 that it mirrors, and runs at 0.98 uA at
+tt against the 1 uA of its design (reported row ``boost_n_tail``). Drawn as one W = 8 um device it
+fell in another model bin and ran at 0.69 uA.
 
 The core biases itself through the feedback, so its current follows the process, the temperature
 and the supply. It is the largest branch at every corner except ss_cold, where it falls to
@@ -115,12 +115,12 @@ Phase margin, TIA loop                           at least 55 deg         72.8   
 Input noise, rms over 0.5 to 10 kHz              at most 0.25 pA/rtHz    0.189             0.216              ff_hot
 Open-loop gain, boosted                          at least 75 dB          85.2              84.1               ss_hot
 Open-loop gain, unboosted                        reported                69.3              62.4               ff_hot
-Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.645 to 0.656    0.535, 0.770       ss_hot, ff_cold
-Power                                            at most 170 uW at tt    79.8 uW
+Output DC level, mean and 3 sigma of 30 samples  0.45 to 0.85 V          0.645 to 0.654    0.535, 0.769       ss_hot, ff_cold
+Power                                            at most 170 uW at tt    80.4 uW
 1 kHz conversion in transient                    117.5 to 122.5 dBohm    119.99
 THD, 0.1 uA peak at 1 kHz (stretch)              at most 1 %             0.00003 %         0.005 %            ss_hot
 PRBS eye opening, 127 bits at 3 kbit/s           at least 90 %           100 %             100 %
-Phase margin, boost_n loop                       at least 45 deg         86.3              84.3               ss_cold
+Phase margin, boost_n loop                       at least 45 deg         85.8              83.1               ss_cold
 Phase margin, boost_p loop                       at least 45 deg         87.1              84.9               ss_cold
 Start-up settling after the supply ramp          at most 5 ms            1.64 ms           1.84 ms            ss_cold, 1 us
 Reference current after start-up                 0.95 to 1.05            1.000             1.002              ss_cold, 1 us
@@ -141,18 +141,24 @@ Figure                                           Limit                   tt     
 ===============================================  ======================  ================  =================  =================
 Model transimpedance at 1 kHz                    117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
 Headroom at ``x``, MP2 Vsd - Vsdsat - 0.1 V      at least 0 V            0.31 V            0.24 V             ss_hot
-Booster output windows, worst of 30 samples      at least 50 mV          334 mV            167 mV             ff_hot
+Booster output windows, worst of 30 samples      at least 50 mV          349 mV            182 mV             ff_hot
 Sink current at code 31                          at least 2 uA           3.08 uA           2.58 uA            ss_hot
 Smallest sink step                               at least 1 nA           99.0 nA           83.0 nA            ss_hot
 ``x`` headroom, code 20 against 2 uA             at least 0 V            0.32 V            0.035 V            ff_cold
 Sink headroom, code 20 against 2 uA              at least 0 V            0.28 V            0.17 V             ss_cold
 Input noise, code 20 against 2 uA (stretch)      0.45 pA/rtHz (aim)      0.431             0.500              ff_hot
 Highest ``v(pd)`` in overload, both ranges       at most 1.98 V          1.456 V           1.939 V            ss_cold, 1 Mohm
-Code step 3 to 4, 1 us less 10 ns edges          at most 1 mV at tt      0.56 mV
+Code step 3 to 4, 1 us against 10 ns edges       at most 1 mV            0.66 mV           1.22 mV (missed)   ff_cold
+Code step 15 to 16, the same (stretch)           1 mV (aim)              1.97 mV           8.72 mV (missed)   ff_cold
+Code-pin hysteresis, smallest of five pins       at least 50 mV          188.7 mV          105.0 mV           ff_hot
+Code-pin threshold centre less vdd/2             reported                +2.5 mV           -29.4, +31.1 mV    ff_cold, ss_hot
 Phase margin, sink reference loop                at least 45 deg         82.0              80.0               ff_cold
-Phase margin, beta multiplier loop               at least 45 deg         81.5              81.5               ff_hot
+Beta multiplier loop gain, peak from 1 Hz        at most 0.5             0.340             0.355              ss_cold
+boost_n tail current                             reported                0.98 uA           0.71, 1.30 uA      ss_cold, ff_hot
 Start-up settling, code 20 against 2 uA          at most 5 ms            2.48 ms           2.76 ms            ss_cold, 1 us
-Range change, ``g`` stepped both ways            at most 0.2 ms          0 ms              0.018 ms           ss_hot
+Range change, ``g`` stepped both ways            at most 0.2 ms          0.019 ms          0.029 ms           ss_hot
+Recovery after 1 ms without light, code 20       at most 0.1 ms          0.044 ms          0.057 ms           ss_hot
+Lowest ``v(pd)`` without light, code 20          reported                0.380 V           0.376 V            ss_hot
 ===============================================  ======================  ================  =================  =================
 
 The transimpedance stays inside the 1.5 dB stretch band at the five corners. The booster output
@@ -160,7 +166,18 @@ windows are the distances of ``gcn`` and ``gcp`` from the ends of their boosters
 and ``doc/crossings.rst`` gives them at the crossing and skew corners too. The noise aim at code 20
 is a project stretch row and is missed at ff_hot (see Noise). The overload row holds 10 uA against
 code 31 and 2 uA at code 0 for 2 ms, and binds at ss_cold in the 1 Mohm range with 41 mV to spare.
-The bias loop margins are read in place, closed, as ``doc/bias.rst`` describes.
+The sink reference's margin and the beta multiplier's loop gain are read in place, closed, as
+``doc/bias.rst`` describes.
+
+The code-step rows run two copies of the channel side by side from the same photocurrent step, one
+with 1 us pin edges and one with 10 ns edges centred on it, and take the largest difference of the
+two outputs from 0.1 us after the slow edge. The step from 3 to 4 misses its 1 mV row at ss_hot
+(1.13 mV), ff_cold (1.22 mV) and ff_hot (1.05 mV), and stands in ``signoff/pending``. Each trigger's
+thresholds sit up to 31 mV off vdd/2, so with slow edges the bits that turn off and the bit that
+turns on change over some 30 ns apart (``doc/failures/code_step_trigger_centre.rst``). With pin
+edges of 10 ns or faster the skew falls in proportion. The code pins' thresholds are given under
+Sink. The recovery row removes the light for 1 ms at code 20 against 2 uA and times ``out`` back
+to within 10 mV of its level before.
 
 100 kohm range
 --------------
@@ -199,7 +216,7 @@ is limited by the specification.
 ==========  =======  =======  =======  =======  =======
             tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========  =======  =======  =======  =======  =======
-Power (uW)  79.8     26.8     52.0     125.4    252.3
+Power (uW)  80.4     27.2     52.4     126.1    253.0
 ==========  =======  =======  =======  =======  =======
 
 The core's current rises with the supply and falls with the threshold voltage, because the core is
@@ -236,12 +253,12 @@ Figure                                           Limit              tt       ss_
 ===============================================  =================  =======  =======  =======  =======  =======
 Current from ``vdd`` with ``en`` low (pA)        0.1 uA at tt,      24.6     21.3     28.0     30.6     70.0
                                                  1 uA elsewhere
-Header drop, running (mV)                        at most 10         1.90     0.90     1.75     2.14     4.75
+Header drop, running (mV)                        at most 10         1.91     0.91     1.76     2.15     4.76
 Highest ``v(pd)`` with ``en`` low (V)            at most 1.98       0.059    0.052    0.091    0.036    0.062
 Highest ``vdda`` with ``en`` low (V)             reported           0.059    0.052    0.090    0.057    0.061
-Wake-up, ``out`` within 10 mV (ms)               at most 3          1.63     1.81     1.79     1.46     1.42
-Reference current after wake-up                  0.95 to 1.05       0.993    1.003    1.003    0.995    0.996
-Peak current from ``vdd`` on wake-up (uA)        reported           81.7     32.1     45.5     152.2    128.1
+Wake-up, ``out`` within 10 mV (ms)               at most 3          1.63     1.80     1.77     1.46     1.42
+Reference current after wake-up                  0.95 to 1.05       0.997    0.998    1.002    1.000    1.000
+Peak current from ``vdd`` on wake-up (uA)        reported           82.4     39.3     45.6     153.0    127.6
 Wake-up aim (stretch)                            at most 0.5 ms     missed   missed   missed   missed   missed
 ===============================================  =================  =======  =======  =======  =======  =======
 
@@ -280,6 +297,24 @@ headroom rows hold, ``out`` sits at 0.22 V at ss_hot and 1.09 V at ff_cold, wher
 of headroom beyond its 0.1 V swing allowance. The drawn sink keeps its bit ratios through equal
 resistor snakes and a common-centroid unit column, and its smallest step is within 0.7 % of its
 largest at every corner. ``doc/sink.rst`` gives the design of the sink and its reference.
+
+Each code pin passes a Schmitt trigger inside the sink. Its thresholds, read at the pin of the
+extracted sink with a 100 us ramp each way through 1 kohm (``hysteresis`` bench of run S), are:
+
+=======  =============  ==============  ===============  ====================
+Corner   Rising (V)     Falling (V)     Hysteresis (mV)  Centre - vdd/2 (mV)
+=======  =============  ==============  ===============  ====================
+tt       0.997          0.808           188.7            +2.5
+ss_cold  0.969          0.639           329.0            -6.6
+ss_hot   0.932          0.749           180.8            +31.1
+ff_cold  1.062          0.859           202.3            -29.4
+ff_hot   1.023          0.917           105.0            -20.7
+=======  =============  ==============  ===============  ====================
+
+The thresholds are those of ``d0``, and the other four pins agree within 1.6 mV. When the light is
+lost with the sink set, the keeper MK sources from ``vdd`` what Rf cannot carry once ``in`` falls
+about 0.25 V, so the bit units stay near saturation and ``out`` is back within 10 mV 34 to 57 us
+after the light returns (``dark`` bench of run S).
 
 Noise
 -----
@@ -379,7 +414,7 @@ rises to 1.045 V before the junction clamp from ``in`` to ``out`` holds it, 575 
 and ``out`` recovers to within 10 mV in 0.052 ms after the code steps to 20. In the 100 kohm range
 the same case stays linear. At tt a code step of one LSB with the photocurrent following it moves
 ``out`` by at most 12 mV for about 20 us with 10 ns pin edges (``doc/overload.rst``). The
-``code_step`` row of run S holds the extra disturbance of 1 us pin edges at 0.56 mV.
+``code_step`` rows of run S hold the extra disturbance of 1 us pin edges (see Performance).
 
 Area
 ----

@@ -15,6 +15,8 @@ drawn channel added DR20 to DR24. DR17 to DR23 were fixed on the schematics befo
 cells were drawn, and their runs use the channel with all seven leaves extracted. The review of the
 power-down revision added DR25 to DR27. The power-down is built as that revision describes, and the
 runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powerdown.rst``).
+The review of the fully drawn leaves added DR28 to DR32, and their runs use the channel with all
+eight leaves extracted as they now stand.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +187,7 @@ runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powe
        a current injected at ``vgd`` and at ``pbias``, with the margin of the second-order
        equivalent of the closed-loop response (``doc/bias.rst``).
      - Project rows ``sink_reference_phase_margin`` (80.0 deg at ff_cold at worst) and
-       ``beta_multiplier_phase_margin`` (81.4 deg at worst), at least 45 deg, and
+       ``beta_multiplier_loop_gain`` (DR31, which replaced a margin row that could not fail), and
        ``startup_settle_full_code`` (code 20 against 2 uA after a 1 us ramp, 2.18 to 2.76 ms), all
        in ``signoff run``. Double injection on a schematic copy gives 70.5 to 76.7 deg for the sink
        reference (``doc/bias.rst``).
@@ -204,8 +206,8 @@ runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powe
        70 mV of hysteresis centred on vdd/2 at tt, so both switches see a 1 ns edge and overlap
        only that long. No deliberate gap (``doc/failures/code_step_ramp.rst``,
        ``doc/failures/sink_drain_track_charge.rst``).
-     - Project row ``code_step_glitch`` (``code_step`` bench, 1 us edges less 10 ns edges, at
-       most 1 mV at tt): 0.50 mV in ``signoff run``.
+     - Project row ``code_step_glitch``, read since DR30 as the difference of two copies side by
+       side at the five corners (see DR30).
    * - DR21
      - A stack of diode-connected MOS devices from ``in`` to ``out`` cannot pass 5.2 uA below
        1.9 V at ss_cold and leak under 1 nA at 0.45 V at ff_hot.
@@ -262,3 +264,60 @@ runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powe
      - Project rows ``wake`` (at most 3 ms, 1.42 to 1.81 ms) and ``wake_bias`` (0.95 to 1.05,
        0.993 to 1.003), and the reported peak ``wake_inrush`` (32 to 152 uA against 17 to
        127 uA of running current).
+   * - DR28
+     - The code-pin Schmitt triggers had 71.9 mV of hysteresis at tt and 0.12 mV at ff_hot, and
+       their centre moved from +2.7 mV off vdd/2 at tt to +61.9 mV at ss_hot and -42.6 mV at
+       ff_cold.
+     - major
+     - Stacks of 0.84/0.15 um on both sides and a feedback pair of 0.42/0.5 um, so each threshold
+       is set by devices of one type against each other (``doc/sink.rst``,
+       ``doc/failures/sink_trigger_feedback.rst``).
+     - Project row ``code_hysteresis`` (``hysteresis`` bench on the extracted sink, at least
+       50 mV): 105.0 to 329.0 mV in ``signoff run``. The reported ``code_threshold_centre`` is
+       -29.4 to +31.1 mV. With the feedback pair removed in copies of the run folders the figure
+       fell to -0.05 to 2.2 mV.
+   * - DR29
+     - With code 20 against 2 uA and the light lost for 1 ms, ``pd`` fell to 0.18 V, the bit units
+       left saturation and kicked ``gl`` by 5 mV, and ``out`` came back within 10 mV only after
+       0.36 ms at tt and 0.52 ms at ss_cold.
+     - major
+     - A cascode at each bit's drain cannot help, since the units may draw only what reaches
+       ``in``. A keeper MK (nfet_01v8, W/L 64/1, gate on ``gl``) sources the shortfall from
+       ``vdd`` once ``in`` falls some 0.25 V, so ``pd`` stays above 0.37 V and ``gl`` moves under
+       0.9 mV (``doc/failures/sink_dark_gate_kick.rst``). The input noise, headroom, output and
+       overload rows keep their figures.
+     - Project row ``dark_recovery`` (``dark`` bench, at most 0.1 ms): 0.034 to 0.057 ms in
+       ``signoff run``, with ``pd`` at 0.376 V at its lowest (``dark_pd_low``). The planted fault
+       ``sink_keeper_removed`` fails it (0.38 ms at tt, 0.56 ms at ss_cold).
+   * - DR30
+     - The code-step figure was the peak after a 1 us edge less the peak after a 10 ns edge, each
+       from its own level. It read the settled shift of the step at ss_hot, went negative at
+       ff_hot, ran at tt only and skipped the step from 15 to 16.
+     - major for the row
+     - Two copies run side by side from the same photocurrent, with both copies' pin edges
+       centred where it steps, and the figure is the peak of the difference of their outputs
+       from 0.1 us after the slow edge ends. Inside the edge the difference mostly shows the
+       some tens of ns by which the hysteresis delays the slow copy's switching, and it is printed
+       apart (``doc/failures/code_step_edge_rate.rst``).
+     - Project row ``code_step_glitch`` (3 to 4, at most 1 mV) and stretch row
+       ``code_step_glitch_msb`` (15 to 16). The first misses at ss_hot, ff_cold and ff_hot
+       (1.13, 1.22 and 1.05 mV) after three recorded sizings of the triggers, and both stand in
+       ``signoff/pending`` (``doc/failures/code_step_trigger_centre.rst``). A 100 ns delay of one
+       rising pin in a copy raised the figure from 0.31 to 4.6 mV.
+   * - DR31
+     - ``beta_multiplier_phase_margin`` returned 76 deg or more for any response with two real
+       poles, so it could not fail.
+     - major for the row
+     - The ``stability`` bench reads the beta multiplier's positive loop gain in place, as the
+       product of the two stage gains from a current into ``pbias`` and then into ``nbias``
+       (``doc/bias.rst``).
+     - Project row ``beta_multiplier_loop_gain`` (peak from 1 Hz, at most 0.5): 0.333 to 0.355 in
+       ``signoff run``. Copies of the bias cell with K = 2 read 0.58 and with K = 3, a
+       mirror ratio of 0.4 and RB at an eighth read 0.80.
+   * - DR32
+     - The boost_n tail (W = 8) mirrored two W = 2 units in another model bin and ran at 0.69 uA
+       at tt, 0.45 to 0.95 uA over the corners.
+     - minor
+     - Four W = 2, L = 2 units, drawn and listed as such (``doc/failures/boost_n_tail_bin.rst``).
+     - Reported row ``boost_n_tail`` (``bias`` bench): 0.98 uA at tt, 0.71 to 1.30 uA over the
+       corners, and the booster rows in ``signoff run``.

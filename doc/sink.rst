@@ -74,6 +74,85 @@ At code 16 the sink carries the replica current to within 0.6 % at every corner 
 and ``gl`` sits within 0.03 mV of the replica gate, so the filter leaves no offset
 (``sink_vs_replica_pct`` and ``gl_offset_mv`` in the same bench).
 
+Code pins
+---------
+
+Each code pin drives its bit's switches through a Schmitt trigger and an inverter, so a slow pin
+edge reaches the switches as a 1 ns edge. The trigger has two stacks of 0.84/0.15 um devices
+(XMTP1, XMTP2 and XMTN1, XMTN2) and a feedback pair of 0.42/0.5 um devices (XMTP3, XMTN3) from
+the stacks' middle nodes to the opposite rails. The feedback is strong enough against the stacks
+that the rising threshold is set by the nfets against each other and the falling one by the
+pfets, not by the nfet to pfet strength ratio, which moves the trip point of a plain inverter by
+about 120 mV over the corners. The first trigger had a feedback pair 1 and 3 um long, which lost
+to the stacks at ff_hot and left no hysteresis there.
+
+The ``hysteresis`` testbench simulates the extracted sink alone. It holds ``in`` at 0.65 V, feeds
+``iref`` with 1.6 uA from an ideal source, and ramps each pin through 1 kohm from 0 to vdd and back
+over 100 us each way, one pin after another. A threshold is the level at the pin where the current
+into ``in`` crosses the middle of that bit's step. The row ``code_hysteresis`` holds the smallest
+hysteresis of the five bits to at least 50 mV, and ``code_threshold_centre`` reports the centre
+farthest from vdd/2.
+
+Command: ``signoff sim signoff/kontia.toml hysteresis -j 2`` (the five corners, every leaf extracted).
+
+=======  ==========  ==========  ==========  ==========  =============  =============
+Corner   Rising      Falling     Hysteresis  Centre      Hysteresis     Centre
+         (V)         (V)         (mV)        (mV)        before (mV)    before (mV)
+=======  ==========  ==========  ==========  ==========  =============  =============
+tt       0.998       0.808       189.3       +3.2        68.9           +3.4
+ss_cold  0.969       0.638       327.8       -6.5        287.3          +19.3
+ss_hot   0.931       0.749       180.8       +31.2       95.2           +62.9
+ff_cold  1.062       0.860       202.7       -29.3       64.4           -43.1
+ff_hot   1.023       0.918       105.3       -21.0       0.6            -19.3
+=======  ==========  ==========  ==========  ==========  =============  =============
+
+The thresholds are those of ``d0``, and the other bits agree with them within 1.6 mV. The figures
+before this change come from the same deck with the former extracted sink put in its place by
+hand. Mismatch was not simulated.
+
+The centre still moves with temperature, from -29 mV at ff_cold to +31 mV at ss_hot. From ss_cold
+to ss_hot the falling threshold rises by 111 mV while the rising one falls by only 37 mV. A trial
+of sizings on the schematic trigger and inverter alone kept the centre within 20 mV at every corner
+only with about 350 mV of hysteresis at tt, and hysteresis costs time on a code step. Each bit
+switches h / (2 vdd) of the edge time after the middle of a slow pin edge, 53 ns at tt for
+1 us edges. The rising and falling bits of one step are delayed alike, so only the centre skews
+them (2 x centre / vdd of the edge time), but the ``code_step`` testbench steps the photocurrent
+at the middle of the edge and reads the delay as 0.1 uA over 53 ns. In its former form the
+``code_step_glitch`` figure at tt rose from 0.556 to 0.932 mV with this change alone.
+
+Light lost
+----------
+
+When the light goes while the sink is set, Rf can carry only (``out`` high - ``in``)/Rf, about
+1.2 uA at tt, so ``in`` falls until the bits draw no more than that. Without help the bit units
+then leave saturation, their sources fall with their current, and their gate charge moves ``gl``,
+which settles with its own 0.49 ms time constant. The keeper MK (four nfet_01v8 fingers of
+16/1 um, gate on ``gl``, from ``vdd`` into ``in``) sources the shortfall once ``in`` falls some
+0.25 V below its level. Its threshold tracks the units' Vgs over the corners because it is their
+device type on their gate line. In normal operation it passes a few nA at most (``out`` moves by
+under 2 mV at code 20 when it is added), which adds nothing visible to the noise rows.
+
+The ``dark`` testbench holds code 20 against 2 uA, removes the light for 1 ms with 1 us edges and
+restores it. The row ``dark_recovery`` is the time from the light's return until ``out`` stays
+within 10 mV of its level before, and the reported ``dark_pd_low`` is the lowest ``v(pd)``.
+
+Command: ``signoff sim signoff/kontia.toml dark -j 5`` (the five corners, every leaf extracted).
+
+=======  ==============  ==========  ==============  ==============
+Corner   Recovery (ms)   Lowest pd   ``gl`` kick     Without MK
+                         (V)         (mV)            (ms)
+=======  ==============  ==========  ==============  ==============
+tt       0.044           0.380       0.79            0.361
+ss_cold  0.048           0.382       0.80            0.524
+ss_hot   0.057           0.376       0.77            0.390
+ff_cold  0.034           0.387       0.82            0.339
+ff_hot   0.038           0.389       0.72            0.197
+=======  ==============  ==========  ==============  ==============
+
+The last column was run on the sink before the keeper with a 3 ms window, where ``pd`` fell to
+0.15 to 0.22 V and ``gl`` moved by 3.6 to 6.8 mV. The planted fault ``sink_keeper_removed``
+takes MK out of the netlist and the layout script together and fails the row.
+
 Noise against code
 ------------------
 
@@ -189,9 +268,10 @@ gate capacitors.
   terminals at the top of the cell.
 - The eight gate capacitors are nfets of four 25 um by 20 um fingers, stacked with a substrate tap
   under each one.
-- The logic column holds one slice a bit (Schmitt trigger, inverter, both drain switches) and the
-  clamp XMCL. It faces the centre of the unit column, away from ``gl``. The code pins leave the
-  slices on met2 to the cell's left edge and cross neither ``gl`` nor ``in``. ``in`` is a met3
+- The logic column holds one slice a bit (Schmitt trigger, inverter, both drain switches), the
+  clamp XMCL, with the keeper MK above them. The column faces the centre of the unit column, away
+  from ``gl``, and only the keeper's gate reaches ``gl``, on met2 up to the top band. The code pins
+  leave the slices on met2 to the cell's left edge and cross neither ``gl`` nor ``in``. ``in`` is a met3
   line along the slices.
 
 Labels: every port, and ``gl``, ``db4`` and ``s4`` for the benches. The extracted wiring is 486 fF

@@ -13,7 +13,7 @@ GDS = Path("build/gds") / f"{CELL}.gds"
 DEVICES = {
     "boostn_pair": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
     "boostn_load": ("sky130_fd_pr__nfet_01v8", {"w": 1, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
-    "boostn_tail": ("sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 2, "guard": 0, "botc": 0}),
+    "boostn_tail": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 2, "nf": 1, "guard": 0, "botc": 0}),
     "boostn_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 12, "l": 12}),
 }
 
@@ -21,7 +21,9 @@ DEVICES = {
 # Lower left corners of the diffusion (of capm for the capacitor), in um from the ring's outer corner.
 PAIR_X, PAIR_Y, PAIR_PITCH = 10.75, 7.6, 2.5
 LOAD_X, LOAD_Y, LOAD_PITCH = 11.85, 2.3, 3.1
-TAIL_X = 2.645
+TAIL_X, TAIL_GAP, TAIL_ROW_PITCH, TAIL_UNIT = 2.2, 0.45, 3.0, 2.58
+TAIL_RISERS = (3.935, 6.5)          # the channel's bias line lands on the right one
+TAIL_LABEL_Y = 11.92
 CAP_X, CAP_Y = 28.85, 1.2
 
 # The pair is common-centroid with a dummy at each end, and each device has one finger in each
@@ -105,15 +107,39 @@ def main():
     kit.box(top, "nwell", PAIR_X - 1.435, PAIR_Y - 0.31, pair_right + 1.435, PAIR_Y + 2.5)
 
     # TAIL
-    # Drain in the middle finger, on tail; the outer source strips and the well tap go to vdd.
-    strips, pads = put(top, "boostn_tail", TAIL_X, PAIR_Y)
-    for strip, net in zip(strips, ("vdd", "tail", "vdd")):
-        stub(top, strip, net, wires)
-    kit.box(top, "met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
-    kit.label(top, "met1_label", "bias", pads[0].center().x, pads[0].center().y)
-    kit.tap_strip(top, TAIL_X - 1.135, PAIR_Y, TAIL_X - 0.725, PAIR_Y + 4.0, "nsdm")
-    stub(top, db.DBox(TAIL_X - 1.045, PAIR_Y + 0.06, TAIL_X - 0.815, PAIR_Y + 3.94), "vdd", wires)
-    kit.box(top, "nwell", TAIL_X - 1.435, PAIR_Y - 0.31, TAIL_X + 5.17, PAIR_Y + 4.5)
+    # Four units of MB4's own size and generator settings, each on its own diffusion and all in one
+    # orientation, two by two. The upper row's strips drop to the lower row's on met2 across the
+    # gate bar. Two met1 risers join the gate bars: the left one carries the label, the right one
+    # takes the channel's bias line.
+    tail_right = TAIL_X + 2 * TAIL_UNIT + TAIL_GAP
+    tail_top = PAIR_Y + TAIL_ROW_PITCH + 2.0
+    bars = []
+    for row in range(2):
+        bottom = PAIR_Y + row * TAIL_ROW_PITCH
+        pads = []
+        for column, nets in enumerate((("vdd", "tail"), ("tail", "vdd"))):
+            left = TAIL_X + column * (TAIL_UNIT + TAIL_GAP)
+            strips, unit_pads = put(top, "boostn_tail", left, bottom)
+            pads += unit_pads
+            for strip, net in zip(strips, nets):
+                if row == 0:
+                    stub(top, strip, net, wires)
+                    continue
+                x = strip.center().x
+                lower = strip.bottom - TAIL_ROW_PITCH + 2.0
+                kit.via1(top, x, strip.bottom + 0.16)
+                kit.via1(top, x, lower - 0.16)
+                kit.box(top, "met2", x - 0.16, lower - 0.32, x + 0.16, strip.bottom + 0.32)
+        bars.append(db.DBox(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top))
+        kit.box(top, "met1", bars[-1].left, bars[-1].bottom, bars[-1].right, bars[-1].top)
+        kit.box(top, "psdm", TAIL_X - 0.125, bottom - 0.125, tail_right + 0.125, bottom + 2.125)
+    for x in TAIL_RISERS:
+        kit.box(top, "met1", x - 0.16, bars[0].bottom, x + 0.16, bars[1].top)
+    kit.label(top, "met1_label", "bias", TAIL_RISERS[0], TAIL_LABEL_Y)
+
+    kit.tap_strip(top, TAIL_X - 1.135, PAIR_Y, TAIL_X - 0.725, tail_top, "nsdm")
+    stub(top, db.DBox(TAIL_X - 1.045, PAIR_Y + 0.06, TAIL_X - 0.815, tail_top - 0.06), "vdd", wires)
+    kit.box(top, "nwell", TAIL_X - 1.435, PAIR_Y - 0.31, tail_right + 0.18, tail_top + 0.5)
 
     # MIRROR LOAD
     # Mirrored so the gates face the ring and every strip rises to the rails between the rows.

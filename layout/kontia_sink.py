@@ -24,13 +24,15 @@ DEVICES = {
     "filter": (RES, {"l": 213.75, "nx": 16, "snake": 1, "guard": 1}),
     "bypass": (NFET, {"w": 0.42, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
     "n_short": (NFET, {"w": 0.42, "l": 0.15, "nf": 1, "guard": 0, "botc": 0}),
-    "n_long": (NFET, {"w": 0.42, "l": 3, "nf": 1, "guard": 0, "botc": 0}),
+    "n_stack": (NFET, {"w": 0.84, "l": 0.15, "nf": 1, "guard": 0, "botc": 0}),
+    "n_feedback": (NFET, {"w": 0.42, "l": 0.5, "nf": 1, "guard": 0, "botc": 0}),
     "n_switch": (NFET, {"w": 1, "l": 0.15, "nf": 1, "guard": 0, "botc": 0}),
     "p_short": (PFET, {"w": 0.84, "l": 0.15, "nf": 1, "guard": 0, "topc": 0}),
-    "p_long": (PFET, {"w": 0.42, "l": 1, "nf": 1, "guard": 0, "topc": 0}),
+    "p_feedback": (PFET, {"w": 0.42, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
     "p_switch_small": (PFET, {"w": 0.42, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
     "p_switch": (PFET, {"w": 1, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
     "clamp": (PFET, {"w": 4, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
+    "keeper": (NFET, {"w": 16, "l": 1, "nf": 4, "guard": 0, "botc": 0}),
 }
 
 # UNIT ARRAY
@@ -61,9 +63,9 @@ CHAINS = {"sr": (0, 0), "s4": (0, 1), "s3": (0, 2), "s2": (0, 4), "s1": (1, 0), 
 # pfet and nfet that share a gate. Strip nets are (pfet left, pfet right, nfet left, nfet right);
 # a starred net crosses the band between the rows on met2.
 COLUMNS = [
-    ("p_short", "n_short", "d", ("vdd", "tp", "vss", "tn"), 0.865),
-    ("p_short", "n_short", "d", ("tp", "cb*", "tn", "cb*"), 2.895),
-    ("p_long", "n_long", "cb", ("tp", "vss", "tn", "vdd"), 6.35),
+    ("p_short", "n_stack", "d", ("vdd", "tp", "vss", "tn"), 0.865),
+    ("p_short", "n_stack", "d", ("tp", "cb*", "tn", "cb*"), 2.895),
+    ("p_feedback", "n_feedback", "cb", ("tp", "vss", "tn", "vdd"), 6.35),
     ("p_short", "n_short", "cb", ("vdd", "c*", "vss", "c*"), 9.805),
     (None, None, "c", ("vdd", "db*", "in", "db*"), 12.01),
 ]
@@ -396,6 +398,39 @@ def clamp(top):
     return y0 + 6.8
 
 
+def keeper(top, bottom):
+    """Draws MK above the clamp; returns the height that the rails must reach."""
+    tap = (bottom, bottom + 0.41)
+    kit.tap_strip(top, RING, tap[0], LOGIC_X + SLICE_WIDTH - 0.3, tap[1], "psdm")
+    abut(top, RING, sum(tap) / 2)
+    found = put(top, "keeper", LOGIC_X + 2.0, bottom + 1.2)
+    strips, pads = strips_and_pads(found)
+
+    # gate bar to the gl line of the top band
+    kit.box(top, "met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    gate_x = (pads[0].left + pads[-1].right) / 2
+    gate_y = pads[0].top + 0.45
+    kit.box(top, "met1", gate_x - 0.145, pads[0].bottom, gate_x + 0.145, gate_y + 0.16)
+    kit.via1(top, gate_x, gate_y)
+    kit.box(top, "met2", gate_x - 0.16, gate_y - 0.16, gate_x + 0.16, GL_Y + 0.2)
+    kit.via2(top, gate_x, GL_Y)
+    kit.box(top, "met3", gate_x - 0.25, GL_Y - 0.25, UNIT_X + GL_LINE + 0.25, GL_Y + 0.25)
+
+    # sources to in, drains to vdd, on met2 below the gates
+    in_y, vdd_y = strips[0].bottom + 0.5, strips[0].bottom + 1.3
+    sources = [strip.center().x for strip in strips[1::2]]
+    drains = [strip.center().x for strip in strips[0::2]]
+    for x in sources:
+        kit.via1(top, x, in_y)
+    for x in drains:
+        kit.via1(top, x, vdd_y)
+    kit.box(top, "met2", min(sources) - 0.16, in_y - 0.16, IN_X + 0.2, in_y + 0.16)
+    kit.via2(top, IN_X, in_y)
+    kit.box(top, "met2", VDD_X - 0.2, vdd_y - 0.16, max(drains) + 0.16, vdd_y + 0.16)
+    kit.via2(top, VDD_X, vdd_y)
+    return vdd_y + 0.3
+
+
 def filter_and_bypass(top):
     found = put(top, "filter", FILTER_X, FILTER_Y, mirror=True, anchor="tap")
     terminals = sorted((box for box in found["li"] if box.height() < 3 and box.width() < 0.5),
@@ -474,7 +509,7 @@ def main():
     # LOGIC COLUMN
     for bit in range(5):
         logic_slice(top, bit, wires)
-    logic_top = clamp(top)
+    logic_top = keeper(top, clamp(top) + 1.0)
     for x in (VSS_X, VDD_X, IN_X):
         kit.box(top, "met3", x - 0.25, LOGIC_Y - 0.1, x + 0.25, logic_top)
 

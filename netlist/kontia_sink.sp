@@ -46,17 +46,20 @@ XMBP2 gl gl iref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=
 * sends it to in when the code bit is high, the pfet switch to vdd when it is low. The pfet switches
 * are 0.5 um long because the subthreshold leakage of an off switch at 0.15 um added 0.09 pA/rtHz at ff_hot.
 * A Schmitt trigger and an inverter drive both switches, so a slow pin edge reaches them as a 1 ns edge
-* and in is tied to vdd only that long. The weak feedback pair (L = 1 and 3 um) sets 70 mV of
-* hysteresis centred on vdd/2 at tt, so rising and falling bits of one code step switch together.
+* and in is tied to vdd only that long.
 * 1 unit over 3 Mohm
 XMU0_0 db0 gl s0 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRS0 s0 vss vss sky130_fd_pr__res_high_po w=0.35 l=3011
+* Both stacks are 0.84/0.15 and both feedback devices 0.42/0.5, so each threshold is set by a ratio
+* of like devices and the two sides follow the corners together: 105 to 328 mV of hysteresis, centred
+* within 32 mV of vdd/2. Weaker feedback loses to the stack at ff_hot (L = 1 and 3 um gave 0.6 mV),
+* and stronger feedback delays each bit further past the middle of a slow pin edge.
 XMTP1_0 tp0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2_0 cb0 d0 tp0 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMTN2_0 cb0 d0 tn0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN1_0 tn0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTP3_0 vss cb0 tp0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN3_0 vdd cb0 tn0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN2_0 cb0 d0 tn0 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN1_0 tn0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTP3_0 vss cb0 tp0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN3_0 vdd cb0 tn0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN0 c0 cb0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP0 c0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSI0 db0 c0 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,10 +72,10 @@ XMU1_1 db1 gl s1 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XRS1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1505
 XMTP1_1 tp1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2_1 cb1 d1 tp1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMTN2_1 cb1 d1 tn1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN1_1 tn1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTP3_1 vss cb1 tp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN3_1 vdd cb1 tn1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN2_1 cb1 d1 tn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN1_1 tn1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTP3_1 vss cb1 tp1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN3_1 vdd cb1 tn1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN1 c1 cb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP1 c1 cb1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSI1 db1 c1 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -87,10 +90,10 @@ XMU2_3 db2 gl s2 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XRS2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=752.5
 XMTP1_2 tp2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2_2 cb2 d2 tp2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMTN2_2 cb2 d2 tn2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN1_2 tn2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTP3_2 vss cb2 tp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN3_2 vdd cb2 tn2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN2_2 cb2 d2 tn2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN1_2 tn2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTP3_2 vss cb2 tp2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN3_2 vdd cb2 tn2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN2 c2 cb2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP2 c2 cb2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSI2 db2 c2 in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -109,10 +112,10 @@ XMU3_7 db3 gl s3 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6.
 XRS3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=376.3
 XMTP1_3 tp3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2_3 cb3 d3 tp3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMTN2_3 cb3 d3 tn3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN1_3 tn3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTP3_3 vss cb3 tp3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN3_3 vdd cb3 tn3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN2_3 cb3 d3 tn3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN1_3 tn3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTP3_3 vss cb3 tp3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN3_3 vdd cb3 tn3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN3 c3 cb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP3 c3 cb3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSI3 db3 c3 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,10 +142,10 @@ XMU4_15 db4 gl s4 vss sky130_fd_pr__nfet_01v8 W=3 L=10 nf=1 ad=0.87 as=0.87 pd=6
 XRS4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=188.1
 XMTP1_4 tp4 d4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2_4 cb4 d4 tp4 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMTN2_4 cb4 d4 tn4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN1_4 tn4 d4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTP3_4 vss cb4 tp4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTN3_4 vdd cb4 tn4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN2_4 cb4 d4 tn4 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN1_4 tn4 d4 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTP3_4 vss cb4 tp4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTN3_4 vdd cb4 tn4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN4 c4 cb4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP4 c4 cb4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSI4 db4 c4 in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,5 +155,16 @@ XMSD4 db4 c4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * The drain junction of an off pfet clamps in to vdd. The kit's pd2nw diode was tried first, but its
 * 0.6 nohm internal series resistance makes the solver lose about 0.1 uA of KCL at in.
 XMCL in vdd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=4 as=1.16 pd=10 ps=8.58
+
+* INPUT KEEPER
+* With the light lost while the sink is set, Rf cannot carry the sink current and in would fall
+* until the bit units leave saturation; their gate charge then kicks gl, which takes 0.5 ms to settle.
+* The keeper sources the shortfall from vdd once in falls some 0.25 V, so the units stay near
+* saturation. Its gate on gl and the units' device type make its turn-on track the units' Vgs over
+* the corners; at W/L = 64 it holds in above 0.37 V and passes under 2 nA while in sits at its level.
+XMK_0 vdd gl in vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMK_1 vdd gl in vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMK_2 vdd gl in vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMK_3 vdd gl in vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends kontia_sink

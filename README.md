@@ -13,7 +13,8 @@ the feedback network, res_high_po in parallel with cap_mim_m3_1. A binary-weight
 by a 5-bit code, removes the DC photocurrent at the input, and a beta-multiplier reference biases
 the boosters, the follower and the sink. In the 100 kohm range a switch closes a second resistor
 across Rf. Two junctions in series from the input to the output clamp the input when the
-photocurrent exceeds what the sink and the range can carry. The enable cell feeds every other block
+photocurrent exceeds what the sink and the range can carry, and a keeper holds the input up when
+the light is lost with the sink set. The enable cell feeds every other block
 from `vdda` through a pfet header, and holds the input at vss while the channel is off.
 
 ```
@@ -48,8 +49,8 @@ corner.
 | phase margin of the TIA loop | at least 55 deg | 72.8 | 63.4 | ff_hot |
 | input noise, 0.5 to 10 kHz | at most 0.25 pA/rtHz | 0.189 | 0.216 | ff_hot |
 | open-loop gain, boosted | at least 75 dB | 85.2 | 84.1 | ss_hot |
-| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.645 to 0.656 | 0.535, 0.770 | ss_hot, ff_cold |
-| power | at most 170 uW (tt) | 79.8 | | |
+| output DC level, mean and 3 sigma | 0.45 to 0.85 V | 0.645 to 0.654 | 0.535, 0.769 | ss_hot, ff_cold |
+| power | at most 170 uW (tt) | 80.4 | | |
 | 1 kHz conversion in transient | 117.5 to 122.5 dBohm (tt) | 119.99 | | |
 | PRBS eye opening, 3 kbit/s | at least 90 % | 100 | 100 | |
 | boost_n loop phase margin | at least 45 deg | 86.3 | 84.3 | ss_cold |
@@ -73,19 +74,25 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | model transimpedance | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
 | `x` headroom, MP2 Vsd - Vsdsat - 0.1 V | at least 0 V | 0.308 | 0.242 | ss_hot |
-| booster output windows, worst of 30 samples | at least 50 mV | 334 mV | 167 mV | ff_hot |
+| booster output windows, worst of 30 samples | at least 50 mV | 349 mV | 182 mV | ff_hot |
 | sink current at code 31 | at least 2 uA | 3.08 | 2.58 | ss_hot |
 | smallest sink step | at least 1 nA | 99.0 | 83.0 | ss_hot |
 | `x` headroom at code 20 against 2 uA | at least 0 V | 0.321 | 0.035 | ff_cold |
 | sink headroom at code 20 against 2 uA | at least 0 V | 0.283 | 0.171 | ss_cold |
 | highest `v(pd)`, 10 uA against code 31 and 2 uA at code 0, both ranges | at most 1.98 V | 1.456 | 1.939 | ss_cold |
-| code step 3 to 4, 1 us less 10 ns pin edges | at most 1 mV (tt) | 0.56 | | |
+| code step 3 to 4, 1 us against 10 ns pin edges side by side | at most 1 mV | 0.66 | 1.22 (missed) | ff_cold |
+| code step 15 to 16, the same (stretch) | at most 1 mV | 1.97 | 8.72 (missed) | ff_cold |
+| code-pin hysteresis, smallest of five pins | at least 50 mV | 188.7 | 105.0 | ff_hot |
+| code-pin threshold centre less vdd/2 (reported) | | +2.5 mV | -29.4, +31.1 mV | ff_cold, ss_hot |
 | sink reference loop phase margin | at least 45 deg | 82.0 | 80.0 | ff_cold |
-| beta multiplier loop phase margin | at least 45 deg | 81.5 | 81.5 | ff_hot |
+| beta multiplier loop gain, peak from 1 Hz | at most 0.5 | 0.340 | 0.355 | ss_cold |
+| boost_n tail current (reported) | | 0.98 uA | 0.71, 1.30 uA | ss_cold, ff_hot |
 | start-up settling, code 20 against 2 uA | at most 5 ms | 2.48 | 2.76 | ss_cold |
-| range change, `out` within 10 mV | at most 0.2 ms | 0 | 0.018 | ss_hot |
+| range change, `out` within 10 mV, code 3 and code 2 | at most 0.2 ms | 0.019 | 0.029 | ss_hot |
+| recovery after 1 ms without light, code 20 against 2 uA | at most 0.1 ms | 0.044 | 0.057 | ss_hot |
+| lowest `v(pd)` without light (reported) | | 0.380 V | 0.376 V | ss_hot |
 | input noise at code 20 against 2 uA (stretch) | at most 0.45 pA/rtHz | 0.431 | 0.500 (missed) | ff_hot |
-| power at every corner (reported) | | 79.8 | 252.3 | ff_hot |
+| power at every corner (reported) | | 80.4 | 253.0 | ff_hot |
 
 The 100 kohm range, `g` high, from the same run:
 
@@ -104,12 +111,12 @@ Power-down, `en` low for 10 ms with code 3, from the same run:
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
 | current from `vdd` with `en` low | at most 0.1 uA (tt), 1 uA | 24.6 pA | 70.0 pA | ff_hot |
-| header drop, running | at most 10 mV | 1.90 | 4.75 | ff_hot |
+| header drop, running | at most 10 mV | 1.91 | 4.76 | ff_hot |
 | highest `v(pd)` with `en` low, 0.3 uA and 10 uA | at most 1.98 V | 0.059 | 0.091 | ss_hot |
-| wake-up, `out` within 10 mV | at most 3 ms | 1.63 | 1.81 | ss_cold |
-| reference after wake-up | 0.95 to 1.05 | 0.993 | 0.993, 1.003 | tt, ss_cold |
-| peak current from `vdd` on wake-up (reported) | | 81.7 uA | 152.2 uA | ff_cold |
-| wake-up aim (stretch) | at most 0.5 ms | 1.63 | 1.81 (missed) | ss_cold |
+| wake-up, `out` within 10 mV | at most 3 ms | 1.63 | 1.80 | ss_cold |
+| reference after wake-up | 0.95 to 1.05 | 0.997 | 0.997, 1.002 | tt, ss_hot |
+| peak current from `vdd` on wake-up (reported) | | 82.4 uA | 153.0 uA | ff_cold |
+| wake-up aim (stretch) | at most 0.5 ms | 1.63 | 1.80 (missed) | ss_cold |
 
 The Python model (`kontia/model.py`) takes its parameters from block simulations in the same run
 and agrees with the transistors to within 0.003 dB at 1 kHz in both ranges, because the loop gain
@@ -136,9 +143,10 @@ row on the whole channel extracted flat (14.42 to 24.03 kHz). The eight leaf con
 
 `signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met: the
 planted start-up fault, which is missed because the beta multiplier starts without its start-up
-device in ngspice, the project's own aim for the noise at code 20 against 2 uA, which is missed at
-ff_hot, and the aim for a wake-up within 0.5 ms, which the power-down as built misses at every
-corner. The datasheet is `doc/datasheet.rst`.
+device in ngspice, the code step from 3 to 4 with 1 us pin edges, which misses its 1 mV row at
+ss_hot, ff_cold and ff_hot because the code-pin triggers' thresholds move off vdd/2, the stretch
+aims for the step from 15 to 16 and for the noise at code 20 against 2 uA, and the aim for a
+wake-up within 0.5 ms, which the power-down as built misses at every corner. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -160,7 +168,8 @@ make test
 
 `make layout` draws the eight leaf cells and the whole channel into `build/gds/` and writes the
 channel's LEF into `build/lef/`. `make` alone draws them and runs every
-bench at tt and prints its rows. `make test` regenerates the gm/ID tables and the PRBS stimulus and
+bench at tt in one `signoff sim` call with 8 jobs (`JOBS=N` sets fewer), printing the rows as they
+come and keeping the log in `build/tt.log`. `make test` regenerates the gm/ID tables and the PRBS stimulus and
 compares them with the committed files, runs the unit tests, draws the layouts, runs `signoff run`
 on each configuration in `signoff/`, and prints `signoff/pending`. `make overload` and
 `make crossings` are design runs outside CI that write `doc/overload.rst` and `doc/crossings.rst`.
