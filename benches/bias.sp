@@ -15,13 +15,13 @@ vam_bias vdda vdd_bias 0
 vam_sink vdda vdd_sink 0
 vam_follower vdda vdd_follower 0
 
-xenable en pd vdd vdda vss kontia_enable
+xenable en pd hold vdd vdda vss kontia_enable
 xcore pd x gcn gcp sn sp vdd_core vss kontia_core
 xboostn sn vrefn gcn pbias vdd_boostn vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdd_boostp vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink_bias vdd_bias vss kontia_bias
 vam_isink isink_bias isink 0
-xsink pd isink d0 d1 d2 d3 d4 vdd_sink vss kontia_sink
+xsink pd isink d0 d1 d2 d3 d4 hold vdd_sink vss kontia_sink
 xfollower x out nbias vdd_follower vss kontia_follower
 xfeedback out pd g vss kontia_feedback
 

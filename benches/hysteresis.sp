@@ -9,7 +9,7 @@ vss vss 0 0
 vin hold 0 {level}
 vam hold in 0
 iref vdd iref 1.6u
-xsink in iref d0 d1 d2 d3 d4 vdd vss kontia_sink
+xsink in iref d0 d1 d2 d3 d4 vss vdd vss kontia_sink
 
 * PIN RAMPS
 * Pin k rises over 100 us from k * slot + rest and falls back over the next 100 us, while the

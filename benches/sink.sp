@@ -8,14 +8,14 @@ vpd vpd 0 {vdd}
 * CHANNEL
 * The leaves of netlist/kontia.sp, with ammeters at the sink's in and iref ports: the drawn sink's
 * devices are renumbered on extraction, and so may the bias cell's be.
-xenable en pd vdd vdda vss kontia_enable
+xenable en pd hold vdd vdda vss kontia_enable
 xcore pd x gcn gcp sn sp vdda vss kontia_core
 xboostn sn vrefn gcn pbias vdda vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdda vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink vdda vss kontia_bias
 vam_sink pd sink_in 0
 vam_replica isink sink_ref 0
-xsink sink_in sink_ref d0 d1 d2 d3 d4 vdda vss kontia_sink
+xsink sink_in sink_ref d0 d1 d2 d3 d4 hold vdda vss kontia_sink
 xfollower x out nbias vdda vss kontia_follower
 xfeedback out pd g vss kontia_feedback
 rg g vss 1k

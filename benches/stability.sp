@@ -10,12 +10,12 @@ iph vpd junction dc 0.3u
 * CHANNEL WITH THREE PROBES
 * Each probe is a zero-volt source from the driving output (f side) to its load (r side),
 * with a current source into the load side. Both stay at zero except in their own runs.
-xenable en pd vdd vdda vss kontia_enable
+xenable en pd hold vdd vdda vss kontia_enable
 xcore pd x gcn gcp sn sp vdda vss kontia_core
 xboostn sn vrefn gcn_f pbias vdda vss kontia_boost_n
 xboostp sp vrefp gcp_f nbias vdda vss kontia_boost_p
 xbias pd pbias nbias vrefn vrefp isink vdda vss kontia_bias
-xsink pd isink d0 d1 d2 d3 d4 vdda vss kontia_sink
+xsink pd isink d0 d1 d2 d3 d4 hold vdda vss kontia_sink
 xfollower x out_f nbias vdda vss kontia_follower
 xfeedback out pd g vss kontia_feedback
 vzm out out_f dc 0 ac 0

@@ -37,8 +37,11 @@ else
   let settle_ms = 1e3 * (vecmax(outside * time) - op1.rampend) * (vecmax(outside * time) gt op1.rampend) + 0
   let gl_outside = (abs(v(xdut.xsink.gl) - op1.gl_on) gt 0.001) * late
   let gl_settle_ms = 1e3 * (vecmax(gl_outside * time) - op1.rampend) * (vecmax(gl_outside * time) gt op1.rampend) + 0
-  let iref = i(vmb1)
-  let bias_ratio = iref[length(iref) - 1] / op1.iref_on
+  * The copy's current rings from step to step about its mean, so it is averaged.
+  let end_to = time[length(time) - 1]
+  let end_from = end_to - 100u
+  meas tran iref_end avg i(vmb1) from=$&end_from to=$&end_to
+  let bias_ratio = iref_end / op1.iref_on
   print settle_ms gl_settle_ms bias_ratio
 end
 .endc

@@ -39,6 +39,11 @@ P           ``make plots``, which runs the ``ac``, ``noise`` and ``sink`` benche
             and the ``prbs`` and ``model`` benches at tt
 ==========  ======================================================================================
 
+Runs S, C and T were repeated with the hold switch and its timing drawn. Runs B, K, N, O, P, R and
+X were made before the hold was added and were not repeated. In normal operation the hold switch is
+closed and carries no DC current, and it adds 6.5 to 12.4 kohm to the 3.42 Mohm of the gate-line
+filter.
+
 Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3, ``g`` is low
 (1 Mohm) and ``en`` is high. "tt" is 1.8 V and
 27 C with nominal passives. The other four corners are ss at 1.62 V with high passives and ff at
@@ -141,21 +146,21 @@ Figure                                           Limit                   tt     
 ===============================================  ======================  ================  =================  =================
 Model transimpedance at 1 kHz                    117.5 to 122.5 dBohm    119.99            118.65, 121.10     ff_cold, ss_hot
 Headroom at ``x``, MP2 Vsd - Vsdsat - 0.1 V      at least 0 V            0.31 V            0.24 V             ss_hot
-Booster output windows, worst of 30 samples      at least 50 mV          349 mV            182 mV             ff_hot
+Booster output windows, worst of 30 samples      at least 50 mV          354 mV            181 mV             ff_hot
 Sink current at code 31                          at least 2 uA           3.08 uA           2.58 uA            ss_hot
-Smallest sink step                               at least 1 nA           99.0 nA           83.0 nA            ss_hot
+Smallest sink step                               at least 1 nA           99.2 nA           83.2 nA            ss_hot
 ``x`` headroom, code 20 against 2 uA             at least 0 V            0.32 V            0.035 V            ff_cold
 Sink headroom, code 20 against 2 uA              at least 0 V            0.28 V            0.17 V             ss_cold
 Input noise, code 20 against 2 uA (stretch)      0.45 pA/rtHz (aim)      0.431             0.500              ff_hot
 Highest ``v(pd)`` in overload, both ranges       at most 1.98 V          1.456 V           1.939 V            ss_cold, 1 Mohm
-Code step 3 to 4, 1 us against 10 ns edges       at most 1 mV            0.66 mV           1.22 mV (missed)   ff_cold
-Code step 15 to 16, the same (stretch)           1 mV (aim)              1.97 mV           8.72 mV (missed)   ff_cold
-Code-pin hysteresis, smallest of five pins       at least 50 mV          188.7 mV          105.0 mV           ff_hot
-Code-pin threshold centre less vdd/2             reported                +2.5 mV           -29.4, +31.1 mV    ff_cold, ss_hot
+Code step 3 to 4, 1 us against 10 ns edges       at most 1 mV            0.64 mV           1.55 mV (missed)   ff_cold
+Code step 15 to 16, the same (stretch)           1 mV (aim)              0.67 mV           6.37 mV (missed)   ff_cold
+Code-pin hysteresis, smallest of five pins       at least 50 mV          188.0 mV          105.0 mV           ff_hot
+Code-pin threshold centre less vdd/2             reported                +3.3 mV           -28.8, +31.2 mV    ff_cold, ss_hot
 Phase margin, sink reference loop                at least 45 deg         82.0              80.0               ff_cold
 Beta multiplier loop gain, peak from 1 Hz        at most 0.5             0.340             0.355              ss_cold
 boost_n tail current                             reported                0.98 uA           0.71, 1.30 uA      ss_cold, ff_hot
-Start-up settling, code 20 against 2 uA          at most 5 ms            2.48 ms           2.76 ms            ss_cold, 1 us
+Start-up settling, code 20 against 2 uA          at most 5 ms            2.52 ms           2.78 ms            ss_hot, 1 us
 Range change, ``g`` stepped both ways            at most 0.2 ms          0.019 ms          0.029 ms           ss_hot
 Recovery after 1 ms without light, code 20       at most 0.1 ms          0.044 ms          0.057 ms           ss_hot
 Lowest ``v(pd)`` without light, code 20          reported                0.380 V           0.376 V            ss_hot
@@ -172,7 +177,9 @@ The sink reference's margin and the beta multiplier's loop gain are read in plac
 The code-step rows run two copies of the channel side by side from the same photocurrent step, one
 with 1 us pin edges and one with 10 ns edges centred on it, and take the largest difference of the
 two outputs from 0.1 us after the slow edge. The step from 3 to 4 misses its 1 mV row at ss_hot
-(1.13 mV), ff_cold (1.22 mV) and ff_hot (1.05 mV), and stands in ``signoff/pending``. Each trigger's
+(1.24 mV) and ff_cold (1.55 mV), and stands in ``signoff/pending``. Before the hold switch was
+drawn into the sink the same row read 1.13, 1.22 and 1.05 mV at ss_hot, ff_cold and ff_hot, and we
+have not traced why the figures moved. Each trigger's
 thresholds sit up to 31 mV off vdd/2, so with slow edges the bits that turn off and the bit that
 turns on change over some 30 ns apart (``doc/failures/code_step_trigger_centre.rst``). With pin
 edges of 10 ns or faster the skew falls in proportion. The code pins' thresholds are given under
@@ -244,32 +251,55 @@ Power-down
 ----------
 
 With ``en`` low a pfet header in the enable cell cuts ``vdda``, the supply of every other cell, and
-a pull-down holds ``pd`` at vss, so the photocurrent has a path while the sink is off. The
-``powerdown`` bench of run S (extracted) starts from the running state with code 3 and 0.3 uA,
-holds ``en`` low for 10 ms with 10 uA of photocurrent for 4 ms of it, and raises ``en`` again.
+a pull-down holds ``pd`` at vss, so the photocurrent has a path while the sink is off. The sink's
+filtered gate line is held through the power-down. The enable cell raises ``hold`` as ``en`` falls,
+which opens a switch at the head of the line, and lowers it again 30 to 43 us after ``en`` rises,
+once the reference runs. The rest of the channel restarts, and the loop settles while the hold is
+still open.
+
+The ``powerdown`` bench of run S (extracted) starts from the running state with code 3 and
+0.3 uA, holds ``en`` low for 10 ms with 10 uA of photocurrent for 4 ms of it, and raises ``en``
+again. The ``wake_cold`` bench of the same run starts from the operating point with ``en`` low and
+the gate line at 0 V, as after power is first applied.
 
 ===============================================  =================  =======  =======  =======  =======  =======
 Figure                                           Limit              tt       ss_cold  ss_hot   ff_cold  ff_hot
 ===============================================  =================  =======  =======  =======  =======  =======
-Current from ``vdd`` with ``en`` low (pA)        0.1 uA at tt,      24.6     21.3     28.0     30.6     70.0
+Current from ``vdd`` with ``en`` low (pA)        0.1 uA at tt,      46.0     38.4     51.5     58.2     107.0
                                                  1 uA elsewhere
-Header drop, running (mV)                        at most 10         1.91     0.91     1.76     2.15     4.76
+Header drop, running (mV)                        at most 10         1.91     0.91     1.76     2.15     4.72
 Highest ``v(pd)`` with ``en`` low (V)            at most 1.98       0.059    0.052    0.091    0.036    0.062
-Highest ``vdda`` with ``en`` low (V)             reported           0.059    0.052    0.090    0.057    0.061
-Wake-up, ``out`` within 10 mV (ms)               at most 3          1.63     1.80     1.77     1.46     1.42
-Reference current after wake-up                  0.95 to 1.05       0.997    0.998    1.002    1.000    1.000
-Peak current from ``vdd`` on wake-up (uA)        reported           82.4     39.3     45.6     153.0    127.6
-Wake-up aim (stretch)                            at most 0.5 ms     missed   missed   missed   missed   missed
+Highest ``vdda`` with ``en`` low (V)             reported           0.059    0.052    0.091    0.036    0.062
+Wake-up, line held, code 3 (us)                  at most 100        31.9     17.8     41.0     24.0     37.7
+Wake-up, line held, code 20 and 2 uA (us)        at most 100        32.8     19.4     47.0     13.8     36.8
+Drift of the held line over 10 ms (mV)           at most 1          0.338    0.364    0.427    0.337    0.403
+Hold delay after ``en`` rises (us)               20 to 60           34.3     42.5     39.6     32.5     30.9
+Fall of ``vdda`` when the hold opens (mV)        reported           1.85     5.95     2.02     6.69     6.04
+Wake-up, line discharged, code 3 (ms)            at most 3          1.66     1.86     1.81     1.48     1.45
+Wake-up, line discharged, code 20 and 2 uA (ms)  at most 3          2.52     2.80     2.78     2.23     2.21
+Reference current after wake-up                  0.95 to 1.05       1.000    1.000    1.000    1.000    1.000
+Peak current from ``vdd`` on wake-up (uA)        reported           95.2     26.7     58.7     156.8    153.9
+Power, running (uW)                                                 80.4     27.2     52.4     126.1    253.0
+Power at 1 % duty, 10 ms frame (uW, derived)     reported           1.06     0.32     0.74     1.56     3.48
 ===============================================  =================  =======  =======  =======  =======  =======
 
-The off current is carried by the header alone, since nothing else touches ``vdd``. About 20 pA at
-every corner flows from the header's n-well into its drain, and at ff_hot its channel adds about
-38 pA (schematic copies with ammeters, ``doc/powerdown.rst``). The wake-up is a start-up from a
-supply ramp of about 1 us, and nearly all of it is the sink's filtered gate line recharging, so the
-0.5 ms aim is missed. ``vdda`` rises in about 1 us, slewed by the header's driver, and the peak
-current from ``vdd`` is under twice the running current except at ff_cold. The enable cell's own
-configuration holds the specification's start-up row with the cell extracted (run C, 1.84 ms at
-ss_cold at worst).
+A wake-up is timed from ``en`` rising through vdd/2 until ``out`` stays within 10 mV of its running
+level. The held line is compared between the running state and 1 us before the hold closes, so
+the drift includes the charge moved while the units' drains were down. About 0.3 mV of it is the
+simulator's gmin across the five junctions on the held side. The junction models give about
+1.4 pA at ff_hot, or 0.1 mV in 10 ms (``doc/sink.rst``). The hold opens before ``vdda`` has
+fallen by 7 mV at any corner.
+
+The duty-cycled power is derived, not simulated as a duty cycle. It is the running power for the
+held wake-up plus 0.1 ms in each 10 ms frame, plus the off current for the rest of the frame, both
+from the same ``powerdown`` run at code 3. With ``en`` low the off current flows through the header
+and the hold timing, which is all that touches ``vdd``.
+
+The first wake-up after power is applied is a start-up through the hold switch, which sits at the
+head of the gate line where it always passes the replica's level (``doc/sink.rst``). The
+specification's start-up rows keep their figures with the switch in the path (run S, 1.83 ms at
+ss_cold at worst). After a power-down of seconds the held line drifts further, and the wake-up is
+then bounded by the discharged case. ``vdda`` rises in about 1 us, slewed by the header's driver.
 
 Sink
 ----

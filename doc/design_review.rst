@@ -16,7 +16,9 @@ cells were drawn, and their runs use the channel with all seven leaves extracted
 power-down revision added DR25 to DR27. The power-down is built as that revision describes, and the
 runs of DR24 to DR27 use the channel with all eight leaves extracted (``doc/powerdown.rst``).
 The review of the fully drawn leaves added DR28 to DR32, and their runs use the channel with all
-eight leaves extracted as they now stand.
+eight leaves extracted as they now stand. The review of the plan for a fast wake-up added DR33 to DR35. The
+hold is built at the head of the gate-line filter rather than between the filter and the line, as
+DR34 records, and the runs use the channel with all eight leaves extracted.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +323,34 @@ eight leaves extracted as they now stand.
      - Four W = 2, L = 2 units, drawn and listed as such (``doc/failures/boost_n_tail_bin.rst``).
      - Reported row ``boost_n_tail`` (``bias`` bench): 0.98 uA at tt, 0.71 to 1.30 uA over the
        corners, and the booster rows in ``signoff run``.
+   * - DR33
+     - A hold switch of pfet_01v8, 0.42/4 um, with its n-well on the always-on ``vdd`` carries 0.6
+       to 1.1 V of body bias and measured 13 to 530 Mohm closed against 3.42 Mohm for XRG. The
+       first start-up through it had not settled in 8 ms at ss_cold.
+     - blocking
+     - MHS is a pfet_01v8_lvt of 2/0.5 um with its n-well on the held side. Closed, it measured
+       6.5 to 12.4 kohm over the corners in a scratch deck at the line's level (``doc/sink.rst``).
+     - Start-up rows with the switch in the path, at most 1.83 ms at ss_cold (``startup_settle``)
+       and 2.78 ms at code 20 at ss_hot (``startup_settle_full_code``), and ``hold_drift`` at most 1 mV:
+       0.337 to 0.427 mV in ``signoff run``. With the switch's gate tied to vss (fault
+       ``hold_switch_gate_grounded``) the line is not held.
+   * - DR34
+     - Even the lvt switch slows the first start when it sits between XRG and ``gl``, because its
+       gate is at 0 V and it passes the line's low levels at start-up in weak inversion.
+     - major
+     - Widening did not help (2.88 ms at 2/1 um, 2.82 ms at 16/0.5 um, against 2.75 ms shorted, code
+       20 at ss_cold on the schematic), and neither did a second switched bypass pair (2.83 ms). MHS
+       now sits between ``iref`` and the head of XRG, where it always passes the replica's level,
+       and XRG and the bypass pair are on the held side
+       (``doc/failures/sink_hold_switch_position.rst``).
+     - Project row ``wake_cold`` (at most 3 ms at code 3 and at code 20 against 2 uA, with the
+       line at 0 V): 1.45 to 2.80 ms. A copy with a 0.42/20 um switch read the whole 4 ms window
+       at ss_cold and code 20.
+   * - DR35
+     - The plan gave the sink reference about 1 pF to charge on restart, where its mirror line
+       ``vcd`` carries about 12 pF of gate.
+     - minor (text)
+     - The plan's text was corrected. Nothing in the netlists changed.
+     - Project row ``wake_fast`` (at most 0.1 ms at code 3 and at code 20 against 2 uA, after
+       10 ms with ``en`` low): 13.8 to 47.0 us. The hold closes 30.9 to 42.5 us after ``en`` rises
+       (row ``hold_delay``, 20 to 60 us), and ``wake_bias`` reads 1.000 at every corner.

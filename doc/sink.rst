@@ -313,3 +313,83 @@ ff_cold  0.759 to 0.772
 ff_hot   0.761 to 0.771
 =======  ===============
 
+Hold switch
+-----------
+
+Through a power-down the gate line keeps its charge, so that a wake-up does not recharge 144 pF
+through XRG. The hold switch MHS, a pfet_01v8_lvt of W = 2 um and L = 0.5 um, joins ``iref`` to
+``gf``, the net that carries the head of XRG, the bypass pair MBP1, MBP2 and the switch's own
+n-well. The held side is ``gf``, XRG, the bypass pair and ``gl`` with its capacitors, the bit
+units' gates and the keeper's gate. ``hold`` comes from the enable cell on the always-on supply.
+It is low in normal operation (switch closed), high while ``en`` is low and for 20 to 60 us after
+``en`` rises, and it may be high while the sink's own ``vdd`` is at 0 V.
+
+- The switch sits at the ``iref`` end of XRG, so it always passes the replica's level of about
+  1 V. Between XRG and ``gl``, as first planned, it had to pass the line's low levels at start-up
+  with its gate at 0 V, where it is nearly off (failure note on the hold switch's position).
+- Its n-well is on ``gf``. With the well on the always-on ``vdd`` the body effect lifts its
+  threshold to about the line's level (DR33). On ``gf`` the well's junction to the substrate is
+  reverse-biased, and the switch's p+ on ``iref`` forward-biases only while ``iref`` is above
+  ``gf`` at start-up, which helps the charge.
+- In normal operation the switch carries no DC current, and its thermal noise adds to that of
+  XRG by a fraction of a percent.
+
+The closed resistance was taken in a scratch deck with ``hold`` at 0 V, 1 mV across the switch,
+and both ends at the level of ``gl`` from the ``startup`` bench's operating point at code 20. It
+stays under 171 kohm (5 % of XRG) for any level above 0.65 V at ss_cold.
+
+=======  ===========  ==========  ============
+Corner   ``gl`` (V)   R (kohm)    Of XRG (%)
+=======  ===========  ==========  ============
+tt       0.923        9.3         0.27
+ss_cold  1.018        9.1         0.23
+ss_hot   0.875        12.4        0.32
+ff_cold  0.985        6.5         0.22
+ff_hot   0.845        9.5         0.32
+=======  ===========  ==========  ============
+
+While held, ``iref`` falls to 0 V and the held side stays at 0.85 to 1 V. Its leakage was taken in
+the same deck with ``hold`` at vdd, ``iref`` at 0 V, the held side at the line's level and gmin at
+1e-20 S. The well's junction to the substrate is not extracted, so it was added as the kit's
+ps2nw diode with the drawn well (6.52 um2, 10.26 um). At ff_hot:
+
+==============================================  ============
+Path                                            Leakage (pA)
+==============================================  ============
+MHS channel                                     under 0.001
+MHS p+ on ``iref`` to its well                  0.13
+bypass pair, four junctions to the substrate    1.13
+n-well to substrate                             0.15
+total                                           1.41
+==============================================  ============
+
+The budget for everything on the line is 14 pA (1 mV in 10 ms over 144 pF). At tt and the cold
+corners the total is under 0.003 pA. In the benches ngspice's gmin adds about 1 pA to each of the
+five junctions, so the ``hold_drift`` figure is mostly gmin (failure note on the held-line drift).
+
+With every leaf extracted except the enable cell, which was not yet redrawn (a copy of
+``signoff/kontia.toml`` without its ``[[cell]]`` entry, ``signoff sim COPY startup powerdown
+wake_cold --corner CORNER``):
+
+=======  ==================  ==================  ==========  ============  ============
+Corner   Start-up, code 20   Start-up, switch    Held drift  Held wake-up  Cold wake-up
+         ramp 1u (ms)        shorted (ms)        (mV)        (us)          code 20 (ms)
+=======  ==================  ==================  ==========  ============  ============
+tt       2.519               2.479               0.332       32.6          2.522
+ss_cold  2.772               2.754               0.358       18.6          2.801
+ss_hot   2.775               2.734               0.436       47.1          2.780
+ff_cold  2.229               2.194               0.337       11.9          2.232
+ff_hot   2.192               2.177               0.399       36.0          2.215
+=======  ==================  ==================  ==========  ============  ============
+
+The shorted-switch column is a schematic run, and the same schematic run with the switch in place
+is within 9 us of it at every corner. The held drift and wake-up are at code 20, and code 3 gives
+the same drift within 0.01 mV. The cold wake-up starts with ``gl`` at 0 V and includes the enable
+cell's hold delay of 31 to 43 us.
+
+In the layout the switch sits above the resistor bank at (50, 220) and breaks the top line, whose
+western part is ``iref`` and eastern part ``gf``. Its well (2.3 by 2.8 um) holds an n-tap strapped
+to the switch's ``gf`` strip on met1. ``hold`` is a met2 pin at the logic column's edge, x = 0.3
+to 19.46 um and y = 82.0 um (label at x = 0.6 um), below the code pins. It climbs beside the
+logic column on met1 at x = 19.3 um and runs along the top to the gate. The extracted wiring is
+503 fF on ``gl``, 10.5 fF on ``gf``, 110 fF on ``iref`` and 18 fF on ``hold``.

@@ -226,6 +226,12 @@ def main():
     vdd_x = enable.at(0, 15.5)[0]
     kit.box(top, "met2", vdd_x - 1.5, 0.0, vdd_x + 1.5, enable.at(34.8, 0)[1])
 
+    # hold leaves the enable cell between en and vss and climbs the gap beside the sink to its pin.
+    hold_start = enable.at(13.0, 0.3)
+    hold_end = sink.at(0.6, 82.0)
+    hold_x = edge + 0.4
+    kit.line(top, "met2", [hold_start, (hold_x, hold_start[1]), (hold_x, hold_end[1]), hold_end], 0.3)
+
     # VDDA
     # The header's output runs along the bottom, up the right edge and back along the top; each
     # cell taps it on its own branch. The trunk and the core's branch are 2 to 3 um wide, which

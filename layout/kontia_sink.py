@@ -12,6 +12,7 @@ GDS = Path("build/gds") / f"{CELL}.gds"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RES = "sky130_fd_pr__res_high_po_0p35"
 
 # DEVICES
@@ -33,6 +34,7 @@ DEVICES = {
     "p_switch": (PFET, {"w": 1, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
     "clamp": (PFET, {"w": 4, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
     "keeper": (NFET, {"w": 16, "l": 1, "nf": 4, "guard": 0, "botc": 0}),
+    "hold_switch": (PFET_LVT, {"w": 2, "l": 0.5, "nf": 1, "guard": 0, "topc": 0}),
 }
 
 # UNIT ARRAY
@@ -94,7 +96,11 @@ FILTER_X, FILTER_Y = BANK_X + 38.5, 5.9
 SPINE_X = FILTER_X + 16.0
 BYPASS_X, BYPASS_Y = SPINE_X + 2.0, 219.2
 CAP_X, CAP_Y, CAP_PITCH = SPINE_X + 1.5, 2.0, 27.0
-GL_Y, IREF_Y = 223.4, 224.6
+GL_Y, IREF_Y = 223.4, 224.6       # east of the hold switch the iref line carries gf
+# The hold switch sits above the resistor bank and breaks the iref line. hold enters at the logic
+# column's edge below the code pins, climbs beside the column on met1 and runs along the top.
+SWITCH_X, SWITCH_Y = 50.0, 219.9
+HOLD_Y, HOLD_X, HOLD_TOP = 82.0, 19.3, 218.6
 WIDTH, HEIGHT = CAP_X + 84.1, 227.0
 
 
@@ -435,21 +441,21 @@ def filter_and_bypass(top):
     found = put(top, "filter", FILTER_X, FILTER_Y, mirror=True, anchor="tap")
     terminals = sorted((box for box in found["li"] if box.height() < 3 and box.width() < 0.5),
                        key=lambda box: box.left)
-    ends = {"iref": terminals[0], "gl": terminals[-1]}
+    ends = {"gf": terminals[0], "gl": terminals[-1]}
     for net, pad in ends.items():
         x, y = pad.center().x, pad.top - 0.8
         mcon(top, x, y)
-        line = IREF_Y if net == "iref" else GL_Y
+        line = IREF_Y if net == "gf" else GL_Y
         kit.box(top, "met1", x - 0.145, y, x + 0.145, line + 0.16)
-        if net == "iref":
+        if net == "gf":
             kit.via1(top, x, line)
         else:
             kit.stack(top, x, line, top="met3")
     kit.box(top, "li", FILTER_X, RING / 2, FILTER_X + 0.17, FILTER_Y + 0.2)
 
     # BYPASS PAIR
-    # MBP1 (gate on iref) on the left, MBP2 (gate on gl) on the right; their gl strips face each
-    # other and the outer strips carry iref.
+    # MBP1 (gate on gf) on the left, MBP2 (gate on gl) on the right; their gl strips face each
+    # other and the outer strips carry gf.
     first = put(top, "bypass", BYPASS_X, BYPASS_Y)
     width = merged(top.layout(), "bypass", "diff")[0].width()
     second = put(top, "bypass", BYPASS_X + width + 1.2, BYPASS_Y)
@@ -457,24 +463,59 @@ def filter_and_bypass(top):
     strips_b, pads_b = strips_and_pads(second)
     kit.box(top, "met1", strips_a[0].left, strips_a[0].top - 0.1, pads_a[0].left + 0.1, pads_a[0].top)
     kit.box(top, "met1", strips_b[0].left, strips_b[0].top - 0.1, pads_b[0].left + 0.1, pads_b[0].top)
-    gl_low, iref_low = BYPASS_Y - 0.6, BYPASS_Y - 1.2
+    gl_low, gf_low = BYPASS_Y - 0.6, BYPASS_Y - 1.2
     kit.box(top, "met1", strips_a[-1].left, gl_low - 0.15, strips_b[0].right, gl_low + 0.15)
     for strip in (strips_a[-1], strips_b[0]):
         kit.box(top, "met1", strip.left, gl_low, strip.right, strip.top)
-    kit.box(top, "met1", strips_a[0].left, iref_low - 0.15, strips_b[-1].right, iref_low + 0.15)
+    kit.box(top, "met1", strips_a[0].left, gf_low - 0.15, strips_b[-1].right, gf_low + 0.15)
     for strip in (strips_a[0], strips_b[-1]):
-        kit.box(top, "met1", strip.left, iref_low, strip.right, strip.top)
+        kit.box(top, "met1", strip.left, gf_low, strip.right, strip.top)
     kit.box(top, "nsdm", BYPASS_X - 0.125, BYPASS_Y - 0.125, BYPASS_X + 2 * width + 1.325, BYPASS_Y + 0.545)
 
-    # gl rises from the middle pair on met3, iref from beyond the pair on met2
+    # gl rises from the middle pair on met3, gf from beyond the pair on met2
     gl_x = (strips_a[-1].right + strips_b[0].left) / 2
     kit.stack(top, gl_x, gl_low, top="met3")
     kit.box(top, "met3", gl_x - 0.25, gl_low - 0.25, gl_x + 0.25, GL_Y + 0.25)
-    iref_x = strips_b[-1].right + 0.8
-    kit.box(top, "met1", strips_b[-1].left, iref_low - 0.15, iref_x + 0.16, iref_low + 0.15)
-    kit.via1(top, iref_x, iref_low)
-    kit.box(top, "met2", iref_x - 0.16, iref_low, iref_x + 0.16, IREF_Y + 0.16)
-    return iref_x, gl_x
+    gf_x = strips_b[-1].right + 0.8
+    kit.box(top, "met1", strips_b[-1].left, gf_low - 0.15, gf_x + 0.16, gf_low + 0.15)
+    kit.via1(top, gf_x, gf_low)
+    kit.box(top, "met2", gf_x - 0.16, gf_low, gf_x + 0.16, IREF_Y + 0.16)
+    return gf_x, gl_x
+
+
+def hold_switch(top):
+    """Draws MHS in its own n-well on gf and brings hold to its gate; returns the x of iref and gf."""
+    found = put(top, "hold_switch", SWITCH_X, SWITCH_Y)
+    strips, pads = strips_and_pads(found)
+    iref_strip, gf_strip = strips[0], strips[-1]
+    diff = merged(top.layout(), "hold_switch", "diff")[0]
+    right = SWITCH_X + diff.width()
+    top_y = SWITCH_Y + diff.height()
+
+    # well tap on gf, inside a well drawn over the device's own
+    tap = (right + 0.45, right + 0.86)
+    kit.tap_strip(top, tap[0], SWITCH_Y, tap[1], top_y, "nsdm")
+    kit.box(top, "met1", gf_strip.left, SWITCH_Y + 0.6, sum(tap) / 2 + 0.145, SWITCH_Y + 0.9)
+    kit.box(top, "nwell", SWITCH_X - 0.18, SWITCH_Y - 0.5, tap[1] + 0.2, top_y + 0.31)
+
+    # both ends rise to the iref line, which the switch breaks
+    ends = []
+    for strip in (iref_strip, gf_strip):
+        x = strip.center().x
+        kit.box(top, "met1", strip.left, strip.top - 0.1, strip.right, IREF_Y)
+        kit.via1(top, x, IREF_Y)
+        ends.append(x)
+
+    # hold from the logic column's edge to the gate pad
+    gate = pads[0]
+    gate_x = gate.center().x
+    kit.box(top, "met2", 0.3, HOLD_Y - 0.16, HOLD_X + 0.16, HOLD_Y + 0.16)
+    kit.via1(top, HOLD_X, HOLD_Y)
+    kit.box(top, "met1", HOLD_X - 0.145, HOLD_Y, HOLD_X + 0.145, HOLD_TOP + 0.15)
+    kit.box(top, "met1", HOLD_X - 0.145, HOLD_TOP - 0.15, gate_x + 0.145, HOLD_TOP + 0.15)
+    kit.box(top, "met1", gate_x - 0.145, HOLD_TOP, gate_x + 0.145, gate.top)
+    kit.label(top, "met2_label", "hold", 0.6, HOLD_Y)
+    return ends
 
 
 def capacitors(top):
@@ -516,8 +557,9 @@ def main():
     # UNITS, RESISTORS, FILTER, CAPACITORS
     column_top = unit_array(top, wires)
     bank(top, wires)
-    iref_end, bypass_gl = filter_and_bypass(top)
+    gf_end, bypass_gl = filter_and_bypass(top)
     capacitors(top)
+    iref_switch, gf_switch = hold_switch(top)
 
     # DRAIN AND SOURCE TRACKS
     for net, x in DRAIN_X.items():
@@ -533,7 +575,8 @@ def main():
     kit.via2(top, gl_x, GL_Y)
     kit.box(top, "met3", gl_x - 0.25, GL_Y - 0.25, max(SPINE_X, bypass_gl) + 0.25, GL_Y + 0.25)
     kit.box(top, "met2", iref_x - 0.16, min(wires["gate_iref"]) - 0.16, iref_x + 0.16, IREF_Y + 0.16)
-    kit.box(top, "met2", DRAIN_X["iref"] - 0.2, IREF_Y - 0.16, iref_end + 0.16, IREF_Y + 0.16)
+    kit.box(top, "met2", DRAIN_X["iref"] - 0.2, IREF_Y - 0.16, iref_switch + 0.16, IREF_Y + 0.16)
+    kit.box(top, "met2", gf_switch - 0.16, IREF_Y - 0.16, gf_end + 0.16, IREF_Y + 0.16)
 
     # SUBSTRATE RING
     kit.tap_strip(top, 0, 0, WIDTH, RING, "psdm")
@@ -545,7 +588,8 @@ def main():
     kit.label(top, "met3_label", "in", IN_X, LOGIC_Y + 2 * SLICE_PITCH)
     kit.label(top, "met3_label", "vdd", VDD_X, LOGIC_Y + 2 * SLICE_PITCH + 3.0)
     kit.label(top, "met1_label", "vss", RING / 2, HEIGHT / 2)
-    kit.label(top, "met2_label", "iref", (DRAIN_X["iref"] + iref_end) / 2, IREF_Y)
+    kit.label(top, "met2_label", "iref", (DRAIN_X["iref"] + iref_switch) / 2, IREF_Y)
+    kit.label(top, "met2_label", "gf", (gf_switch + gf_end) / 2, IREF_Y)
     kit.label(top, "met3_label", "gl", (gl_x + SPINE_X) / 2, GL_Y)
     kit.label(top, "met2_label", "db4", DRAIN_X["db4"], column_top / 2)
     kit.label(top, "met3_label", "s4", SOURCE_X["s4"], column_top / 2)

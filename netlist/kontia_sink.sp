@@ -1,5 +1,5 @@
 * programmable DC photocurrent sink, 100 nA per code step
-.subckt kontia_sink in iref d0 d1 d2 d3 d4 vdd vss
+.subckt kontia_sink in iref d0 d1 d2 d3 d4 hold vdd vss
 
 * REPLICA
 * Sixteen units at iref = 1.6 uA over R/16. Unit nfet_01v8 W = 3 um, L = 10 um at gm/ID 21 (tt table at
@@ -28,7 +28,7 @@ XRR sr vss vss sky130_fd_pr__res_high_po w=0.35 l=188.1
 * 3.4 Mohm with 136 pF of nfet gate and 8 pF of unit gates puts the corner near 320 Hz, so the reference
 * and replica noise is cut across the 0.5 to 10 kHz band. Start-up settling holds the time constant, and
 * at a given time constant the resistor's own noise at gl falls as the capacitance grows.
-XRG iref gl vss sky130_fd_pr__res_high_po w=0.35 l=3420
+XRG gf gl vss sky130_fd_pr__res_high_po w=0.35 l=3420
 XCG1 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG2 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG3 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -38,8 +38,16 @@ XCG6 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.5
 XCG7 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XCG8 vss gl vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * start-up bypass: the diode pair conducts while the line is far from the replica, and is off once settled
-XMBP1 iref iref gl vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBP2 gl gl iref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP1 gf gf gl vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP2 gl gl gf vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* HOLD SWITCH
+* Open while hold is high, so gl, XRG and the bypass keep their charge through a power-down. It sits
+* at the iref end of XRG, where it always passes the replica's level and 2/0.5 um is 6 to 13 kohm
+* closed. Between XRG and gl it would have to pass the line's low levels at start-up with its gate at
+* 0 V, and even 16/0.5 um there slowed the code-20 start-up at ss_cold by 64 us.
+* The well is on gf: on the always-on vdd it would lift the threshold to about the line's level.
+XMHS iref hold gf gf sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0
 * Each bit keeps its gates on gl at every code and steers its drain current: the nfet switch

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpd vpd 0 {vdd}
 
-xenable en in vdd vdda vss kontia_enable
+xenable en in hold vdd vdda vss kontia_enable
 xcore in x gcn gcp sn sp vdda vss kontia_core
 xboostn sn vrefn gcn pbias vdda vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdda vss kontia_boost_p

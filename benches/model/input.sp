@@ -10,12 +10,12 @@ vlogic vlogic 0 {vdd}
 vin in 0 dc {trip_v} ac 1
 vx x 0 dc {x_v}
 
-xenable en in vdd vdda vss kontia_enable
+xenable en in hold vdd vdda vss kontia_enable
 xcore in x gcn gcp sn sp vdda vss kontia_core
 xboostn sn vrefn gcn pbias vdda vss kontia_boost_n
 xboostp sp vrefp gcp nbias vdda vss kontia_boost_p
 xbias in pbias nbias vrefn vrefp isink vdda vss kontia_bias
-xsink in isink d0 d1 d2 d3 d4 vdda vss kontia_sink
+xsink in isink d0 d1 d2 d3 d4 hold vdda vss kontia_sink
 xfollower x out nbias vdda vss kontia_follower
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
 

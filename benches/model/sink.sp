@@ -7,9 +7,9 @@ vss vss 0 0
 vin in 0 dc {trip_v} ac 1
 hsense sense 0 vin 1
 
-xenable en in vdd vdda vss kontia_enable
+xenable en in hold vdd vdda vss kontia_enable
 xbias in pbias nbias vrefn vrefp isink vdda vss kontia_bias
-xsink in isink d0 d1 d2 d3 d4 vdda vss kontia_sink
+xsink in isink d0 d1 d2 d3 d4 hold vdda vss kontia_sink
 
 * CODE
 * Each bit has 1 kohm to vdd and to vss, and the side that is off is raised to 1 Tohm.

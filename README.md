@@ -15,7 +15,8 @@ the boosters, the follower and the sink. In the 100 kohm range a switch closes a
 across Rf. Two junctions in series from the input to the output clamp the input when the
 photocurrent exceeds what the sink and the range can carry, and a keeper holds the input up when
 the light is lost with the sink set. The enable cell feeds every other block
-from `vdda` through a pfet header, and holds the input at vss while the channel is off.
+from `vdda` through a pfet header, holds the input at vss while the channel is off, and holds the
+sink's filtered gate line through the power-down, so the channel wakes in under 0.1 ms.
 
 ```
             vpd
@@ -73,21 +74,21 @@ The project's own rows, from the same run:
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
 | model transimpedance | 117.5 to 122.5 dBohm | 119.99 | 118.65, 121.10 | ff_cold, ss_hot |
-| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V | at least 0 V | 0.308 | 0.242 | ss_hot |
-| booster output windows, worst of 30 samples | at least 50 mV | 349 mV | 182 mV | ff_hot |
+| `x` headroom, MP2 Vsd - Vsdsat - 0.1 V | at least 0 V | 0.308 | 0.244 | ss_hot |
+| booster output windows, worst of 30 samples | at least 50 mV | 354 mV | 181 mV | ff_hot |
 | sink current at code 31 | at least 2 uA | 3.08 | 2.58 | ss_hot |
-| smallest sink step | at least 1 nA | 99.0 | 83.0 | ss_hot |
+| smallest sink step | at least 1 nA | 99.2 | 83.2 | ss_hot |
 | `x` headroom at code 20 against 2 uA | at least 0 V | 0.321 | 0.035 | ff_cold |
 | sink headroom at code 20 against 2 uA | at least 0 V | 0.283 | 0.171 | ss_cold |
 | highest `v(pd)`, 10 uA against code 31 and 2 uA at code 0, both ranges | at most 1.98 V | 1.456 | 1.939 | ss_cold |
-| code step 3 to 4, 1 us against 10 ns pin edges side by side | at most 1 mV | 0.66 | 1.22 (missed) | ff_cold |
-| code step 15 to 16, the same (stretch) | at most 1 mV | 1.97 | 8.72 (missed) | ff_cold |
-| code-pin hysteresis, smallest of five pins | at least 50 mV | 188.7 | 105.0 | ff_hot |
-| code-pin threshold centre less vdd/2 (reported) | | +2.5 mV | -29.4, +31.1 mV | ff_cold, ss_hot |
+| code step 3 to 4, 1 us against 10 ns pin edges side by side | at most 1 mV | 0.64 | 1.55 (missed) | ff_cold |
+| code step 15 to 16, the same (stretch) | at most 1 mV | 0.67 | 6.37 (missed) | ff_cold |
+| code-pin hysteresis, smallest of five pins | at least 50 mV | 188.0 | 105.0 | ff_hot |
+| code-pin threshold centre less vdd/2 (reported) | | +3.3 mV | -28.8, +31.2 mV | ff_cold, ss_hot |
 | sink reference loop phase margin | at least 45 deg | 82.0 | 80.0 | ff_cold |
 | beta multiplier loop gain, peak from 1 Hz | at most 0.5 | 0.340 | 0.355 | ss_cold |
 | boost_n tail current (reported) | | 0.98 uA | 0.71, 1.30 uA | ss_cold, ff_hot |
-| start-up settling, code 20 against 2 uA | at most 5 ms | 2.48 | 2.76 | ss_cold |
+| start-up settling, code 20 against 2 uA | at most 5 ms | 2.52 | 2.78 | ss_hot |
 | range change, `out` within 10 mV, code 3 and code 2 | at most 0.2 ms | 0.019 | 0.029 | ss_hot |
 | recovery after 1 ms without light, code 20 against 2 uA | at most 0.1 ms | 0.044 | 0.057 | ss_hot |
 | lowest `v(pd)` without light (reported) | | 0.380 V | 0.376 V | ss_hot |
@@ -106,17 +107,21 @@ The 100 kohm range, `g` high, from the same run:
 | model against transistors, 1 kHz | at most 0.5 dB | 0.0017 | 0.0021 | ss_hot |
 | THD, 1 uA peak at 1 kHz (stretch) | at most 1 % | 0.005 | 0.015 | ss_hot |
 
-Power-down, `en` low for 10 ms with code 3, from the same run:
+Power-down, `en` low for 10 ms with code 3, from the same run. The sink's gate line is held through
+the power-down, and the cold wake-up starts with it discharged:
 
 | figure | limit | tt | worst | at |
 |---|---|---|---|---|
-| current from `vdd` with `en` low | at most 0.1 uA (tt), 1 uA | 24.6 pA | 70.0 pA | ff_hot |
-| header drop, running | at most 10 mV | 1.91 | 4.76 | ff_hot |
+| current from `vdd` with `en` low | at most 0.1 uA (tt), 1 uA | 46.0 pA | 107.0 pA | ff_hot |
+| header drop, running | at most 10 mV | 1.91 | 4.72 | ff_hot |
 | highest `v(pd)` with `en` low, 0.3 uA and 10 uA | at most 1.98 V | 0.059 | 0.091 | ss_hot |
-| wake-up, `out` within 10 mV | at most 3 ms | 1.63 | 1.80 | ss_cold |
-| reference after wake-up | 0.95 to 1.05 | 0.997 | 0.997, 1.002 | tt, ss_hot |
-| peak current from `vdd` on wake-up (reported) | | 82.4 uA | 153.0 uA | ff_cold |
-| wake-up aim (stretch) | at most 0.5 ms | 1.63 | 1.80 (missed) | ss_cold |
+| wake-up with the line held, `out` within 10 mV, code 3 and code 20 | at most 0.1 ms | 0.032 | 0.047 | ss_hot, code 20 |
+| drift of the held line over 10 ms | at most 1 mV | 0.338 | 0.427 | ss_hot |
+| hold delay after `en` rises | 20 to 60 us | 34.3 | 30.9, 42.5 | ff_hot, ss_cold |
+| wake-up with the line discharged, code 3 and code 20 | at most 3 ms | 1.66 | 2.80 | ss_cold, code 20 |
+| reference after wake-up | 0.95 to 1.05 | 1.000 | 1.000 | |
+| peak current from `vdd` on wake-up (reported) | | 95.2 uA | 156.8 uA | ff_cold |
+| power at 1 % duty in a 10 ms frame (reported, derived) | | 1.06 uW | 3.48 uW | ff_hot |
 
 The Python model (`kontia/model.py`) takes its parameters from block simulations in the same run
 and agrees with the transistors to within 0.003 dB at 1 kHz in both ranges, because the loop gain
@@ -144,9 +149,8 @@ row on the whole channel extracted flat (14.42 to 24.03 kHz). The eight leaf con
 `signoff/kontia.toml` ends SIGNOFF OPEN. `signoff/pending` lists every figure not yet met: the
 planted start-up fault, which is missed because the beta multiplier starts without its start-up
 device in ngspice, the code step from 3 to 4 with 1 us pin edges, which misses its 1 mV row at
-ss_hot, ff_cold and ff_hot because the code-pin triggers' thresholds move off vdd/2, the stretch
-aims for the step from 15 to 16 and for the noise at code 20 against 2 uA, and the aim for a
-wake-up within 0.5 ms, which the power-down as built misses at every corner. The datasheet is `doc/datasheet.rst`.
+ss_hot and ff_cold because the code-pin triggers' thresholds move off vdd/2, and the stretch
+aims for the step from 15 to 16 and for the noise at code 20 against 2 uA. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
