@@ -4,27 +4,10 @@
 
 .param code=3 off_at=100u off_time=10m frame=10m
 .param on_at={off_at + off_time}
-vss vss 0 0
-vdd vdd 0 {vdd}
-vpd vpd 0 {vdd}
 
 * CHANNEL
-* The photocurrent follows the code, 0.3 uA at code 3. The pins and g are driven from the always-on
-* supply, so they stay driven through the power-down.
-xdut pd out d4 d3 d2 d1 d0 g en vdd vss kontia
-xpd pd vpd junction photodiode
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=15.74 l=15.74
-ed0 dsrc0 0 vdd 0 {floor(code) - 2 * floor(code / 2)}
-ed1 dsrc1 0 vdd 0 {floor(code / 2) - 2 * floor(code / 4)}
-ed2 dsrc2 0 vdd 0 {floor(code / 4) - 2 * floor(code / 8)}
-ed3 dsrc3 0 vdd 0 {floor(code / 8) - 2 * floor(code / 16)}
-ed4 dsrc4 0 vdd 0 {floor(code / 16) - 2 * floor(code / 32)}
-rd0 dsrc0 d0 1k
-rd1 dsrc1 d1 1k
-rd2 dsrc2 d2 1k
-rd3 dsrc3 d3 1k
-rd4 dsrc4 d4 1k
-rg g vss 1k
+* The photocurrent follows the code, 0.3 uA at code 3.
+.include fixture_always_on.sp
 
 * EN AND LIGHT
 * en is low for 10 ms with 1 us edges. The photocurrent rises to 10 uA for 4 ms in the middle of the
