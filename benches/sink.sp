@@ -64,7 +64,7 @@ tran 1u 10m 0 2u
 
 * CURRENT AT EACH CODE
 * Mean over the last 50 us of each code's 250 us. The current at in is that of the five drain
-* switches together with the leakage of the off switches and the clamp.
+* switches together with the keeper MK and the leakage of the off switches and the clamp.
 let isink = i(vam_sink)
 let x_margin_all = v(sp) - v(x) - abs(@m.xrmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.1
 let sink_margin_all = v(xsink.db4) - v(xsink.s4) - @m.xrmu4.msky130_fd_pr__nfet_01v8[vdsat]

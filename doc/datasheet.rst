@@ -40,9 +40,9 @@ P           ``make plots``, which runs the ``ac``, ``noise`` and ``sink`` benche
 ==========  ======================================================================================
 
 Runs S, C and T were repeated with the hold switch and its timing drawn. Runs B, K, N, O, P, R and
-X were made before the hold was added and were not repeated. In normal operation the hold switch is
-closed and carries no DC current, and it adds 6.5 to 12.4 kohm to the 3.42 Mohm of the gate-line
-filter.
+X were made before the hold was added and were not repeated, but for run K's current at code 0,
+quoted under Sink. In normal operation the hold switch is closed and carries no DC current, and it
+adds 6.5 to 12.4 kohm to the 3.42 Mohm of the gate-line filter.
 
 Unless a row says otherwise, the photocurrent is 0.3 uA DC, cancelled by code 3, ``g`` is low
 (1 Mohm) and ``en`` is high. "tt" is 1.8 V and
@@ -320,8 +320,10 @@ ff_cold  122.6     367.7     1225       2451       3799       122.4      122.7  
 ff_hot   102.0     306.1     1020       2041       3163       102.0      102.1      +2.04
 =======  ========  ========  =========  =========  =========  =========  =========  ==========
 
-At code 0 the ammeter at the sink's ``in`` port reads 1.7 to 3.2 pA, the leakage of the off
-switches and of the clamp. Every step is positive. With 2 uA of photocurrent a control loop
+At code 0 the ammeter at the sink's ``in`` port, positive into the sink, reads -80 pA at tt,
+-0.98 nA at ss_cold, -1.54 nA at ss_hot, +4.2 pA at ff_cold and +0.1 pA at ff_hot (run K repeated
+with the hold drawn, extracted). Where it is negative the keeper MK sources that current into
+``pd``. Every step is positive. With 2 uA of photocurrent a control loop
 settles at code 24 at ss_hot and at code 16 at ff_cold. At code 20 against 2 uA, the case the
 headroom rows hold, ``out`` sits at 0.22 V at ss_hot and 1.09 V at ff_cold, where MP2 keeps 35 mV
 of headroom beyond its 0.1 V swing allowance. The drawn sink keeps its bit ratios through equal
@@ -495,12 +497,12 @@ Extracted netlists              written by ``signoff run``: the whole channel as
 Behavioural model               ``kontia/model.py`` (``doc/model.rst``)
 ==============================  ==============================================================
 
-In the LEF every pin but ``pd`` lies on an edge: ``vss``, ``vdd``, ``en``, ``g`` and ``out`` on the
-bottom edge and ``d0`` to ``d4`` on the top edge. ``pd`` is a met4 pin inside the cell, on the short
-link that joins the sink, the feedback network and the enable cell, so the photodiode is wired to
-it from above. The TIA input is the most sensitive node of the channel, and the top-level script
-keeps it short and shields it with grounded metal from the sink's drain tracks, the bias cell's
-risers and the code lines.
+In the LEF ``vss``, ``vdd``, ``en``, ``g`` and ``out`` reach the bottom edge, and ``d0`` to ``d4``
+end on met2 at y = 251.0 um, 0.5 um below the top edge of the 251.5 um cell. ``pd`` is a met4 pin
+inside the cell, on the short link that joins the sink, the feedback network and the enable cell, so
+the photodiode is wired to it from above. The TIA input is the most sensitive node of the channel,
+and the top-level script keeps it short and shields it with grounded metal from the sink's drain
+tracks, the bias cell's risers and the code lines.
 
 Curves
 ------

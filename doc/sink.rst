@@ -59,8 +59,8 @@ ff_hot   103.2    309.6    1031      2058      3192      98.7       103.2      +
 =======  =======  =======  ========  ========  ========  =========  =========  ==========  ========  ===========
 
 The table was taken with the schematic sink, from the currents of the five drain switches. The
-current at code 0 was then below 1 fA at every corner. At the port it is 2.1 pA at tt, the leakage
-of the off switches and the clamp, and the other figures agree to the digits shown. The smallest
+current at code 0 was then below 1 fA at every corner. The current at the port also carries the
+keeper MK, and at code 0 it is the one that the datasheet gives under Sink. The smallest
 step is always the step from code 15 to 16, where bit 4's resistor is rounded to 188.1 um.
 
 The gain error follows RC's process corner and temperature coefficient, since Vgs(MC1) moves by
