@@ -204,8 +204,8 @@ def main():
     kit.box(top, "met1", g_x - 0.6, 0.0, g_x + 0.6, feedback.at(0, 0.2)[1])
 
     # CODE LINES
-    # Each leaves the sink's edge on met2 and climbs the gap beside the core to y = 251.0 um, 0.5 um
-    # below the cell's top edge; the lower bits turn farther out, so no two cross.
+    # Each leaves the sink's edge on met2 and climbs the gap beside the core to top_edge, a fixed y
+    # that the drawn cell's top edge lies above; the lower bits turn farther out, so no two cross.
     edge = sink.at(0, 0)[0]
     top_edge = 251.0
     for bit in range(5):
